@@ -1,0 +1,28 @@
+Converter step across the 112 mV range threshold
+* ============================================================================
+* boundary_112.sp  Conversions 1 mV either side of 112 mV
+* ============================================================================
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include common/converter.sp
+
+* ---------------------------------------------------------------- supply
+vdd    vdd  0  {vdd}
+
+* ---------------------------------------------------------------- inputs
+.param tchange={t0+8/fclk}
+
+vsrc vin_src 0 pwl(
++ 0                 111m
++ {tchange}         111m  {tchange + 1n}  113m )
+
+* ---------------------------------------------------------------- run
+.tran 0.5n {t0 + 2 * tconv + 2 / fclk}
+
+.control
+run
+.include common/words.ctl
+wrdata words.dat vin track valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+.endc
+
+.end

@@ -1,0 +1,23 @@
+* ============================================================================
+* converter.sp  Whole converter with its bench clock and loads
+* ============================================================================
+
+.include ../../build/netlist/sampler.spice
+.include ../../build/netlist/dacsw.spice
+.include ../../build/netlist/cdac.spice
+.include ../../build/netlist/ladder.spice
+.include ../../build/netlist/bias.spice
+.include ../../build/netlist/comparator.spice
+.include ../../spice/embranger.spice
+.include clock.sp
+.include word_loads.sp
+
+xadc   vdd  0  vin  vref  clk  rst_n  en
++      d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid  embranger
+
+* Input through its source resistance
+rsrc   vin_src  vin  1k
+
+* Conversion clock 0 starts at the first clock edge
+.param t0={tstart}
+.param tconv={16/fclk}

@@ -1,0 +1,161 @@
+// ============================================================================
+// sar_ctrl.sv  Range search and successive approximation control
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module sar_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       dout,
+    output logic       track,
+    output logic       az,
+    output logic       strobe_en,
+    output logic [3:0] sel,
+    output logic [8:0] bit_on,
+    output logic [9:0] d,
+    output logic       valid
+);
+
+  // ---------------------------------------------------------------- schedule
+  localparam logic [3:0] LAST_TRACK   = 4'd3;
+  localparam logic [3:0] RANGE_HIGH   = 4'd4;
+  localparam logic [3:0] RANGE_LOW    = 4'd5;
+  localparam logic [3:0] FIRST_FINE   = 4'd6;
+  localparam logic [3:0] LAST_FINE    = 4'd13;
+  localparam logic [3:0] LOAD_WORD    = 4'd14;
+  localparam logic [3:0] RETURN_TRACK = 4'd15;
+
+  // Code 224 on the tap below a threshold
+  localparam logic [7:0] THRESHOLD_CODE = 8'b1110_0000;
+
+  // Fine code limits at the range edges
+  localparam logic [7:0] FLOOR_MID    = 8'd112;
+  localparam logic [7:0] FLOOR_TOP    = 8'd56;
+  localparam logic [7:0] CEILING      = 8'd223;
+
+  logic [3:0] count;
+  logic       running;
+  logic       above_mid;
+  logic [1:0] range_sel;
+  logic [7:0] code;
+  logic [7:0] trial;
+  logic       phase_track;
+  logic       sampled;
+
+  // ---------------------------------------------------------------- clock count
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count   <= 4'd0;
+      running <= 1'b0;
+    end else if (!running) begin
+      count   <= 4'd0;
+      running <= en;
+    end else if (count == RETURN_TRACK) begin
+      count   <= 4'd0;
+      running <= en;
+    end else begin
+      count   <= count + 4'd1;
+    end
+  end
+
+  // ---------------------------------------------------------------- track and auto-zero
+  // Both rise on the rising edge of clock 0 and fall together on the falling
+  // edge of clock 3, which is the sampling instant.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) phase_track <= 1'b1;
+    else        phase_track <= !running || count == RETURN_TRACK || count < LAST_TRACK;
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) sampled <= 1'b0;
+    else        sampled <= running && count == LAST_TRACK;
+  end
+
+  assign track = phase_track && !sampled;
+  assign az    = phase_track && !sampled;
+
+  // ---------------------------------------------------------------- range search
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      above_mid <= 1'b0;
+      range_sel <= 2'd0;
+    end else if (running && count == RANGE_HIGH) begin
+      above_mid <= dout;
+    end else if (running && count == RANGE_LOW) begin
+      range_sel <= {above_mid, dout};
+    end
+  end
+
+  // ---------------------------------------------------------------- fine bits
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code  <= 8'd0;
+      trial <= 8'd0;
+    end else if (running && count == RANGE_LOW) begin
+      code  <= 8'd0;
+      trial <= 8'b1000_0000;
+    end else if (running && count >= FIRST_FINE && count <= LAST_FINE) begin
+      if (dout) code <= code | trial;
+      trial <= trial >> 1;
+    end
+  end
+
+  // ---------------------------------------------------------------- word
+  // The fine code is held inside the overlap of the neighbouring ranges, so
+  // a rising input never reconstructs lower across a threshold, whatever
+  // the tap and DAC errors at the code edges.
+  function automatic logic [7:0] limited(input logic [1:0] range_of, input logic [7:0] fine);
+    logic [7:0] result;
+    result = fine;
+    if (range_of == 2'd3 && result < FLOOR_TOP) result = FLOOR_TOP;
+    if ((range_of == 2'd1 || range_of == 2'd2) && result < FLOOR_MID) result = FLOOR_MID;
+    if (range_of != 2'd3 && result > CEILING) result = CEILING;
+    return result;
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      d     <= 10'd0;
+      valid <= 1'b0;
+    end else if (running && count == LAST_FINE) begin
+      d     <= {range_sel, limited(range_sel, dout ? (code | trial) : code)};
+      valid <= 1'b1;
+    end else begin
+      valid <= 1'b0;
+    end
+  end
+
+  // ---------------------------------------------------------------- DAC, taps and strobe
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      bit_on    <= 9'h1ff;
+      sel       <= 4'b0000;
+      strobe_en <= 1'b0;
+    end else if (!running || count == LOAD_WORD || count == RETURN_TRACK || count < LAST_TRACK) begin
+      bit_on    <= 9'h1ff;
+      sel       <= 4'b0000;
+      strobe_en <= 1'b0;
+    end else if (count == LAST_TRACK) begin
+      bit_on    <= {THRESHOLD_CODE, 1'b0};
+      sel       <= 4'b0010;
+      strobe_en <= 1'b1;
+    end else if (count == RANGE_HIGH) begin
+      bit_on    <= {THRESHOLD_CODE, 1'b0};
+      sel       <= dout ? 4'b0100 : 4'b0001;
+      strobe_en <= 1'b1;
+    end else if (count == RANGE_LOW) begin
+      bit_on    <= {8'b1000_0000, 1'b0};
+      sel       <= 4'b0001 << {above_mid, dout};
+      strobe_en <= 1'b1;
+    end else if (count < LAST_FINE) begin
+      bit_on    <= {(dout ? (code | trial) : code) | (trial >> 1), 1'b0};
+      strobe_en <= 1'b1;
+    end else begin
+      bit_on    <= {dout ? (code | trial) : code, 1'b0};
+      strobe_en <= 1'b0;
+    end
+  end
+
+endmodule
