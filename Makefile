@@ -3,14 +3,24 @@
 # ============================================================================
 
 CELLS     := sampler dacsw cdac ladder bias comparator
-XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+PDK       := $(PDK_ROOT)/sky130A
+XSCHEMRC  := $(PDK)/libs.tech/xschem/xschemrc
+HD_SPICE  := $(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+HD_TYP    := $(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+PYTHON    ?= python3
+CONFIGS   := $(wildcard signoff/*.toml)
+CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlist
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+RTL       := rtl/sar_ctrl.sv
+COSIM     := build/rtl/sar_ctrl.vvp
+GATES     := build/synth/sar_ctrl.spice
+
+.PHONY: all build netlist rtl synth convert test logic check signoff pending clean
 
 all: build
 
-build: netlist
+build: netlist rtl synth
 
 # ---------------------------------------------------------------- netlists
 # xschem comments out the top cell's .subckt lines; they are restored so
@@ -21,6 +31,53 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o $(CURDIR)/build/netlist -N $*.raw.spice $<
+	@test -s build/netlist/$*.raw.spice
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' \
 	  build/netlist/$*.raw.spice > $@
-	rm -f build/netlist/$*.raw.spice
+	@rm -f build/netlist/$*.raw.spice
+
+# ---------------------------------------------------------------- logic
+rtl: $(COSIM)
+
+$(COSIM): rtl/sar_ctrl_cosim.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+synth: $(GATES)
+
+build/synth/sar_ctrl.json: flow/synth.ys $(RTL)
+	@mkdir -p $(@D)
+	cp $(HD_TYP) build/synth/typical.lib
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log flow/synth.ys
+
+$(GATES): build/synth/sar_ctrl.json tools/gates_to_spice.py
+	$(PYTHON) tools/gates_to_spice.py $< $(HD_SPICE) $@ --top sar_ctrl
+
+# ---------------------------------------------------------------- main job
+# A handful of DC inputs on transistors at the typical corner
+convert: build
+	signoff sim signoff/embranger.toml demo --corner tt --out build/demo
+	@grep -h "^conversion" build/demo/spec/demo/*/post.log
+
+# ---------------------------------------------------------------- checks
+test:
+	$(PYTHON) -m pytest -q tests
+
+logic: $(RTL) tests/logic/sar_ctrl_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/sar_ctrl_tb.vvp $(RTL) tests/logic/sar_ctrl_tb.sv
+	vvp -n build/logic/sar_ctrl_tb.vvp | tee build/logic/sar_ctrl_tb.log
+	@grep -q " 0 failed" build/logic/sar_ctrl_tb.log
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: build test logic pending signoff
+
+clean:
+	rm -rf build

@@ -153,13 +153,13 @@ def spread_lsb(found, range_index=0):
 # ---------------------------------------------------------------- command
 def _report(found):
     for number, one in enumerate(found, start=1):
-        print(f"conversion {number}: input {one.vin_mv:.3f} mV, range {one.range_index}, "
-              f"code {one.code}, output {one.out_mv:.3f} mV")
+        print(f"conversion {number}: input {one.vin_mv:9.3f} mV   word {one.word >> 8:02b} {one.code:08b}   "
+              f"range {one.range_index}   code {one.code:3d}   output {one.out_mv:8.3f} mV")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m embranger.figures", description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=("convert", "boundary", "psr"))
+    parser.add_argument("bench", choices=("convert", "boundary", "psr", "words"))
     parser.add_argument("table", help="wrdata table, relative to SIGNOFF_DIR when that is set")
     parser.add_argument("--count", type=int, required=True, help="conversions that the bench makes")
     parser.add_argument("--vdd", type=float, default=None, help="logic supply in V (default: SIGNOFF_VDD)")
@@ -174,7 +174,9 @@ def main(argv=None):
         found = conversions(read_table(path), vdd)
         _report(found)
         _need(found, args.count)
-        if args.bench == "convert":
+        if args.bench == "words":
+            pass
+        elif args.bench == "convert":
             print(f"max_err_lsb = {max_error_lsb(found):.4f}")
         elif args.bench == "boundary":
             step_mv, error_lsb = boundary(found)

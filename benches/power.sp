@@ -1,0 +1,50 @@
+Converter power at 1 MS/s with synthesised control
+* ============================================================================
+* power.sp  Supply and reference power over one conversion
+* ============================================================================
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/netlist/sampler.spice
+.include ../build/netlist/dacsw.spice
+.include ../build/netlist/cdac.spice
+.include ../build/netlist/ladder.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/comparator.spice
+.include ../spice/embranger.spice
+.include ../spice/embranger_gates.spice
+.include ../build/synth/sar_ctrl.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include common/clock.sp
+.include common/word_loads.sp
+
+* ---------------------------------------------------------------- converter
+vdd    vdd      0    {vdd}
+vsrc   vin_src  0    500m
+rsrc   vin_src  vin  1k
+
+xadc   vdd  0  vin  vref  clk  rst_n  en
++      d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid  embranger_gates
+
+* ---------------------------------------------------------------- power
+* The second conversion, after the start from reset
+.param t0={tstart}
+.param tconv={16/fclk}
+.tran 0.5n {t0 + 2 * tconv + 2 / fclk}
+
+.meas tran ivdd  avg i(vdd)  from={t0 + tconv} to={t0 + 2 * tconv}
+.meas tran iref  avg i(vref) from={t0 + tconv} to={t0 + 2 * tconv}
+.meas tran vdd_uw   param='-ivdd * vdd * 1e6'
+.meas tran vref_uw  param='-iref * vref * 1e6'
+.meas tran total_uw param='vdd_uw + vref_uw'
+
+.control
+run
+linearize vin_src xadc.track valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+let vin   = vin_src
+let track = xadc.track
+set wr_singlescale
+set wr_vecnames
+wrdata words.dat vin track valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+.endc
+
+.end

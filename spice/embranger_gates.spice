@@ -1,0 +1,17 @@
+* ============================================================================
+* embranger_gates.spice  Converter with synthesised control on kit cells
+* ============================================================================
+
+* The analog core is the one of embranger.spice. The control is the
+* synthesised netlist of rtl/sar_ctrl.sv on sky130_fd_sc_hd cells, powered
+* from VDD, so that the supply current includes the logic.
+.subckt embranger_gates VDD VSS VIN VREF CLK RST_N EN
++ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID
+
+xcore VDD VSS VIN VREF CLK TRACK AZ STROBE_EN SEL3 SEL2 SEL1 SEL0
++ BIT8 BIT7 BIT6 BIT5 BIT4 BIT3 BIT2 BIT1 BIT0 DOUT embranger_core
+
+xctl  CLK RST_N EN DOUT TRACK AZ STROBE_EN SEL3 SEL2 SEL1 SEL0
++ BIT8 BIT7 BIT6 BIT5 BIT4 BIT3 BIT2 BIT1 BIT0
++ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID VDD VSS sar_ctrl_gates
+.ends embranger_gates
