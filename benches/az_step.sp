@@ -1,0 +1,27 @@
+Converter with an input step just before auto-zero ends
+* ============================================================================
+* az_step.sp  A 0 to 200 mV step 10 ns before clock 3
+* ============================================================================
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include common/converter.sp
+
+* ---------------------------------------------------------------- supply
+vdd    vdd  0  {vdd}
+
+* ---------------------------------------------------------------- inputs
+* The step still moves the top plate while the offsets are being stored.
+.param tstep={t0+3/fclk-10n}
+
+vsrc vin_src 0 pwl(0 0 {tstep} 0 {tstep + 1n} 200m)
+
+* ---------------------------------------------------------------- run
+.tran 0.5n {t0 + tconv + 2 / fclk}
+
+.control
+run
+.include common/words.ctl
+wrdata words.dat vin track valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+.endc
+
+.end

@@ -1,0 +1,71 @@
+Comparator offset after auto-zero, converter core as load
+* ============================================================================
+* offset.sp  Input-referred offset from one slow reference ramp
+* ============================================================================
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/netlist/sampler.spice
+.include ../build/netlist/dacsw.spice
+.include ../build/netlist/cdac.spice
+.include ../build/netlist/ladder.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/comparator.spice
+.include ../spice/embranger.spice
+
+* ---------------------------------------------------------------- settings
+.param vdd=1.8
+.param vref=1.024
+.param fclk=16e6
+.param tstart=10n
+.param tedge=0.5n
+.param tlogic=0.2n
+.param span=5m
+.param clocks=50
+
+* ---------------------------------------------------------------- supply, clock and input
+vdd    vdd      0  {vdd}
+vclk   clk_src  0  pulse(0 {vdd} {tstart} {tedge} {tedge} {0.5 / fclk - tedge} {1 / fclk})
+rclk   clk_src  clk    50
+vsrc   vin_src  0  {vref}
+rsrc   vin_src  vin    1k
+
+* ---------------------------------------------------------------- reference ramp
+* Track and auto-zero end at the falling edge of clock 3. From clock 4 the
+* VREF tap carries the reference onto every bottom plate, and the reference
+* rises by span/clocks a clock, so each strobe compares the sampled input
+* with a level 0.1 mV above the last one.
+.param tfirst={tstart + 4 / fclk}
+vref   vref_src 0  pwl(0 {vref - span / 2} {tfirst} {vref - span / 2}
++                      {tfirst + clocks / fclk} {vref + span / 2})
+rref   vref_src vref   1
+
+* ---------------------------------------------------------------- control levels
+vtrack track 0  pwl(0 {vdd} {tstart + 3.5 / fclk} {vdd} {tstart + 3.5 / fclk + tlogic} 0)
+vaz    az    0  pwl(0 {vdd} {tstart + 3.5 / fclk} {vdd} {tstart + 3.5 / fclk + tlogic} 0)
+vsel   sel3  0  pwl(0 0 {tfirst + 0.3n} 0 {tfirst + 0.3n + tlogic} {vdd})
+vstb   stb   0  pwl(0 0 {tfirst + 0.3n} 0 {tfirst + 0.3n + tlogic} {vdd})
+vbit   bits  0  {vdd}
+vlow   low   0  0
+
+xcore  vdd 0 vin vref clk track az stb sel3 low low low
++      bits bits bits bits bits bits bits bits bits dout embranger_core
+
+* ---------------------------------------------------------------- offset
+.tran 0.5n {tfirst + clocks / fclk + 1 / fclk}
+
+.meas tran tflip    when v(dout)='vdd / 2' fall=1 from={tfirst}
+.meas tran vin_held param='vref'
+.meas tran first    param='tfirst'
+.meas tran period   param='1 / fclk'
+.meas tran step     param='span / clocks'
+
+.control
+run
+let strobe   = floor((tflip - first) / period - 0.5)
+let tstrobe  = first + (strobe + 0.5) * period
+meas tran vtrip find v(vref_src) at=$&tstrobe
+let vos_mv = (vtrip - step / 2 - vin_held) * 1e3
+echo "vos_mv = $&vos_mv"
+.endc
+
+.end
