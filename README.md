@@ -1,0 +1,126 @@
+# Embranger
+
+Embranger is a four-range piecewise-linear SAR ADC for the analog front end
+of a SKY130 microcontroller (sky130A, 1.8 V devices). It converts at 1 MS/s
+from a 16 MHz clock and returns a 10-bit word of two range bits and eight
+fine bits, which gives twelve bits of dynamic range with a 250 uV step in
+the lowest range. One capacitor DAC, one reference tap mux and one
+auto-zeroed comparator make both the range decisions and the fine bits, and
+the comparator stores its offset afresh on every sample.
+
+## 1. Transfer function
+
+The four ranges share ground as their lower reference. A range is chosen
+against a threshold at seven eighths of the top of the range below it, so
+an input near a threshold is always converted inside a range that holds it.
+The ranges are listed below.
+
+| Range | Top      | Fine LSB | Chosen for VIN in |
+|-------|----------|----------|-------------------|
+| 0     | 64 mV    | 0.25 mV  | 0 to 56 mV        |
+| 1     | 128 mV   | 0.5 mV   | 56 to 112 mV      |
+| 2     | 256 mV   | 1 mV     | 112 to 224 mV     |
+| 3     | 1024 mV  | 4 mV     | 224 to 1024 mV    |
+
+A word with range r (D[9:8]) and fine code k (D[7:0]) stands for
+V = (k + 1/2) T(r) / 256. A threshold is the fine code 224 placed on the tap
+of the range below it, so the range search uses the same DAC, taps and
+comparator as the fine bits. The fine code is held to 112 or more in ranges
+1 and 2, to 56 or more in range 3 and to 223 or less in ranges 0 to 2, so a
+rising input never reconstructs lower across a threshold, whatever the tap
+and DAC errors at the code edges.
+
+## 2. Block diagram
+
+```
+ VREF ─┬──────────────────────────┬──────────────────── VCM = VREF
+       │                          │
+   ladder 16 x Ru            bias R + nMOS ── NB ────────────┐
+   taps 64, 128, 256 mV, VREF                                │
+   tap mux SEL[3:0] ──┐                                      │
+ VIN ── sampler TG ── VB                                     │
+                      │                                      │
+      dacsw x 9 ── BP[8:0]                                   │
+                      │                                      │
+   cdac 128..1 Cu + term Cu ── TOP ──┬── top-plate reset     │
+        dummy 256 Cu ───────── TOPD ─┘                       │
+                                     │                       │
+        comparator  pre1 ─ C1 ─ pre2 ─ C2 ─ StrongARM ─ SR ── DOUT
+                    AZ, STROBE_EN, CLK
+ CLK RST_N EN ── sar_ctrl ── TRACK AZ STROBE_EN SEL[3:0] BIT[8:0]
+                         └── D[9:0] VALID
+```
+
+The leaf cells are xschem schematics in `xschem/`, the top level is
+`spice/embranger.spice`, and the conversion control is
+`rtl/sar_ctrl.sv`. In the whole-converter benches the control runs in
+Icarus through ngspice's d_cosim, and every control line enters its cell
+through the cell's own transistor buffer.
+
+## 3. Ports
+
+The ports of the top level are listed below.
+
+| Port     | Direction | Function |
+|----------|-----------|----------|
+| VDD, VSS | supply    | 1.7 to 1.9 V, shared with core logic |
+| VIN      | input     | 0 to 1.024 V |
+| VREF     | input     | 1.024 V reference from the bench |
+| CLK      | input     | 16 MHz conversion clock |
+| RST_N    | input     | asynchronous reset, active low |
+| EN       | input     | converts continuously while high |
+| D[9:0]   | output    | D[9:8] range, D[7:0] fine code |
+| VALID    | output    | high for clock 14 of every conversion |
+
+## 4. Conversion timing
+
+A conversion takes 16 clocks. TRACK, AZ and all bottom plates on VIN hold
+for clocks 0 to 3, and TRACK and AZ fall together on the falling edge of
+clock 3, which is the sampling instant. Clocks 4 and 5 compare the input with
+112 mV and then with 224 mV or 56 mV, clocks 6 to 13 find the fine bits MSB
+first on the tap of the chosen range, and clock 14 loads D and asserts
+VALID. STROBE is formed inside the comparator as STROBE_EN and not CLK, so it
+fires once in the low half of every compare clock.
+
+## 5. Results
+
+Each figure below names the bench and corner that made it and whether it
+comes from the schematic, an extracted layout or the model. No block is
+drawn yet, so every transistor figure is from the schematics with estimated
+wire loads.
+
+RESULTS_TABLE
+
+## 6. Use
+
+The tools come with the machine: ngspice 45 with d_cosim and Icarus, xschem,
+Yosys, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's
+sign-off command. signoff is a tool that the project needs and does not
+contain. Only a run whose last line is `SIGNOFF PASS` is signed off; a run
+that ends `SIGNOFF OPEN` has every miss on the list in `signoff/pending`.
+
+    make convert    # a handful of DC inputs on transistors at tt
+    make check      # build, tests, and signoff run on every configuration
+
+`make convert` prints each input with its word and reconstruction. `make
+check` is what CI runs (`.ci/run` installs what it uses first); it builds
+the netlists, the Icarus image of the control and its synthesised netlist,
+runs the Python tests and the control's testbench, prints `signoff/pending`,
+and runs `signoff run` on each configuration in `signoff/`.
+
+## 7. Contents
+
+The project is laid out as below.
+
+| Path | Contents |
+|------|----------|
+| xschem/ | leaf cells: sampler, dacsw, cdac, ladder, bias, comparator |
+| spice/ | top level, and its variant with the synthesised control |
+| rtl/ | conversion control and its d_cosim wrapper |
+| benches/ | ngspice decks, one for each figure, and block benches in benches/cells/ |
+| embranger/ | reconstruction, bench figures and the noise sum |
+| flow/ | synthesis script for the control |
+| tools/ | synthesised netlist to SPICE |
+| tests/ | pytest tests, the control's testbench, test cases |
+| signoff/ | configuration, locked limits and the open items |
+| doc/ | design review table and design failures |
