@@ -50,8 +50,8 @@ xtnp   inn  track_n  vref  vdd  sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 
 * ---------------------------------------------------------------- amplify-phase hold
 * Noiseless 1 Gohm resistors hold the floating inputs at VREF and the stored
 * nodes at the reset level, so the operating point is that of the amplify
-* phase. With the 1.5 pF and 4 pF beside them their corners sit below 200 Hz,
-* far under the band, and noisy=0 keeps them out of the sum.
+* phase. With the capacitors beside them their corners sit below 1 kHz, far
+* under the band, and noisy=0 keeps them out of the sum.
 rhinp  inp       vref      1G  noisy=0
 rhinn  inn       vref      1G  noisy=0
 rhx2p  xcmp.x2p  xcmp.vr   1G  noisy=0
@@ -93,21 +93,32 @@ set wr_singlescale
 set wr_vecnames
 wrdata noise_density.txt onoise_spectrum
 
-* ---------------------------------------------------------------- capacitors
+* ---------------------------------------------------------------- values
+op
+let stop = 7/v(fclk)
+set stop = "$&stop"
+let ctop = v(par_ctop)*1e-12
+let gamma = v(par_gamma)
+let ctop_pf = v(par_ctop)
+echo "ctop $&ctop" > noise_values.txt
+echo "gamma $&gamma" >> noise_values.txt
+echo "ctop_pf = $&ctop_pf"
+echo "gamma = $&gamma"
+
 ac lin 1 1e6 1e6
 let c1 = mag(i(vc1ref))/(2*pi*1e6)
 let c2 = mag(i(vc2ref))/(2*pi*1e6)
-echo "c1 $&c1" > noise_values.txt
-echo "c2 $&c2" >> noise_values.txt
 let c1_pf = c1*1e12
 let c2_pf = c2*1e12
+echo "c1 $&c1" >> noise_values.txt
+echo "c2 $&c2" >> noise_values.txt
 echo "c1_pf = $&c1_pf"
 echo "c2_pf = $&c2_pf"
 
 * ---------------------------------------------------------------- gain at STROBE
 * The 50 ps step also keeps ngspice from stopping with "timestep too small",
 * which a finer step causes when two pulse breakpoints land 1e-23 s apart.
-tran 50p 420n
+tran 50p $stop
 linearize
 let step = 50p
 let tclk = 1/v(fclk)[0]
@@ -123,11 +134,6 @@ let gain_plus = (vd_x3[iplus] - vd_x3[izero])/(vd_in[iplus] - vd_in[izero])
 let gain_minus = (vd_x3[iminus] - vd_x3[izero])/(vd_in[iminus] - vd_in[izero])
 let a1 = (vd_o1[iplus] - vd_o1[izero])/(vd_in[iplus] - vd_in[izero])
 let a2 = (vd_o2[iplus] - vd_o2[izero])/(vd_x2[iplus] - vd_x2[izero])
-let ctop = v(par_ctop)[0]*1e-12
-let gamma = v(par_gamma)[0]
-let ctop_pf = v(par_ctop)[0]
-echo "ctop $&ctop" >> noise_values.txt
-echo "gamma $&gamma" >> noise_values.txt
 echo "gain_plus $&gain_plus" >> noise_values.txt
 echo "gain_minus $&gain_minus" >> noise_values.txt
 echo "a1 $&a1" >> noise_values.txt
@@ -136,8 +142,6 @@ echo "gain_plus = $&gain_plus"
 echo "gain_minus = $&gain_minus"
 echo "a1 = $&a1"
 echo "a2 = $&a2"
-echo "ctop_pf = $&ctop_pf"
-echo "gamma = $&gamma"
 .endc
 
 .end

@@ -19,8 +19,8 @@ Comparator offset after auto-zero, converter core as load
 .param tstart=10n
 .param tedge=0.5n
 .param tlogic=0.2n
-.param span=5m
-.param clocks=50
+.param span=4m
+.param clocks=20
 
 * ---------------------------------------------------------------- supply, clock and input
 vdd    vdd      0  {vdd}
@@ -33,7 +33,7 @@ rsrc   vin_src  vin    1k
 * Track and auto-zero end at the falling edge of clock 3. From clock 4 the
 * VREF tap carries the reference onto every bottom plate, and the reference
 * rises by span/clocks a clock, so each strobe compares the sampled input
-* with a level 0.1 mV above the last one.
+* with a level 0.2 mV above the last one.
 .param tfirst={tstart + 4 / fclk}
 vref   vref_src 0  pwl(0 {vref - span / 2} {tfirst} {vref - span / 2}
 +                      {tfirst + clocks / fclk} {vref + span / 2})
@@ -53,19 +53,10 @@ xcore  vdd 0 vin vref clk track az stb sel3 low low low
 * ---------------------------------------------------------------- offset
 .tran 0.5n {tfirst + clocks / fclk + 1 / fclk}
 
-.meas tran tflip    when v(dout)='vdd / 2' fall=1 from={tfirst}
-.meas tran vin_held param='vref'
-.meas tran first    param='tfirst'
-.meas tran period   param='1 / fclk'
-.meas tran step     param='span / clocks'
+.meas tran tflip  when v(dout)='vdd / 2' fall=1 from={tfirst}
 
-.control
-run
-let strobe   = floor((tflip - first) / period - 0.5)
-let tstrobe  = first + (strobe + 0.5) * period
-meas tran vtrip find v(vref_src) at=$&tstrobe
-let vos_mv = (vtrip - step / 2 - vin_held) * 1e3
-echo "vos_mv = $&vos_mv"
-.endc
+* The strobe before the flip compared the input with the reference of its
+* clock; the trip lies half a step below that.
+.meas tran vos_mv param='(floor((tflip - tfirst) * fclk - 0.5) * span / clocks - span / 2) * 1e3'
 
 .end

@@ -51,38 +51,40 @@ vtrackn  track_n    0  pulse(0 {vdd} {3.5*tc+td} {tr} {tr} {12.5*tc-tr} {16*tc})
 vsen     strobe_en  0  pulse(0 {vdd} {4*tc+td} {tr} {tr} {10*tc-tr} {16*tc})
 
 * ---------------------------------------------------------------- compare sequence
-* Input INP - INN of each compare clock, set by moving the bottom plates of
-* INN (INN falls by the input). Clocks 4 to 13 of each conversion.
-.param bn0 = 0.5
+* Input INP - INN of each compare clock, clocks 4 to 13 of each conversion.
+* The bottom plates of INN move by the input times gain_in, which makes up
+* for the division by the comparator's own input capacitance.
+.param bn0     = 0.5
+.param gain_in = 1.15
 .param v1  = 1m    v2  = -1m   v3  = 0.3m  v4  = -0.3m v5  = 0.9
 .param v6  = -1m   v7  = -0.29 v8  = 1m    v9  = -0.3m v10 = 0.3m
 .param v11 = 0.9   v12 = -1m   v13 = 0.3m  v14 = -0.3m v15 = -0.29
 .param v16 = 1m    v17 = -1m   v18 = 1m    v19 = -0.3m v20 = 0.3m
 .param te  = 1n
 vbn  bnsrc  0  pwl(
-+ 0                  {bn0}
-+ {4*tc+td}          {bn0}       {4*tc+td+te}   {bn0-v1}
-+ {5*tc+td}          {bn0-v1}    {5*tc+td+te}   {bn0-v2}
-+ {6*tc+td}          {bn0-v2}    {6*tc+td+te}   {bn0-v3}
-+ {7*tc+td}          {bn0-v3}    {7*tc+td+te}   {bn0-v4}
-+ {8*tc+td}          {bn0-v4}    {8*tc+td+te}   {bn0-v5}
-+ {9*tc+td}          {bn0-v5}    {9*tc+td+te}   {bn0-v6}
-+ {10*tc+td}         {bn0-v6}    {10*tc+td+te}  {bn0-v7}
-+ {11*tc+td}         {bn0-v7}    {11*tc+td+te}  {bn0-v8}
-+ {12*tc+td}         {bn0-v8}    {12*tc+td+te}  {bn0-v9}
-+ {13*tc+td}         {bn0-v9}    {13*tc+td+te}  {bn0-v10}
-+ {15*tc+td}         {bn0-v10}   {15*tc+td+te}  {bn0}
-+ {20*tc+td}         {bn0}       {20*tc+td+te}  {bn0-v11}
-+ {21*tc+td}         {bn0-v11}   {21*tc+td+te}  {bn0-v12}
-+ {22*tc+td}         {bn0-v12}   {22*tc+td+te}  {bn0-v13}
-+ {23*tc+td}         {bn0-v13}   {23*tc+td+te}  {bn0-v14}
-+ {24*tc+td}         {bn0-v14}   {24*tc+td+te}  {bn0-v15}
-+ {25*tc+td}         {bn0-v15}   {25*tc+td+te}  {bn0-v16}
-+ {26*tc+td}         {bn0-v16}   {26*tc+td+te}  {bn0-v17}
-+ {27*tc+td}         {bn0-v17}   {27*tc+td+te}  {bn0-v18}
-+ {28*tc+td}         {bn0-v18}   {28*tc+td+te}  {bn0-v19}
-+ {29*tc+td}         {bn0-v19}   {29*tc+td+te}  {bn0-v20}
-+ {31*tc+td}         {bn0-v20}   {31*tc+td+te}  {bn0} )
++ 0              {bn0}
++ {4*tc+td}      {bn0}                {4*tc+td+te}     {bn0-gain_in*v1}
++ {5*tc+td}      {bn0-gain_in*v1}     {5*tc+td+te}     {bn0-gain_in*v2}
++ {6*tc+td}      {bn0-gain_in*v2}     {6*tc+td+te}     {bn0-gain_in*v3}
++ {7*tc+td}      {bn0-gain_in*v3}     {7*tc+td+te}     {bn0-gain_in*v4}
++ {8*tc+td}      {bn0-gain_in*v4}     {8*tc+td+te}     {bn0-gain_in*v5}
++ {9*tc+td}      {bn0-gain_in*v5}     {9*tc+td+te}     {bn0-gain_in*v6}
++ {10*tc+td}     {bn0-gain_in*v6}     {10*tc+td+te}    {bn0-gain_in*v7}
++ {11*tc+td}     {bn0-gain_in*v7}     {11*tc+td+te}    {bn0-gain_in*v8}
++ {12*tc+td}     {bn0-gain_in*v8}     {12*tc+td+te}    {bn0-gain_in*v9}
++ {13*tc+td}     {bn0-gain_in*v9}     {13*tc+td+te}    {bn0-gain_in*v10}
++ {15*tc+td}     {bn0-gain_in*v10}    {15*tc+td+te}    {bn0}
++ {20*tc+td}     {bn0}                {20*tc+td+te}    {bn0-gain_in*v11}
++ {21*tc+td}     {bn0-gain_in*v11}    {21*tc+td+te}    {bn0-gain_in*v12}
++ {22*tc+td}     {bn0-gain_in*v12}    {22*tc+td+te}    {bn0-gain_in*v13}
++ {23*tc+td}     {bn0-gain_in*v13}    {23*tc+td+te}    {bn0-gain_in*v14}
++ {24*tc+td}     {bn0-gain_in*v14}    {24*tc+td+te}    {bn0-gain_in*v15}
++ {25*tc+td}     {bn0-gain_in*v15}    {25*tc+td+te}    {bn0-gain_in*v16}
++ {26*tc+td}     {bn0-gain_in*v16}    {26*tc+td+te}    {bn0-gain_in*v17}
++ {27*tc+td}     {bn0-gain_in*v17}    {27*tc+td+te}    {bn0-gain_in*v18}
++ {28*tc+td}     {bn0-gain_in*v18}    {28*tc+td+te}    {bn0-gain_in*v19}
++ {29*tc+td}     {bn0-gain_in*v19}    {29*tc+td+te}    {bn0-gain_in*v20}
++ {31*tc+td}     {bn0-gain_in*v20}    {31*tc+td+te}    {bn0} )
 
 * A step of 20 ps or less lets two pulse breakpoints land 1e-23 s apart,
 * which stops ngspice with "timestep too small".

@@ -1,0 +1,131 @@
+.. ============================================================================
+.. design_review.rst  Findings against the plan and what covers each
+.. ============================================================================
+
+===============
+Design review
+===============
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had only the
+specification, the plan and the locked limits. A later reading of the plan
+and the specification added cases C1 to C4. The table gives each failing
+case, its severity, the fix, and the test or run that covers it. A run named
+below is a bench of ``signoff/embranger.toml`` at the corners that its rows
+name, unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - STROBE had no driver. Wired as the ports allowed, the latch fired
+       just after the rising edge of clock 4 and stayed in evaluation, so
+       700 mV gave range 3 code 255 or range 0 code 0.
+     - Serious
+     - The comparator forms STROBE = STROBE_EN and not CLK in its own input
+       buffer.
+     - convert at every corner; cell_comparator counts one STROBE a compare
+       clock and none in a high half (strobes).
+   * - R2
+     - The power row could not count the logic, because d_cosim draws
+       nothing from VDD. It would read about 60 uW low.
+     - Serious
+     - The power bench runs the synthesised sar_ctrl on sky130_fd_sc_hd
+       cells at transistor level on VDD (``spice/embranger_gates.spice``).
+     - power at tt; its cells.spice holds the kit cells.
+   * - R3
+     - The noise bench would under-report: integrating only to fclk keeps
+       about 31% of the power, and the noise frozen on the storage
+       capacitors was missing (about 64 uV printed for 105 uV true).
+     - Serious
+     - The noise bench integrates to 1 GHz, refers to the input with the
+       gain reached at STROBE, adds the stored noise and the kT/C of TOP and
+       TOPD, and prints each part.
+     - noise at 85 C at every corner; tests/test_noise.py.
+   * - R4
+     - A half-clock gap between the sampler and the tap mux floated VB at
+       the first STROBE, so every input looked above 112 mV. Bit switches
+       that followed TRACK could also move bottom plates while the top
+       plate was still closing.
+     - Serious
+     - One TRACK edge opens the top-plate reset and then the bottom-plate
+       gate inside the sampler. BIT stays all ones during track, and the
+       first code and tap arrive at the rising edge of clock 4.
+     - cell_sampler (order_ns); convert and the boundary benches at every
+       corner; tests/logic/sar_ctrl_tb.sv.
+   * - R5
+     - At 32 MHz the 1 MS/s sizing cannot settle VB and the preamplifier
+       in a half clock, and the comparator noise grows by the square root
+       of 2.
+     - Serious
+     - No claim of 2 MS/s from the same sizing. The stretch rows are
+       printed as expected misses.
+     - Every stretch row, on every run.
+   * - R6
+     - VALID was defined both as "when D changes" and as clock 14, so eight
+       equal conversions could give one VALID.
+     - Minor
+     - VALID is high for clock 14 of every conversion.
+     - psr, which needs eight words; tests/logic/sar_ctrl_tb.sv.
+   * - R7
+     - The high half of a compare clock was booked twice, for VB and for
+       the preamplifier.
+     - Minor
+     - 15 ns for VB and 15 ns for the preamplifier and latch. The ladder
+       bench measured 18 ns for the worst real trial at ss_cold, so the
+       split in use is about 18 ns and 13 ns within the same 31 ns.
+     - convert and the boundary benches at ss_cold; cell_ladder.
+   * - R8
+     - The non-overlap at clock 4 could not be made in the drivers, as the
+       ladder had no track input.
+     - Minor
+     - As R4: SEL is all low during track by the control's schedule.
+     - convert; tests/logic/sar_ctrl_tb.sv.
+   * - R9
+     - Some budget splits exceeded their targets (quantisation 0.75 LSB at
+       the boundaries, one code in the supply rejection, A1 A2 of 36, a
+       track window of 3.5 clocks).
+     - Minor
+     - The budget carries these values.
+     - The boundary benches and psr.
+   * - C1
+     - Tap or DAC error moves a code edge at a threshold. With the range 3
+       edge of code 56 high by 0.8 mV, 223.9 mV gives 223.5 mV and 224.4 mV
+       gives 222 mV, so a rising input reconstructs lower. The boundary rows
+       compare only 223 and 225 mV without mismatch.
+     - Serious
+     - The control holds the fine code to at least 112 in ranges 1 and 2
+       and 56 in range 3, and to at most 223 in ranges 0 to 2.
+     - tests/logic/sar_ctrl_tb.sv ramps across 112 and 224 mV in 0.1 mV
+       steps with shifted taps; it fails without the limits. Not run on
+       transistors with mismatch.
+   * - C2
+     - An input step just before AZ ended was stored as comparator offset,
+       since AZ ended half a clock before the sampling instant. A 0 to
+       200 mV step 10 ns before clock 3 could convert near 217 mV.
+     - Serious
+     - AZ falls with TRACK on the falling edge of clock 3, so whatever the
+       top plate holds at the sampling instant is stored with the offset.
+     - az_step at every corner (row input_step_before_sampling).
+   * - C3
+     - With the supply square wave in phase with clock 0, every fine bit is
+       decided on a quiet supply, and the psr row passes without testing.
+     - Minor
+     - The square wave starts 20 ns after clock 0, so that in five of the
+       eight conversions an edge ends 0.8 to 4.6 ns before the strobe of
+       clock 11, 12 or 13.
+     - psr.
+   * - C4
+     - Supply edges reach TOP through the gates and wells of the DAC and
+       tap switches on VB, while TOPD's units go straight to VSS.
+     - Open
+     - PSR_C4_FIX
+     - psr.
