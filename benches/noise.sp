@@ -20,7 +20,7 @@ Comparator noise testbench
 .param ctop    = 4.1p
 .param c1_side = 31.5
 .param c2_side = 12.1
-.param gamma   = 1.6
+.param gamma   = 1.65
 
 * ---------------------------------------------------------------- supplies
 vvdd   vdd   0  {vdd}

@@ -19,8 +19,8 @@ Comparator offset after auto-zero, converter core as load
 .param tstart=10n
 .param tedge=0.5n
 .param tlogic=0.2n
-.param span=4m
-.param clocks=20
+.param span=3m
+.param clocks=30
 
 * ---------------------------------------------------------------- supply, clock and input
 vdd    vdd      0  {vdd}
@@ -30,21 +30,25 @@ vsrc   vin_src  0  {vref}
 rsrc   vin_src  vin    1k
 
 * ---------------------------------------------------------------- reference ramp
-* Track and auto-zero end at the falling edge of clock 3. From clock 4 the
-* VREF tap carries the reference onto every bottom plate, and the reference
-* rises by span/clocks a clock, so each strobe compares the sampled input
-* with a level 0.2 mV above the last one.
-.param tfirst={tstart + 4 / fclk}
+* Auto-zero ends on the falling edge of clock 1, track runs from clock 2 to
+* the falling edge of clock 5, and from clock 6 the VREF tap carries the
+* reference onto every bottom plate. The reference rises by span/clocks a
+* clock, so each strobe compares the sampled input with a level 0.1 mV
+* above the last one.
+.param tzero={tstart + 1.5 / fclk}
+.param ttrack={tstart + 2 / fclk}
+.param tsample={tstart + 5.5 / fclk}
+.param tfirst={tstart + 6 / fclk}
 vref   vref_src 0  pwl(0 {vref - span / 2} {tfirst} {vref - span / 2}
 +                      {tfirst + clocks / fclk} {vref + span / 2})
 rref   vref_src vref   1
 
 * ---------------------------------------------------------------- control levels
-vtrack track 0  pwl(0 {vdd} {tstart + 3.5 / fclk} {vdd} {tstart + 3.5 / fclk + tlogic} 0)
-vaz    az    0  pwl(0 {vdd} {tstart + 3.5 / fclk} {vdd} {tstart + 3.5 / fclk + tlogic} 0)
+vaz    az    0  pwl(0 {vdd} {tzero} {vdd} {tzero + tlogic} 0)
+vtrack track 0  pwl(0 0 {ttrack} 0 {ttrack + tlogic} {vdd} {tsample} {vdd} {tsample + tlogic} 0)
+vbit   bits  0  pwl(0 0 {ttrack} 0 {ttrack + tlogic} {vdd})
 vsel   sel3  0  pwl(0 0 {tfirst + 0.3n} 0 {tfirst + 0.3n + tlogic} {vdd})
 vstb   stb   0  pwl(0 0 {tfirst + 0.3n} 0 {tfirst + 0.3n + tlogic} {vdd})
-vbit   bits  0  {vdd}
 vlow   low   0  0
 
 xcore  vdd 0 vin vref clk track az stb sel3 low low low

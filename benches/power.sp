@@ -26,13 +26,14 @@ xadc   vdd  0  vin  vref  clk  rst_n  en
 +      d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid  embranger_gates
 
 * ---------------------------------------------------------------- power
-* The second conversion, after the start from reset
-.param t0={tstart}
+* One whole cycle of 16 clocks from the first auto-zero phase, which follows
+* the start from reset
+.param tzero={tstart}
 .param tconv={16/fclk}
-.tran 0.5n {t0 + 2 * tconv + 2 / fclk}
+.tran 0.5n {tzero + tconv + 2 / fclk}
 
-.meas tran ivdd  avg i(vdd)  from={t0 + tconv} to={t0 + 2 * tconv}
-.meas tran iref  avg i(vref) from={t0 + tconv} to={t0 + 2 * tconv}
+.meas tran ivdd  avg i(vdd)  from={tzero} to={tzero + tconv}
+.meas tran iref  avg i(vref) from={tzero} to={tzero + tconv}
 .meas tran vdd_uw   param='-ivdd * vdd * 1e6'
 .meas tran vref_uw  param='-iref * vref * 1e6'
 .meas tran total_uw param='vdd_uw + vref_uw'

@@ -109,12 +109,21 @@ name, unless it says otherwise.
        transistors with mismatch.
    * - C2
      - An input step just before AZ ended was stored as comparator offset,
-       since AZ ended half a clock before the sampling instant. A 0 to
-       200 mV step 10 ns before clock 3 could convert near 217 mV.
+       since AZ ended while the input still moved the top plate. A 0 to
+       200 mV step 10 ns before clock 3 could convert near 217 mV. With AZ
+       moved to the sampling instant the step still converted 4.5 to 9.5 mV
+       high (az_step at tt), because the offset storage lags the top plate
+       by about 15 ns.
      - Serious
-     - AZ falls with TRACK on the falling edge of clock 3, so whatever the
-       top plate holds at the sampling instant is stored with the offset.
-     - az_step at every corner (row input_step_before_sampling).
+     - Auto-zero is a phase of its own ahead of track: from clock 14 to the
+       falling edge of clock 15 both top plates are reset to VCM with every
+       bottom plate on VSS, and the sampler holds the top-plate reset on
+       while TRACK or AZ is high (its AZ port). The top-plate reset is
+       24 um wide, so the top plate follows the input within 0.2 mV by the
+       sampling instant.
+     - az_step at every corner (row input_step_before_sampling);
+       tests/logic/sar_ctrl_tb.sv checks that AZ and TRACK never overlap
+       and that the plates sit on VSS during AZ.
    * - C3
      - With the supply square wave in phase with clock 0, every fine bit is
        decided on a quiet supply, and the psr row passes without testing.

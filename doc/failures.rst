@@ -9,10 +9,93 @@ Design failures
 Each note gives the failure as it was seen in simulation, its cause and its
 fix. The notes are grouped by block.
 
-1. Ladder and bias
+1. Comparator
+=============
+
+1.1 Latch hysteresis
+   The StrongARM outputs drove the NAND SR latch directly. The latch's input
+   load depended on the previous decision, so inputs of +-0.3 mV (10 mV at
+   the latch) followed the last decision. Fix: equal inverters on both latch
+   outputs, then a NOR SR latch.
+
+1.2 Preamplifier gain too low
+   With L = 0.15 um input pairs, A1 and A2 were 6.4 and 6.1, because the
+   pair's output resistance (about 30 kohm) sat in parallel with the load.
+   Fix: L = 0.5 um in stage 1 and 0.3 um in stage 2, for A1 and A2 of about
+   9.5 to 10.
+
+1.3 Decision noise too high
+   The first cut gave 98 uV at 85 C from a bandwidth near 125 MHz and the
+   flicker noise of a small pair (the kit's model also gives an excess noise
+   factor near 1.64 for the stage-1 device). Fix: band-limiting capacitors
+   across each stage's outputs, a 64/0.5 stage-1 pair, and the current moved
+   into stage 1 (85 uA and 19 uA). The decision noise is now 60 to 62 uV.
+
+1.4 Memory after overload
+   With the band-limited stages, a 0.9 V overload followed by -1 mV reached
+   only 70% of its latch input at STROBE, about 0.27 mV of memory referred
+   to the input. Fix: a pMOS equaliser across each stage's outputs, on from
+   4.7 ns after STROBE until 4.7 ns after the next rising edge; the latch
+   input is then 98% settled.
+
+1.5 Latch offset
+   A 2/0.15 latch pair gave a mean plus 3 sigma of 0.69 mV. Fix: a 4/0.3
+   pair, for 0.33 mV.
+
+1.6 Timestep too small in the block testbench
+   At a 20 ps print step, a clock pulse written as {tc/2-tr} put two
+   breakpoints 1e-23 s apart. Fix: a 50 ps step.
+
+1.7 Comparisons in ngspice control blocks
+   ``<`` and ``>`` in ``.control`` are taken as file redirection, which made
+   stray files and broke the checks. Fix: ``lt`` and ``gt``, and samples
+   read on the ``linearize`` grid.
+
+1.8 Tail currents set for another reference
+   The comparator's tails were sized for a 4/1 reference diode at 10 uA,
+   while the first bias cell had an 8/1 diode at 14 uA, so every tail would
+   have run at about 72% of its design current. Fix: the bias cell is the
+   4/1 diode fed through a 0.69/65 res_high_po, and the comparator testbench
+   uses the bias cell itself.
+
+2. Sampler, bit switches and DAC
+================================
+
+2.1 Top-plate reset nearly off at VCM
+   pfet_01v8 measured 36 kohm at W = 5 um at ss_cold, because at
+   Vsg = 1.024 V it sits near threshold. Fix: pfet_01v8_lvt, 2.7 kohm at
+   W = 5 um.
+
+2.2 TOP and TOPD injection mismatch of 0.1 to 0.7 mV
+   Seen with reset widths of 20 to 40 um and a slow gate. TOP's bottom
+   plates float on the 1 kohm source at high frequency while TOPD's sit on
+   VSS, so the channel charge split differently. Fix: a fast gate driver,
+   which gives at most 37 uV with W = 8 um.
+
+2.3 Bottom-plate gate 2.2 ns late
+   Four L = 1 um delay stages were too many. Fix: two stages, for about
+   1.1 ns.
+
+2.4 Track error read after the reset's kick
+   The track error was taken at the TRACK midpoint, after the reset's
+   injection had already moved VB, and read 157 uV. Fix: read it just
+   before the TRACK edge starts.
+
+2.5 Numerical noise on TOP - TOPD
+   About +-40 uV came from reltol = 1e-4 and vntol = 1e-7. Fix: vntol =
+   1e-8, abstol = 1e-14 and chgtol = 1e-17 in the sampler testbench.
+
+2.6 Bit 7 trial slower than planned
+   After code 224, BP8 stays on a soft VB while BP7 and BP6 drop, so the
+   effective load is about 67 Cu against 48 Cu for the bit 6 trial. With a
+   2 kohm tap it settles in 18.3 ns at ss_cold. Not fixed in the cell; the
+   500 ohm ladder lowers the tap resistance to about 1.5 kohm, and the
+   convert and boundary benches at ss_cold judge the result.
+
+3. Ladder and bias
 ==================
 
-1.1 Ladder too slow at Ru = 625 ohm
+3.1 Ladder too slow at Ru = 625 ohm
    The first ladder used three parallel res_high_po strips for each unit
    (W = 5.73 um, L = 31.8 um). Their capacitance to the substrate, about
    62 fF a unit, made the 256 mV tap settle in 16.6 ns at tt and 20.7 ns at
@@ -20,17 +103,32 @@ fix. The notes are grouped by block.
    unit, 3 x 3 arrays of it for the four lowest units, and Ru = 500 ohm, which
    settles in 13.9 ns at ss_cold with the 48 Cu stand-in load.
 
-1.2 VREF tap switch nearly off
+3.2 VREF tap switch nearly off
    A pfet_01v8 with its body at VDD measured 114 kohm um at 1.024 V, ss,
    -40 C, so the VREF tap would have needed over 100 um of width. Fix: a
    pfet_01v8_lvt (15 kohm um) beside a small nMOS.
 
-1.3 Bench switch pins in the wrong order
+3.3 Bench switch pins in the wrong order
    The stand-in bit switch of the ladder bench was written with gate and
    source exchanged, so the load never connected and VB reached only 0.73 V
    on the VREF tap. Fix: drain, gate, source, body order.
 
-1.4 Scratch decks without the kit's setting
+3.4 Scratch decks without the kit's setting
    Plain ngspice runs without ``set ngbehavior=hsa`` read nf and the
    junction areas wrongly and gave settling about 25% slower. Fix: every
    run goes through signoff, which sets it.
+
+4. Converter testbenches
+========================
+
+4.1 Offset arithmetic in a control block
+   The first offset testbench computed the trip level in ``.control`` from
+   ``.meas`` results, which are not vectors there, so every sample failed.
+   A control block that held only ``run`` also ran the transient twice.
+   Fix: the offset comes from one ``.meas ... param=`` line, and the deck
+   has no control block.
+
+4.2 Figures printed under the testbench's name
+   Figures printed as ``bench.name = value`` were not read; signoff takes
+   the bare name and adds the testbench's. Fix: every deck and script
+   prints bare names.

@@ -37,44 +37,70 @@ module sar_ctrl (
 
   logic [3:0] count;
   logic       running;
+  logic [3:0] next_count;
+  logic       next_running;
   logic       above_mid;
   logic [1:0] range_sel;
   logic [7:0] code;
   logic [7:0] trial;
   logic       phase_track;
+  logic       phase_zero;
   logic       sampled;
+  logic       zeroed;
 
   // ---------------------------------------------------------------- clock count
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      count   <= 4'd0;
-      running <= 1'b0;
-    end else if (!running) begin
-      count   <= 4'd0;
-      running <= en;
+  // A start from idle enters at clock 14, so that every conversion follows
+  // its own auto-zero phase.
+  always_comb begin
+    if (!running) begin
+      next_count   = LOAD_WORD;
+      next_running = en;
     end else if (count == RETURN_TRACK) begin
-      count   <= 4'd0;
-      running <= en;
+      next_count   = 4'd0;
+      next_running = en;
     end else begin
-      count   <= count + 4'd1;
+      next_count   = count + 4'd1;
+      next_running = 1'b1;
     end
   end
 
-  // ---------------------------------------------------------------- track and auto-zero
-  // Both rise on the rising edge of clock 0 and fall together on the falling
-  // edge of clock 3, which is the sampling instant.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) phase_track <= 1'b1;
-    else        phase_track <= !running || count == RETURN_TRACK || count < LAST_TRACK;
+    if (!rst_n) begin
+      count   <= LOAD_WORD;
+      running <= 1'b0;
+    end else begin
+      count   <= next_count;
+      running <= next_running;
+    end
+  end
+
+  // ---------------------------------------------------------------- auto-zero and track
+  // Auto-zero holds both top plates at VCM with every bottom plate on VSS
+  // from clock 14, and ends on the falling edge of clock 15, half a clock
+  // before the input is connected. Track ends on the falling edge of
+  // clock 3, which is the sampling instant.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase_track <= 1'b0;
+      phase_zero  <= 1'b1;
+    end else begin
+      phase_track <= next_running && next_count <= LAST_TRACK;
+      phase_zero  <= !next_running || next_count >= LOAD_WORD;
+    end
   end
 
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) sampled <= 1'b0;
-    else        sampled <= running && count == LAST_TRACK;
+    if (!rst_n) begin
+      sampled <= 1'b0;
+      zeroed  <= 1'b0;
+    end else begin
+      sampled <= running && count == LAST_TRACK;
+      zeroed  <= running && count == RETURN_TRACK;
+    end
   end
 
   assign track = phase_track && !sampled;
-  assign az    = phase_track && !sampled;
+  assign az    = phase_zero && !zeroed;
 
   // ---------------------------------------------------------------- range search
   always_ff @(posedge clk or negedge rst_n) begin
@@ -130,10 +156,14 @@ module sar_ctrl (
   // ---------------------------------------------------------------- DAC, taps and strobe
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      bit_on    <= 9'h1ff;
+      bit_on    <= 9'h000;
       sel       <= 4'b0000;
       strobe_en <= 1'b0;
-    end else if (!running || count == LOAD_WORD || count == RETURN_TRACK || count < LAST_TRACK) begin
+    end else if (!next_running || next_count >= LOAD_WORD) begin
+      bit_on    <= 9'h000;
+      sel       <= 4'b0000;
+      strobe_en <= 1'b0;
+    end else if (next_count <= LAST_TRACK) begin
       bit_on    <= 9'h1ff;
       sel       <= 4'b0000;
       strobe_en <= 1'b0;
@@ -149,12 +179,9 @@ module sar_ctrl (
       bit_on    <= {8'b1000_0000, 1'b0};
       sel       <= 4'b0001 << {above_mid, dout};
       strobe_en <= 1'b1;
-    end else if (count < LAST_FINE) begin
+    end else begin
       bit_on    <= {(dout ? (code | trial) : code) | (trial >> 1), 1'b0};
       strobe_en <= 1'b1;
-    end else begin
-      bit_on    <= {dout ? (code | trial) : code, 1'b0};
-      strobe_en <= 1'b0;
     end
   end
 

@@ -6,7 +6,7 @@
 .subckt embranger_core VDD VSS VIN VREF CLK TRACK AZ STROBE_EN SEL3 SEL2 SEL1 SEL0
 + BIT8 BIT7 BIT6 BIT5 BIT4 BIT3 BIT2 BIT1 BIT0 DOUT
 
-xsmp  VIN   VB    TOP   TOPD  VREF  TRACK VDD VSS sampler
+xsmp  VIN   VB    TOP   TOPD  VREF  TRACK AZ    VDD VSS sampler
 xsw8   VB    BP8  BIT8  VDD VSS dacsw m=16
 xsw7   VB    BP7  BIT7  VDD VSS dacsw m=8
 xsw6   VB    BP6  BIT6  VDD VSS dacsw m=4

@@ -12,12 +12,12 @@ C {devices/opin.sym} -600 -760 0 0 {name=p2 lab=NB}
 C {devices/iopin.sym} -600 -720 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -600 -680 0 0 {name=p4 lab=VSS}
 T {Reference branch} -200 -820 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} -100 -700 0 0 {name=RB W=1.41 L=98 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -100 -700 0 0 {name=RB W=0.69 L=65 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -100 -730 0 1 {name=l1 lab=VREF}
 C {devices/lab_pin.sym} -100 -670 0 1 {name=l2 lab=NB}
 C {devices/lab_pin.sym} -120 -700 0 0 {name=l3 lab=VSS}
-T {23 kohm sets 14 uA at tt} -40 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -120 -550 0 0 {name=MB W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {about 31 kohm sets 10 uA at tt} -40 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -120 -550 0 0 {name=MB W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -100 -580 0 1 {name=l4 lab=NB}
 C {devices/lab_pin.sym} -100 -520 0 1 {name=l5 lab=VSS}
 C {devices/lab_pin.sym} -140 -550 0 0 {name=l6 lab=NB}

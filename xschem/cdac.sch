@@ -24,41 +24,41 @@ draw. The drawn array brings independent units.} 200 -1160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -900 0 0 {name=C8 model=cap_mim_m3_1 W=2.68 L=2.68 MF=128 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -930 0 0 {name=l1 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 260 -870 0 0 {name=l2 sig_type=std_logic lab=BP8}
-T {128} 300 -912 0 0 0.2 0.2 {}
+T {128 Cu} 320 -912 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -900 0 0 {name=C7 model=cap_mim_m3_1 W=2.68 L=2.68 MF=64 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -930 0 0 {name=l3 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 440 -870 0 0 {name=l4 sig_type=std_logic lab=BP7}
-T {64} 480 -912 0 0 0.2 0.2 {}
+T {64 Cu} 500 -912 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -900 0 0 {name=C6 model=cap_mim_m3_1 W=2.68 L=2.68 MF=32 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -930 0 0 {name=l5 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 620 -870 0 0 {name=l6 sig_type=std_logic lab=BP6}
-T {32} 660 -912 0 0 0.2 0.2 {}
+T {32 Cu} 680 -912 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -900 0 0 {name=C5 model=cap_mim_m3_1 W=2.68 L=2.68 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -930 0 0 {name=l7 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 800 -870 0 0 {name=l8 sig_type=std_logic lab=BP5}
-T {16} 840 -912 0 0 0.2 0.2 {}
+T {16 Cu} 860 -912 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -900 0 0 {name=C4 model=cap_mim_m3_1 W=2.68 L=2.68 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -930 0 0 {name=l9 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 980 -870 0 0 {name=l10 sig_type=std_logic lab=BP4}
-T {8} 1020 -912 0 0 0.2 0.2 {}
+T {8 Cu} 1040 -912 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -900 0 0 {name=C3 model=cap_mim_m3_1 W=2.68 L=2.68 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -930 0 0 {name=l11 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 1160 -870 0 0 {name=l12 sig_type=std_logic lab=BP3}
-T {4} 1200 -912 0 0 0.2 0.2 {}
+T {4 Cu} 1220 -912 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -900 0 0 {name=C2 model=cap_mim_m3_1 W=2.68 L=2.68 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -930 0 0 {name=l13 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 1340 -870 0 0 {name=l14 sig_type=std_logic lab=BP2}
-T {2} 1380 -912 0 0 0.2 0.2 {}
+T {2 Cu} 1400 -912 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -900 0 0 {name=C1 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -930 0 0 {name=l15 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 1520 -870 0 0 {name=l16 sig_type=std_logic lab=BP1}
-T {1} 1560 -912 0 0 0.2 0.2 {}
+T {1 Cu} 1580 -912 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -900 0 0 {name=C0 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -930 0 0 {name=l17 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 1700 -870 0 0 {name=l18 sig_type=std_logic lab=BP0}
-T {1 term.} 1740 -912 0 0 0.2 0.2 {}
+T {1 Cu, terminating} 1760 -912 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -600 0 0 {name=CD model=cap_mim_m3_1 W=2.68 L=2.68 MF=256 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -630 0 0 {name=l19 sig_type=std_logic lab=TOPD}
 C {devices/lab_pin.sym} 260 -570 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {256, matches TOP} 300 -612 0 0 0.2 0.2 {}
-T {W=L=2.68 gives Cu 16.0 fF} 200 -500 0 0 0.25 0.25 {}
+T {256 Cu, matches TOP} 320 -612 0 0 0.2 0.2 {}
+T {W=L=2.68 gives Cu = 16.0 fF (13.3 to 19.1 fF over corners)} 200 -500 0 0 0.25 0.25 {}

@@ -5,6 +5,7 @@ Comparator block testbench
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/comparator.spice
+.include ../../build/netlist/bias.spice
 
 .param vdd  = 1.8
 .param vref = 1.024
@@ -18,9 +19,8 @@ vvdd   vdd   0  {vdd}
 vvref  vref  0  {vref}
 vfclk  fclk  0  {fclk}
 
-* NB stand-in: res_high_po from VREF into the diode nfet_01v8 W=4 L=1 (10 uA)
-xrb    vref  nb  0  sky130_fd_pr__res_high_po w=0.69 l=65
-xmb    nb    nb  0  0  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Tail reference
+xbias  vref  nb  vdd  0  bias
 cwnb   nb    0  20f
 
 * ---------------------------------------------------------------- comparator

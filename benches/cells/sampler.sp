@@ -72,7 +72,7 @@ rsrc    src    vin    1k
 rtap    tap    tapsw  {rtap}
 stap    tapsw  vb     sel  0  tapmux
 
-xsmp    vin  vb  top  topd  vcm  track  vdd  0  sampler
+xsmp    vin  vb  top  topd  vcm  track  0  vdd  0  sampler
 xsw8    vb  bp8  b8  vdd  0  dacsw  m=16
 xsw7    vb  bp7  b7  vdd  0  dacsw  m=8
 xsw6    vb  bp6  b6  vdd  0  dacsw  m=4

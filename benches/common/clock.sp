@@ -14,8 +14,7 @@ vref   vref_src  0  {vref}
 rref   vref_src  vref  1
 
 * ---------------------------------------------------------------- clock and controls
-* First rising edge at tstart; reset is released before it, so the
-* conversion clock 0 starts at the second edge.
+* First rising edge at tstart, after reset is released
 vclk   clk_src   0  pulse(0 {vdd} {tstart} {tedge} {tedge} {0.5 / fclk - tedge} {1 / fclk})
 rclk   clk_src   clk    50
 vrst   rst_src   0  pwl(0 0 {tstart / 2} 0 {tstart / 2 + tedge} {vdd})

@@ -18,6 +18,7 @@ xadc   vdd  0  vin  vref  clk  rst_n  en
 * Input through its source resistance
 rsrc   vin_src  vin  1k
 
-* Conversion clock 0 starts at the first clock edge
-.param t0={tstart}
+* Clock 0 of the first conversion starts two edges after the first one,
+* which begins the auto-zero phase
+.param t0={tstart+2/fclk}
 .param tconv={16/fclk}

@@ -52,11 +52,27 @@ module sar_ctrl_tb;
   // Strobe in the low half of each compare clock
   always @(negedge clk) begin
     if (strobe_en) begin
-      if (track) begin
-        $display("FAIL strobe while tracking at %0t", $time);
+      if (track || az) begin
+        $display("FAIL strobe while tracking or auto-zeroing at %0t", $time);
         failures++;
       end
       #2 dout = vin_held_mv > dac_mv();
+    end
+  end
+
+  // Auto-zero apart from track, with every bottom plate on VSS
+  always @(negedge clk) begin
+    if (rst_n && track && az) begin
+      $display("FAIL track and auto-zero together at %0t", $time);
+      failures++;
+    end
+    if (rst_n && az && bit_on != 9'h000) begin
+      $display("FAIL bottom plates off VSS during auto-zero at %0t", $time);
+      failures++;
+    end
+    if (rst_n && track && (bit_on != 9'h1ff || sel != 4'b0000)) begin
+      $display("FAIL plates or taps off the input during track at %0t", $time);
+      failures++;
     end
   end
 

@@ -43,6 +43,7 @@ and DAC errors at the code edges.
       dacsw x 9 ── BP[8:0]                                   │
                       │                                      │
    cdac 128..1 Cu + term Cu ── TOP ──┬── top-plate reset     │
+                                     │   (TRACK or AZ)       │
         dummy 256 Cu ───────── TOPD ─┘                       │
                                      │                       │
         comparator  pre1 ─ C1 ─ pre2 ─ C2 ─ StrongARM ─ SR ── DOUT
@@ -74,13 +75,18 @@ The ports of the top level are listed below.
 
 ## 4. Conversion timing
 
-A conversion takes 16 clocks. TRACK, AZ and all bottom plates on VIN hold
-for clocks 0 to 3, and TRACK and AZ fall together on the falling edge of
-clock 3, which is the sampling instant. Clocks 4 and 5 compare the input with
-112 mV and then with 224 mV or 56 mV, clocks 6 to 13 find the fine bits MSB
-first on the tap of the chosen range, and clock 14 loads D and asserts
-VALID. STROBE is formed inside the comparator as STROBE_EN and not CLK, so it
-fires once in the low half of every compare clock.
+A conversion takes 16 clocks. From clock 14 of the previous conversion to
+the falling edge of clock 15, AZ is high: both top plates are reset to VCM
+with every bottom plate on VSS, and the comparator stores its offsets while
+nothing moves. TRACK then connects every bottom plate to VIN for clocks 0 to
+3 with the top plates still reset, and falls on the falling edge of clock 3,
+which is the sampling instant. Clocks 4 and 5 compare the input with 112 mV
+and then with 224 mV or 56 mV, clocks 6 to 13 find the fine bits MSB first
+on the tap of the chosen range, and clock 14 loads D and asserts VALID.
+STROBE is formed inside the comparator as STROBE_EN and not CLK, so it fires
+once in the low half of every compare clock. A start from reset begins with
+the auto-zero phase, so the first word appears 17 clocks after the first
+clock edge with EN high.
 
 ## 5. Results
 
