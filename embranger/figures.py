@@ -48,7 +48,7 @@ class Conversion:
 
 
 # ---------------------------------------------------------------- table
-def read_table(path):
+def read_table(path, required=COLUMNS):
     """Columns of a wrdata table by name."""
     path = Path(path)
     if not path.is_file():
@@ -57,7 +57,7 @@ def read_table(path):
     if not lines:
         raise FigureError(f"{path}: empty table")
     header = [name.lower() for name in lines[0]]
-    if missing := [name for name in COLUMNS if name not in header]:
+    if missing := [name for name in ("time", *required) if name not in header]:
         raise FigureError(f"{path}: no column {', '.join(missing)} in header {' '.join(header)}")
     columns = {name: [] for name in header}
     for number, row in enumerate(lines[1:], start=2):
@@ -77,7 +77,7 @@ def read_table(path):
     return columns
 
 
-def _crossings(time, values, level, rising):
+def crossings(time, values, level, rising):
     """Times at which values cross level, by linear interpolation."""
     found = []
     for index in range(1, len(values)):
@@ -88,7 +88,7 @@ def _crossings(time, values, level, rising):
     return found
 
 
-def _value_at(time, values, moment):
+def value_at(time, values, moment):
     for index in range(1, len(time)):
         if time[index] >= moment:
             share = (moment - time[index - 1]) / (time[index] - time[index - 1])
@@ -101,9 +101,9 @@ def conversions(columns, vdd):
     if not vdd > 0:
         raise FigureError(f"supply {vdd!r} V is not positive")
     time, level = columns["time"], vdd / 2
-    rises = _crossings(time, columns["valid"], level, True)
-    falls = _crossings(time, columns["valid"], level, False)
-    samples = _crossings(time, columns["track"], level, False)
+    rises = crossings(time, columns["valid"], level, True)
+    falls = crossings(time, columns["valid"], level, False)
+    samples = crossings(time, columns["track"], level, False)
     found = []
     for rise in rises:
         fall = next((moment for moment in falls if moment > rise), None)
@@ -113,8 +113,8 @@ def conversions(columns, vdd):
         middle = (rise + fall) / 2
         word = 0
         for name in WORD_COLUMNS:
-            word = word << 1 | (_value_at(time, columns[name], middle) > level)
-        found.append(Conversion(_value_at(time, columns["vin"], sample) * 1e3, word))
+            word = word << 1 | (value_at(time, columns[name], middle) > level)
+        found.append(Conversion(value_at(time, columns["vin"], sample) * 1e3, word))
     return found
 
 

@@ -1,0 +1,37 @@
+Converter waveforms of one conversion
+* ============================================================================
+* wave.sp  Strobe, track and reset order over one conversion
+* ============================================================================
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include common/converter.sp
+
+* ---------------------------------------------------------------- supply
+vdd    vdd  0  {vdd}
+
+* ---------------------------------------------------------------- input
+vsrc   vin_src  0  150m
+
+* ---------------------------------------------------------------- run
+.tran 0.5n {t0 + tconv + 2 / fclk}
+
+.control
+run
+linearize clk xadc.track xadc.az xadc.xcore.xcmp.strobe xadc.xcore.xsmp.rstg
++ xadc.xcore.xsmp.bn xadc.dout xadc.xcore.vb xadc.xcore.top xadc.xcore.topd
++ valid
+let track  = xadc.track
+let az     = xadc.az
+let strobe = xadc.xcore.xcmp.strobe
+let reset  = xadc.xcore.xsmp.rstg
+let gate   = xadc.xcore.xsmp.bn
+let dout   = xadc.dout
+let vb     = xadc.xcore.vb
+let top    = xadc.xcore.top
+let topd   = xadc.xcore.topd
+set wr_singlescale
+set wr_vecnames
+wrdata wave.dat clk track az strobe reset gate dout vb top topd valid
+.endc
+
+.end
