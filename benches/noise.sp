@@ -5,6 +5,8 @@ Comparator noise testbench
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/comparator.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/cdac.spice
 
 .param vdd   = 1.8
 .param vref  = 1.024
@@ -14,10 +16,11 @@ Comparator noise testbench
 .param tr    = 0.2n
 .param vstep = 0.5m
 
-* Values for the noise sums: each input's sampled capacitance (CDAC side and
-* wire), the sides of the cell's C1 and C2, and the stage-1 excess noise
-* factor that the kit's model shows in .noise at 85 C.
-.param ctop    = 4.1p
+* Values for the noise sums: the wire load on each input, the sides of the
+* cell's C1 and C2, and the stage-1 excess noise factor that the kit's
+* model shows in .noise at 85 C. The sampled capacitance is the CDAC's own
+* at the corner plus the wire.
+.param cwire   = 100f
 .param c1_side = 31.5
 .param c2_side = 12.1
 .param gamma   = 1.65
@@ -27,9 +30,8 @@ vvdd   vdd   0  {vdd}
 vvref  vref  0  {vref}
 vfclk  fclk  0  {fclk}
 
-* NB stand-in: res_high_po from VREF into the diode nfet_01v8 W=4 L=1 (10 uA)
-xrb    vref  nb  0  sky130_fd_pr__res_high_po w=0.69 l=65
-xmb    nb    nb  0  0  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Tail reference
+xbias  vref  nb  vdd  0  bias
 cwnb   nb    0  20f
 
 * ---------------------------------------------------------------- comparator
@@ -59,25 +61,30 @@ rhx2n  xcmp.x2n  xcmp.vr   1G  noisy=0
 rhx3p  xcmp.x3p  xcmp.vr   1G  noisy=0
 rhx3n  xcmp.x3n  xcmp.vr   1G  noisy=0
 
-* Reference capacitors give the corner's C1 and C2, and two sources carry
-* the values above into the control block
+* Reference capacitors give the corner's C1, C2 and CDAC top plate, and
+* sources carry the values above into the control block
+xcdref  ctref  ctdref  0 0 0 0 0 0 0 0 0  0  cdac
+vctref  ctref  0  dc 0 ac 1
+vctdref ctdref 0  dc 0
 xc1ref  c1ref  0  sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
 xc2ref  c2ref  0  sky130_fd_pr__cap_mim_m3_1 w={c2_side} l={c2_side}
 vc1ref  c1ref  0  dc 0 ac 1
 vc2ref  c2ref  0  dc 0 ac 1
-vctop   par_ctop   0  {ctop*1e12}
+vcwire  par_cwire  0  {cwire*1e12}
 vgamma  par_gamma  0  {gamma}
 
 * ---------------------------------------------------------------- timing
-* Everything is low at t = 0, so that .noise sees AZ and STROBE off. AZ and
+* The DC values put .noise in a compare clock's high half: STROBE_EN and
+* CLK high, so that STROBE, AZ and the equalizer are off. Everything is low
+* at t = 0 of the transient. AZ and
 * TRACK are high from the start to the sampling instant, clock 4 compares
 * zero, clock 5 a positive and clock 6 a negative step, each settled from
 * the equalized state as in a conversion.
-vclk     clk        0  pulse(0 {vdd} 0 {tr} {tr} {tc/2-tr} {tc})
+vclk     clk        0  dc {vdd} pulse(0 {vdd} 0 {tr} {tr} {tc/2-tr} {tc})
 vaz      az         0  pulse(0 {vdd} 0.1n {tr} {tr} {3.5*tc+td-0.1n-tr} {16*tc})
 vtrack   track      0  pulse(0 {vdd} 0.1n {tr} {tr} {3.5*tc+td-0.1n-tr} {16*tc})
 vtrackn  track_n    0  pulse({vdd} 0 0.1n {tr} {tr} {3.5*tc+td-0.1n-tr} {16*tc})
-vsen     strobe_en  0  pulse(0 {vdd} {4*tc+td} {tr} {tr} {10*tc-tr} {16*tc})
+vsen     strobe_en  0  dc {vdd} pulse(0 {vdd} {4*tc+td} {tr} {tr} {10*tc-tr} {16*tc})
 vbn      bnsrc      0  dc 0.5 ac 1 pwl(
 + 0              0.5
 + {5*tc+td}      0.5             {5*tc+td+1n}   {0.5-vstep}
@@ -97,15 +104,17 @@ wrdata noise_density.txt onoise_spectrum
 op
 let stop = 7/v(fclk)
 set stop = "$&stop"
-let ctop = v(par_ctop)*1e-12
 let gamma = v(par_gamma)
-let ctop_pf = v(par_ctop)
-echo "ctop $&ctop" > noise_values.txt
-echo "gamma $&gamma" >> noise_values.txt
-echo "ctop_pf = $&ctop_pf"
+let cwire = v(par_cwire)*1e-12
+set cwire = "$&cwire"
+echo "gamma $&gamma" > noise_values.txt
 echo "gamma = $&gamma"
 
 ac lin 1 1e6 1e6
+let ctop = mag(i(vctref))/(2*pi*1e6) + $cwire
+let ctop_pf = ctop*1e12
+echo "ctop $&ctop" >> noise_values.txt
+echo "ctop_pf = $&ctop_pf"
 let c1 = mag(i(vc1ref))/(2*pi*1e6)
 let c2 = mag(i(vc2ref))/(2*pi*1e6)
 let c1_pf = c1*1e12

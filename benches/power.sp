@@ -27,19 +27,27 @@ xadc   vdd  0  vin  vref  clk  rst_n  en
 
 * ---------------------------------------------------------------- power
 * One whole cycle of 16 clocks from the first auto-zero phase, which follows
-* the start from reset
+* the start from reset. The window and the source levels reach the control
+* block through the sources below.
 .param tzero={tstart}
 .param tconv={16/fclk}
 .tran 0.5n {tzero + tconv + 2 / fclk}
 
-.meas tran ivdd  avg i(vdd)  from={tzero} to={tzero + tconv}
-.meas tran iref  avg i(vref) from={tzero} to={tzero + tconv}
-.meas tran vdd_uw   param='-ivdd * vdd * 1e6'
-.meas tran vref_uw  param='-iref * vref * 1e6'
-.meas tran total_uw param='vdd_uw + vref_uw'
+vwin0  p_from  0  {tzero}
+vwin1  p_to    0  {tzero + tconv}
 
 .control
 run
+let from  = v(p_from)[0]
+let to    = v(p_to)[0]
+meas tran ivdd avg i(vdd)  from=$&from to=$&to
+meas tran iref avg i(vref) from=$&from to=$&to
+let vdd_uw   = -ivdd * v(vdd)[0] * 1e6
+let vref_uw  = -iref * v(vref_src)[0] * 1e6
+let total_uw = vdd_uw + vref_uw
+echo "vdd_uw = $&vdd_uw"
+echo "vref_uw = $&vref_uw"
+echo "total_uw = $&total_uw"
 linearize vin_src xadc.track valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 let vin   = vin_src
 let track = xadc.track
