@@ -26,6 +26,7 @@ build: netlist rtl synth
 # xschem comments out the top cell's .subckt lines; they are restored so
 # that plain ngspice decks can instantiate the cell.
 netlist: $(NETLISTS)
+	$(PYTHON) tools/check_net_names.py $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem

@@ -58,6 +58,24 @@ fix. The notes are grouped by block.
    4/1 diode fed through a 0.69/65 res_high_po, and the comparator testbench
    uses the bias cell itself.
 
+1.9 Auto-zero switches too small for the shorter auto-zero phase
+   Once auto-zero became its own phase of 1.5 clocks, the 0.42/0.84 um
+   switches that reset the 2 pF storage capacitors left several millivolts
+   of the previous conversion on the stored nodes at ss_cold. Eight
+   conversions of 40 mV drifted from code 160 to 158 with a quiet supply.
+   Fix: switches four times wider, which settle C1 in the phase; the same
+   run then spread by one code.
+
+1.10 First compare after sampling overloaded
+   At ss_cold, 111 mV converted in range 2. The bottom-plate gate's charge
+   moves the floating VB by about 30 mV at the sampling instant, which
+   drove the second stage into saturation, and nothing equalized the stages
+   before the first STROBE, because the equalizer followed STROBE alone.
+   The latch input still read +58 mV at STROBE for a -0.9 mV input. Fix:
+   the equalizer is also on while STROBE_EN and AZ are both low, and it
+   releases 4.7 ns after the rising edge of clock 4 as in every compare.
+   The same input then converts in range 1.
+
 2. Sampler, bit switches and DAC
 ================================
 
@@ -85,7 +103,21 @@ fix. The notes are grouped by block.
    About +-40 uV came from reltol = 1e-4 and vntol = 1e-7. Fix: vntol =
    1e-8, abstol = 1e-14 and chgtol = 1e-17 in the sampler testbench.
 
-2.6 Bit 7 trial slower than planned
+2.6 Internal nets named as ports
+   The sampler's buffered TRACK net was named track beside the port TRACK.
+   ngspice does not tell case, so the buffer's output was tied to its own
+   input and the bridge drove the reset driver directly. Fix: internal nets
+   track_buf and az_buf, and a check of every netlist for such pairs.
+
+2.7 Input step stored as offset
+   A 0 to 200 mV step 10 ns before clock 3 converted 9.5 mV high. With
+   auto-zero released at the sampling instant it still converted 4.5 mV
+   high, because the stored offset lags the top plate by about 15 ns while
+   the plate still settles from the step. Fix: auto-zero became a phase of
+   its own with every bottom plate on VSS, ahead of track, and the top-plate
+   reset widened from 8 to 24 um. The step now converts within 0.5 LSB.
+
+2.8 Bit 7 trial slower than planned
    After code 224, BP8 stays on a soft VB while BP7 and BP6 drop, so the
    effective load is about 67 Cu against 48 Cu for the bit 6 trial. With a
    2 kohm tap it settles in 18.3 ns at ss_cold. Not fixed in the cell; the
@@ -128,7 +160,13 @@ fix. The notes are grouped by block.
    Fix: the offset comes from one ``.meas ... param=`` line, and the deck
    has no control block.
 
-4.2 Figures printed under the testbench's name
+4.2 Transient run twice
+   A deck with ``.meas`` cards and a control block that runs the transient
+   simulated it twice, and the second pass failed its measures. Fix: a deck
+   measures either in cards with no control block (offset) or in its
+   control block only (power).
+
+4.3 Figures printed under the testbench's name
    Figures printed as ``bench.name = value`` were not read; signoff takes
    the bare name and adds the testbench's. Fix: every deck and script
    prints bare names.
