@@ -134,7 +134,13 @@ name, unless it says otherwise.
      - psr.
    * - C4
      - Supply edges reach TOP through the gates and wells of the DAC and
-       tap switches on VB, while TOPD's units go straight to VSS.
-     - Open
-     - PSR_C4_FIX
-     - psr.
+       tap switches on VB, while TOPD's units go straight to VSS. An edge
+       just before the strobe of a late fine bit was expected to flip it
+       and spread the eight conversions by more than 2 LSB.
+     - Not seen
+     - None yet. The coupling is real but small: at ss_cold the square wave
+       turned one conversion's code 159 into 158, and the eight words spread
+       by 2 LSB with it and by 1 LSB without it (a run of the same bench with
+       a quiet supply). At tt and ff_hot they spread by 1 LSB.
+     - psr at every corner, with edges 0.8 to 4.6 ns before the strobes of
+       clocks 11 to 13 (C3).

@@ -90,14 +90,56 @@ clock edge with EN high.
 
 ## 5. Results
 
-Each figure below names the bench and corner that made it and whether it
-comes from the schematic, an extracted layout or the model. No block is
-drawn yet, so every transistor figure is from the schematics with estimated
-wire loads.
+Each figure below names the testbench and the corners that made it, and
+whether it comes from the schematic, an extracted layout or the model. No
+block is drawn yet, so every transistor figure is from the schematics with
+estimated wire loads, and no row is judged on the model yet. The corners are
+tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high)
+and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). The figures come
+from `signoff run signoff/embranger.toml` (RESULTS_RUN); the worst corner is
+given.
 
 RESULTS_TABLE
 
-## 6. Use
+The stretch rows at 2 MS/s (32 MHz clock, ss_cold) are printed on every run
+and gate nothing. With the 1 MS/s sizing they are expected to miss, as the
+preamplifier and VB do not settle in a 15.6 ns half clock.
+
+## 6. Verification
+
+The benches are plain ngspice decks in `benches/`. The whole-converter
+benches (convert, boundary_56, boundary_112, boundary_224, psr, az_step,
+wave) run `spice/embranger.spice` with the control in d_cosim. VIN is driven
+through 1 kohm with 1 ns edges, CLK, RST_N and EN through 50 ohm with 0.5 ns
+edges, and VREF through 1 ohm. The word figures are made from the simulated
+VALID, D and TRACK waveforms by `embranger/figures.py`, and the timing
+figures of the wave bench by `embranger/timing.py`.
+
+The power bench runs `spice/embranger_gates.spice`, in which the control is
+the Yosys netlist of `rtl/sar_ctrl.sv` on sky130_fd_sc_hd cells at
+transistor level on VDD, over one whole cycle of 16 clocks at tt. The offset
+bench runs the converter core with its control levels from bench sources:
+after auto-zero and track of a 1.024 V input, the VREF tap carries a
+reference that rises by 0.1 mV a clock, and the first decision that flips
+gives the offset. The noise bench runs `.noise` on the comparator in a
+compare clock's high half, integrates the output noise to 1 GHz, refers it
+to the input with the gain reached at STROBE, and adds the noise frozen on
+the storage capacitors and the sampled kT/C of TOP and TOPD with the CDAC's
+own capacitance at the corner. Its figure is an estimate, since ngspice has
+no periodic noise analysis.
+
+A run of one conversion takes about 35 s of one core at tt (the convert
+bench, eight conversions, took 4 min 56 s of wall time beside other runs).
+The control's own testbench, `tests/logic/sar_ctrl_tb.sv`, converts ideal
+inputs in Icarus, ramps across the 112 mV and 224 mV thresholds with shifted
+taps, and checks that auto-zero, track and strobes never overlap.
+
+Not run yet: the crossings of the corners (slow and cold at high supply,
+fast and hot at low supply, passives against transistors) for every block;
+the comparator's bench ran at four of them, the ladder's at ff_hot with
+1.7 V. Mismatch is simulated only in the offset bench.
+
+## 7. Use
 
 The tools come with the machine: ngspice 45 with d_cosim and Icarus, xschem,
 Yosys, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's
@@ -114,7 +156,7 @@ the netlists, the Icarus image of the control and its synthesised netlist,
 runs the Python tests and the control's testbench, prints `signoff/pending`,
 and runs `signoff run` on each configuration in `signoff/`.
 
-## 7. Contents
+## 8. Contents
 
 The project is laid out as below.
 
