@@ -96,14 +96,43 @@ block is drawn yet, so every transistor figure is from the schematics with
 estimated wire loads, and no row is judged on the model yet. The corners are
 tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high)
 and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). The figures come
-from `signoff run signoff/embranger.toml` (RESULTS_RUN); the worst corner is
-given.
+from one `signoff run signoff/embranger.toml` in a clean clone on 2026-12-20,
+whose spec check took 21 minutes on 8 cores. The rows of the specification
+and the project's own rows are listed below, with the worst figure over the
+corners that each row names.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Worst at | Testbench | Source |
+|-----|-------|--------|----------|-----------|--------|
+| function_tt (eight DC inputs) | at most 2 LSB | 0.4 LSB | tt | convert | schematic |
+| function (the same, every corner) | at most 2 LSB | 0.9 LSB | ss_cold | convert | schematic |
+| boundary_56mV | at most 2 LSB | 0.75 LSB | tt, ss_cold | boundary_56 | schematic |
+| boundary_112mV | at most 2 LSB | 0.75 LSB | tt, ss_cold | boundary_112 | schematic |
+| boundary_224mV | at most 2 LSB | 0.125 LSB | every corner | boundary_224 | schematic |
+| monotonic_56mV | at least 0 mV | 1.625 mV | tt, ss_cold | boundary_56 | schematic |
+| monotonic_112mV | at least 0 mV | 1.25 mV | tt, ss_cold | boundary_112 | schematic |
+| monotonic_224mV | at least 0 mV | 2.5 mV | every corner | boundary_224 | schematic |
+| offset, mean plus 3 sigma | within 1.5 mV | 0.65 mV | tt, 30 samples | offset | schematic, not yet the extracted layout |
+| psr, spread of eight words | at most 2 LSB | 2 LSB | ss_cold | psr | schematic |
+| noise at 85 C | below 100 uV rms | 88.1 uV rms | ff_hot | noise | schematic, .noise estimate |
+| power, VDD and VREF | below 500 uW | 375.1 uW | tt | power | schematic and synthesised control |
+| input_step_before_sampling | at most 2 LSB | 1.5 LSB | ss_cold | az_step | schematic |
+| strobe_low_half_only | 0 | 0 | every corner | wave | schematic |
+| strobe_every_compare | 10 | 10 | every corner | wave | schematic |
+| sampling_order | at least 0.3 ns | 1.0 ns | ff_hot | wave | schematic |
+| agreement, model against transistors | at most 2 LSB | not measured | | | no model yet |
+
+The power splits into 232.4 uW from VDD and 142.7 uW from VREF, which
+carries the ladder's 128 uA and the bias cell's 10 uA. The noise estimate at ff_hot is 62 uV of
+decision noise, 34 uV frozen on the storage capacitors and 53 uV of sampled
+kT/C on 3.5 pF a side. The rows of the logic bench and the OpenROAD flow are
+not measured yet and stand in `signoff/pending` with the parts not built.
 
 The stretch rows at 2 MS/s (32 MHz clock, ss_cold) are printed on every run
 and gate nothing. With the 1 MS/s sizing they are expected to miss, as the
-preamplifier and VB do not settle in a 15.6 ns half clock.
+preamplifier and VB do not settle in a 15.6 ns half clock, and they do: the
+same run gave 3.7 LSB for the eight DC inputs, 3, 2.5 and 1.875 LSB at the
+three thresholds, steps of -0.5 and -5.5 mV at 112 and 224 mV, 1.66 mV of
+offset, a spread of 7 LSB, 138 uV of noise and 337 uW.
 
 ## 6. Verification
 
@@ -134,6 +163,12 @@ The control's own testbench, `tests/logic/sar_ctrl_tb.sv`, converts ideal
 inputs in Icarus, ramps across the 112 mV and 224 mV thresholds with shifted
 taps, and checks that auto-zero, track and strobes never overlap.
 
+The block testbenches in `benches/cells/` (cell_comparator, cell_sampler,
+cell_ladder) are run by hand with `signoff sim` and no row judges them. The
+sampler's testbench stands in the ladder by the tap's resistance and an
+ideal switch; the whole-converter testbenches have no ideal element between
+blocks.
+
 Not run yet: the crossings of the corners (slow and cold at high supply,
 fast and hot at low supply, passives against transistors) for every block;
 the comparator's bench ran at four of them, the ladder's at ff_hot with
@@ -150,7 +185,8 @@ that ends `SIGNOFF OPEN` has every miss on the list in `signoff/pending`.
     make convert    # a handful of DC inputs on transistors at tt
     make check      # build, tests, and signoff run on every configuration
 
-`make convert` prints each input with its word and reconstruction. `make
+`make convert` runs the demo testbench through `signoff sim` and prints
+each input with its word and reconstruction. `make
 check` is what CI runs (`.ci/run` installs what it uses first); it builds
 the netlists, the Icarus image of the control and its synthesised netlist,
 runs the Python tests and the control's testbench, prints `signoff/pending`,
@@ -166,9 +202,9 @@ The project is laid out as below.
 | spice/ | top level, and its variant with the synthesised control |
 | rtl/ | conversion control and its d_cosim wrapper |
 | benches/ | ngspice decks, one for each figure, and block benches in benches/cells/ |
-| embranger/ | reconstruction, bench figures and the noise sum |
+| embranger/ | reconstruction, word and timing figures, and the noise sum |
 | flow/ | synthesis script for the control |
-| tools/ | synthesised netlist to SPICE |
-| tests/ | pytest tests, the control's testbench, test cases |
+| tools/ | synthesised netlist to SPICE, net-name check, datasheet plot |
+| tests/ | pytest tests and the control's testbench |
 | signoff/ | configuration, locked limits and the open items |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures, datasheet plot |
