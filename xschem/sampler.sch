@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 1480 -1010 0 1 {name=l13 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 1480 -1070 0 1 {name=l14 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 1440 -1040 0 0 {name=l15 sig_type=std_logic lab=rstg}
 C {devices/lab_pin.sym} 1480 -1040 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {lvt W=8, 1.7k at ss, even split} 1610 -1052 0 0 0.2 0.2 {}
+T {lvt W=24, top follows the input in track} 1610 -1052 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 -860 0 0 {name=MRD W=24 L=0.35 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -830 0 1 {name=l17 sig_type=std_logic lab=TOPD}
 C {devices/lab_pin.sym} 1480 -890 0 1 {name=l18 sig_type=std_logic lab=VCM}
@@ -172,4 +172,7 @@ C {devices/lab_pin.sym} 2580 -1300 0 0 {name=laz25 sig_type=std_logic lab=az_buf
 C {devices/lab_pin.sym} 2620 -1330 0 0 {name=laz26 sig_type=std_logic lab=rstg}
 C {devices/lab_pin.sym} 2620 -1270 0 0 {name=laz27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2620 -1300 0 0 {name=laz28 sig_type=std_logic lab=VSS}
-T {series pair doubled for the same edge} 2460 -1350 0 0 0.2 0.2 {}
+T {series pair doubled for the same edge} 2460 -1350 0 0 0.2 0.2 {}T {AZ buffer, 1/0.5 input like TRACK} 2340 -1660 0 0 0.2 0.2 {}
+T {6/3 drives the NOR inputs} 2460 -1530 0 0 0.2 0.2 {}
+T {TRACK leg of the NOR} 2460 -1430 0 0 0.2 0.2 {}
+T {AZ pull-down, as MN3} 2660 -1330 0 0 0.2 0.2 {}
