@@ -151,6 +151,15 @@ def spread_lsb(found, range_index=0):
 
 
 # ---------------------------------------------------------------- command
+def supply_volts(given):
+    """The logic supply: given on the command line, else SIGNOFF_VDD."""
+    try:
+        return given if given is not None else float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("error: no supply given (--vdd or SIGNOFF_VDD)", file=sys.stderr)
+        return None
+
+
 def _report(found):
     for number, one in enumerate(found, start=1):
         print(f"conversion {number}: input {one.vin_mv:9.3f} mV   word {one.word >> 8:02b} {one.code:08b}   "
@@ -164,10 +173,7 @@ def main(argv=None):
     parser.add_argument("--count", type=int, required=True, help="conversions that the bench makes")
     parser.add_argument("--vdd", type=float, default=None, help="logic supply in V (default: SIGNOFF_VDD)")
     args = parser.parse_args(argv)
-    try:
-        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("error: no supply given (--vdd or SIGNOFF_VDD)", file=sys.stderr)
+    if (vdd := supply_volts(args.vdd)) is None:
         return 2
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.table
     try:

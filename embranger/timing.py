@@ -16,7 +16,7 @@ import os
 import sys
 from pathlib import Path
 
-from embranger.figures import FigureError, crossings, read_table, value_at
+from embranger.figures import FigureError, crossings, read_table, supply_volts, value_at
 
 COLUMNS = ("clk", "track", "strobe", "reset", "gate")
 
@@ -52,10 +52,7 @@ def main(argv=None):
     parser.add_argument("table", help="wrdata table, relative to SIGNOFF_DIR when that is set")
     parser.add_argument("--vdd", type=float, default=None, help="logic supply in V (default: SIGNOFF_VDD)")
     args = parser.parse_args(argv)
-    try:
-        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("error: no supply given (--vdd or SIGNOFF_VDD)", file=sys.stderr)
+    if (vdd := supply_volts(args.vdd)) is None:
         return 2
     try:
         if not vdd > 0:
