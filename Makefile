@@ -65,10 +65,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 logic: $(RTL) tests/logic/sar_ctrl_tb.sv
-	@mkdir -p build/logic
-	iverilog -g2012 -o build/logic/sar_ctrl_tb.vvp $(RTL) tests/logic/sar_ctrl_tb.sv
-	vvp -n build/logic/sar_ctrl_tb.vvp | tee build/logic/sar_ctrl_tb.log
-	@grep -q " 0 failed" build/logic/sar_ctrl_tb.log
+	bash tests/logic/run.sh
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do \

@@ -104,9 +104,10 @@ name, unless it says otherwise.
      - Serious
      - The control holds the fine code to at least 112 in ranges 1 and 2
        and 56 in range 3, and to at most 223 in ranges 0 to 2.
-     - tests/logic/sar_ctrl_tb.sv ramps across 112 and 224 mV in 0.1 mV
-       steps with shifted taps; it fails without the limits. Not run on
-       transistors with mismatch.
+     - control (row control_words_and_thresholds): tests/logic/sar_ctrl_tb.sv
+       ramps across 112 and 224 mV in 0.1 mV steps with shifted taps, and
+       fails twice without the limits. Not run on transistors with
+       mismatch.
    * - C2
      - An input step just before AZ ended was stored as comparator offset,
        since AZ ended while the input still moved the top plate. A 0 to

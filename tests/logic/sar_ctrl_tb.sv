@@ -165,6 +165,7 @@ module sar_ctrl_tb;
     tap_error_mv[2] = 0.0;
 
     $display("%0d passed, %0d failed", checks - failures, failures);
+    $display("failures = %0d", failures);
     $finish;
   end
 

@@ -119,6 +119,7 @@ corners that each row names.
 | strobe_low_half_only | 0 | 0 | every corner | wave | schematic |
 | strobe_every_compare | 10 | 10 | every corner | wave | schematic |
 | sampling_order | at least 0.3 ns | 1.0 ns | ff_hot | wave | schematic |
+| control_words_and_thresholds | 0 | 0 | no corner | control | RTL in Icarus |
 | agreement, model against transistors | at most 2 LSB | not measured | | | no model yet |
 
 The power splits into 232.4 uW from VDD and 142.7 uW from VREF, which
@@ -159,9 +160,10 @@ no periodic noise analysis.
 
 A run of one conversion takes about 35 s of one core at tt (the convert
 bench, eight conversions, took 4 min 56 s of wall time beside other runs).
-The control's own testbench, `tests/logic/sar_ctrl_tb.sv`, converts ideal
-inputs in Icarus, ramps across the 112 mV and 224 mV thresholds with shifted
-taps, and checks that auto-zero, track and strobes never overlap.
+The control's own testbench, `tests/logic/sar_ctrl_tb.sv` (bench control),
+converts ideal inputs in Icarus, ramps across the 112 mV and 224 mV
+thresholds with shifted taps, and checks that auto-zero, track and strobes
+never overlap.
 
 The block testbenches in `benches/cells/` (cell_comparator, cell_sampler,
 cell_ladder) are run by hand with `signoff sim` and no row judges them. The
