@@ -25,7 +25,7 @@ module sar_ctrl (
   localparam logic [3:0] FIRST_FINE   = 4'd6;
   localparam logic [3:0] LAST_FINE    = 4'd13;
   localparam logic [3:0] LOAD_WORD    = 4'd14;
-  localparam logic [3:0] RETURN_TRACK = 4'd15;
+  localparam logic [3:0] LAST_CLOCK   = 4'd15;
 
   // Code 224 on the tap below a threshold
   localparam logic [7:0] THRESHOLD_CODE = 8'b1110_0000;
@@ -55,7 +55,7 @@ module sar_ctrl (
     if (!running) begin
       next_count   = LOAD_WORD;
       next_running = en;
-    end else if (count == RETURN_TRACK) begin
+    end else if (count == LAST_CLOCK) begin
       next_count   = 4'd0;
       next_running = en;
     end else begin
@@ -95,7 +95,7 @@ module sar_ctrl (
       zeroed  <= 1'b0;
     end else begin
       sampled <= running && count == LAST_TRACK;
-      zeroed  <= running && count == RETURN_TRACK;
+      zeroed  <= running && count == LAST_CLOCK;
     end
   end
 
