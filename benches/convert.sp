@@ -29,7 +29,6 @@ vsrc vin_src 0 pwl(
 .control
 run
 .include common/words.ctl
-wrdata words.dat vin track valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 .endc
 
 .end

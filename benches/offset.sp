@@ -4,13 +4,7 @@ Comparator offset after auto-zero, converter core as load
 * ============================================================================
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/netlist/sampler.spice
-.include ../build/netlist/dacsw.spice
-.include ../build/netlist/cdac.spice
-.include ../build/netlist/ladder.spice
-.include ../build/netlist/bias.spice
-.include ../build/netlist/comparator.spice
-.include ../spice/embranger.spice
+.include common/cells.sp
 
 * ---------------------------------------------------------------- settings
 .param vdd=1.8

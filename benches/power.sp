@@ -4,13 +4,7 @@ Converter power at 1 MS/s with synthesised control
 * ============================================================================
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/netlist/sampler.spice
-.include ../build/netlist/dacsw.spice
-.include ../build/netlist/cdac.spice
-.include ../build/netlist/ladder.spice
-.include ../build/netlist/bias.spice
-.include ../build/netlist/comparator.spice
-.include ../spice/embranger.spice
+.include common/cells.sp
 .include ../spice/embranger_gates.spice
 .include ../build/synth/sar_ctrl.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -48,12 +42,7 @@ let total_uw = vdd_uw + vref_uw
 echo "vdd_uw = $&vdd_uw"
 echo "vref_uw = $&vref_uw"
 echo "total_uw = $&total_uw"
-linearize vin_src xadc.track valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-let vin   = vin_src
-let track = xadc.track
-set wr_singlescale
-set wr_vecnames
-wrdata words.dat vin track valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+.include common/words.ctl
 .endc
 
 .end

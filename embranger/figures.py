@@ -48,8 +48,8 @@ class Conversion:
 
 
 # ---------------------------------------------------------------- table
-def read_table(path, required=COLUMNS):
-    """Columns of a wrdata table by name."""
+def read_table(path, required=COLUMNS, scale="time"):
+    """Columns of a wrdata table by name, over a rising scale column."""
     path = Path(path)
     if not path.is_file():
         raise FigureError(f"{path}: no such table")
@@ -57,7 +57,7 @@ def read_table(path, required=COLUMNS):
     if not lines:
         raise FigureError(f"{path}: empty table")
     header = [name.lower() for name in lines[0]]
-    if missing := [name for name in ("time", *required) if name not in header]:
+    if missing := [name for name in (scale, *required) if name not in header]:
         raise FigureError(f"{path}: no column {', '.join(missing)} in header {' '.join(header)}")
     columns = {name: [] for name in header}
     for number, row in enumerate(lines[1:], start=2):
@@ -71,9 +71,9 @@ def read_table(path, required=COLUMNS):
             raise FigureError(f"{path}:{number}: a value is not finite")
         for name, value in zip(header, values):
             columns[name].append(value)
-    time = columns["time"]
-    if len(time) < 2 or any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise FigureError(f"{path}: time does not rise through the table")
+    steps = columns[scale]
+    if len(steps) < 2 or any(later <= earlier for earlier, later in zip(steps, steps[1:])):
+        raise FigureError(f"{path}: {scale} does not rise through the table")
     return columns
 
 

@@ -25,6 +25,8 @@ import os
 import sys
 from pathlib import Path
 
+from embranger.figures import FigureError, read_table
+
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 F_MAX = 1e9
@@ -50,25 +52,12 @@ def _number(text, where):
 
 
 def read_density(path):
-    """Frequencies and noise densities of a wrdata table."""
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise NoiseError(f"{path}: empty file")
-    if lines[0][0].lower() == "frequency":
-        lines = lines[1:]
-    frequency, density = [], []
-    for number, row in enumerate(lines, start=1):
-        if len(row) != 2:
-            raise NoiseError(f"{path}: row {number} has {len(row)} columns, not 2")
-        frequency.append(_number(row[0], f"{path}: row {number}"))
-        density.append(_number(row[1], f"{path}: row {number}"))
-    if len(frequency) < 2:
-        raise NoiseError(f"{path}: fewer than two frequencies")
-    if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
-        raise NoiseError(f"{path}: frequency does not rise through the table")
+    """Frequencies and noise densities of the wrdata table."""
+    try:
+        columns = read_table(path, ("onoise_spectrum",), scale="frequency")
+    except FigureError as error:
+        raise NoiseError(str(error)) from None
+    frequency, density = columns["frequency"], columns["onoise_spectrum"]
     if frequency[0] <= 0 or any(value < 0 for value in density):
         raise NoiseError(f"{path}: a frequency or density is negative")
     return frequency, density

@@ -139,7 +139,7 @@ def test_command_prints_each_part(tmp_path, monkeypatch, capsys):
 def test_missing_density_file_fails(tmp_path, capsys):
     write_values(tmp_path)
     assert noise.main(["--dir", str(tmp_path), "--temp", "85"]) == 1
-    assert "no such file" in capsys.readouterr().err
+    assert "no such table" in capsys.readouterr().err
 
 
 def test_empty_density_file_fails(tmp_path):

@@ -2,13 +2,7 @@
 * converter.sp  Whole converter with its bench clock and loads
 * ============================================================================
 
-.include ../../build/netlist/sampler.spice
-.include ../../build/netlist/dacsw.spice
-.include ../../build/netlist/cdac.spice
-.include ../../build/netlist/ladder.spice
-.include ../../build/netlist/bias.spice
-.include ../../build/netlist/comparator.spice
-.include ../../spice/embranger.spice
+.include cells.sp
 .include clock.sp
 .include word_loads.sp
 
