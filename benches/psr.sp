@@ -7,13 +7,14 @@ Converter supply rejection at 40 mV
 .include common/converter.sp
 
 * ---------------------------------------------------------------- supply
-* 50 mV peak to peak at 3.3 MHz with 2 ns edges. The first edge starts
-* 20 ns after clock 0, so that in five of the eight conversions an edge
-* ends 0.8 to 4.6 ns before the strobe of clock 11, 12 or 13, where the
-* fine bits are smallest.
+* 50 mV peak to peak at 3.3 MHz with 2 ns edges, the first edge starting
+* tphase after clock 0. At 64 ns a falling edge ends 1.25 ns before the
+* sampling instant of the first conversion, and a rising edge 1.75 ns
+* before that of the sixth.
+.param tphase=64n
 .param fripple=3.3e6
 .param tripple={1/fripple}
-vdd    vdd  0  pulse({vdd - 25m} {vdd + 25m} {t0 + 20n} 2n 2n {tripple / 2 - 2n} {tripple})
+vdd    vdd  0  pulse({vdd - 25m} {vdd + 25m} {t0 + tphase} 2n 2n {tripple / 2 - 2n} {tripple})
 
 * ---------------------------------------------------------------- inputs
 vsrc vin_src 0 40m

@@ -19,33 +19,34 @@ C {devices/iopin.sym} -40 -740 0 0 {name=p9 lab=BP2}
 C {devices/iopin.sym} -40 -700 0 0 {name=p10 lab=BP1}
 C {devices/iopin.sym} -40 -660 0 0 {name=p11 lab=BP0}
 C {devices/iopin.sym} -40 -620 0 0 {name=p12 lab=VSS}
-T {Each weight is one instance with MF copies, so its units share one mismatch
-draw. The drawn array brings independent units.} 200 -1160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -900 0 0 {name=C8 model=cap_mim_m3_1 W=2.68 L=2.68 MF=128 spiceprefix=X}
+T {Every unit of a weight is its own instance, so each draws its own
+mismatch and a weight averages its units as the drawn array does.
+The dummy array only loads TOPD and keeps one instance.} 200 -1160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -900 0 0 {name=C8[127:0] model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -930 0 0 {name=l1 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 260 -870 0 0 {name=l2 sig_type=std_logic lab=BP8}
 T {128 Cu} 320 -912 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -900 0 0 {name=C7 model=cap_mim_m3_1 W=2.68 L=2.68 MF=64 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -900 0 0 {name=C7[63:0] model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -930 0 0 {name=l3 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 440 -870 0 0 {name=l4 sig_type=std_logic lab=BP7}
 T {64 Cu} 500 -912 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -900 0 0 {name=C6 model=cap_mim_m3_1 W=2.68 L=2.68 MF=32 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -900 0 0 {name=C6[31:0] model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -930 0 0 {name=l5 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 620 -870 0 0 {name=l6 sig_type=std_logic lab=BP6}
 T {32 Cu} 680 -912 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -900 0 0 {name=C5 model=cap_mim_m3_1 W=2.68 L=2.68 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -900 0 0 {name=C5[15:0] model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -930 0 0 {name=l7 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 800 -870 0 0 {name=l8 sig_type=std_logic lab=BP5}
 T {16 Cu} 860 -912 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -900 0 0 {name=C4 model=cap_mim_m3_1 W=2.68 L=2.68 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -900 0 0 {name=C4[7:0] model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -930 0 0 {name=l9 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 980 -870 0 0 {name=l10 sig_type=std_logic lab=BP4}
 T {8 Cu} 1040 -912 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -900 0 0 {name=C3 model=cap_mim_m3_1 W=2.68 L=2.68 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -900 0 0 {name=C3[3:0] model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -930 0 0 {name=l11 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 1160 -870 0 0 {name=l12 sig_type=std_logic lab=BP3}
 T {4 Cu} 1220 -912 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -900 0 0 {name=C2 model=cap_mim_m3_1 W=2.68 L=2.68 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -900 0 0 {name=C2[1:0] model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -930 0 0 {name=l13 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 1340 -870 0 0 {name=l14 sig_type=std_logic lab=BP2}
 T {2 Cu} 1400 -912 0 0 0.2 0.2 {}

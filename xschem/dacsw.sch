@@ -72,8 +72,8 @@ N 680 -690 680 -640 {lab=tgp}
 N 680 -665 730 -665 {lab=tgp}
 C {devices/lab_pin.sym} 730 -665 0 1 {name=l25 sig_type=std_logic lab=tgp}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -720 0 0 {name=MP4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 -750 0 1 {name=l26 sig_type=std_logic lab=VDD}
-N 980 -720 980 -750 {lab=VDD}
+C {devices/lab_pin.sym} 980 -750 0 1 {name=l26 sig_type=std_logic lab=vsw}
+N 980 -720 980 -750 {lab=vsw}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -610 0 0 {name=MN4 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -580 0 1 {name=l27 sig_type=std_logic lab=VSS}
 N 980 -610 980 -580 {lab=VSS}
@@ -139,11 +139,31 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 -540 0 0 {name=MTP W=4 L=0.35 nf=2 mult=
 C {devices/lab_pin.sym} 1480 -510 0 1 {name=l55 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1480 -570 0 1 {name=l56 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 1440 -540 0 0 {name=l57 sig_type=std_logic lab=tgp}
-C {devices/lab_pin.sym} 1480 -540 0 1 {name=l58 sig_type=std_logic lab=VDD}
-T {lvt for the VREF tap, nf=2} 1610 -552 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1480 -540 0 1 {name=l58 sig_type=std_logic lab=vsw}
+T {lvt for the VREF tap, nf=2, well on vsw} 1610 -552 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 -360 0 0 {name=MPD W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -390 0 1 {name=l59 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 1480 -330 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1440 -360 0 0 {name=l61 sig_type=std_logic lab=pdg}
 N 1480 -360 1480 -330 {lab=VSS}
 T {0.8k at ss into 128 fF} 1610 -372 0 0 0.2 0.2 {}
+T {Switch rail, filtered VDD} 1400 -1140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -1040 0 0 {name=MR1 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -1070 0 1 {name=lsw1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1480 -1010 0 1 {name=lsw2 sig_type=std_logic lab=rmid}
+C {devices/lab_pin.sym} 1440 -1040 0 0 {name=lsw3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 -1040 0 1 {name=lsw4 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -940 0 0 {name=MR2 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -970 0 1 {name=lsw5 sig_type=std_logic lab=rmid}
+C {devices/lab_pin.sym} 1480 -910 0 1 {name=lsw6 sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 1440 -940 0 0 {name=lsw7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 -940 0 1 {name=lsw8 sig_type=std_logic lab=vsw}
+T {two long pfets, 1.4M in all} 1610 -1052 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -1040 0 0 {name=CSW W=5 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 -1040 0 0 {name=lsw9 sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 1780 -1070 0 1 {name=lsw10 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 -1010 0 1 {name=lsw11 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 -1040 0 1 {name=lsw12 sig_type=std_logic lab=VSS}
+T {0.2 pF, 280 ns with MR1 and MR2} 1910 -1052 0 0 0.2 0.2 {}
+T {tgn and the well of MTP couple to VB in track. A rail of its own in
+every unit keeps the pair scaled with m.} 1400 -880 0 0 0.2 0.2 {}

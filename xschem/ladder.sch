@@ -67,56 +67,56 @@ C {sky130_fd_pr/res_high_po.sym} -800 -440 0 0 {name=R5 W=5.73 L=7.53 model=res_
 C {devices/lab_pin.sym} -800 -470 0 1 {name=l34 lab=r5}
 C {devices/lab_pin.sym} -800 -410 0 1 {name=l35 lab=T256}
 C {devices/lab_pin.sym} -820 -440 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -800 -360 0 0 {name=R4A W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} -800 -360 0 0 {name=R4A[2:0] W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -800 -390 0 1 {name=l37 lab=T256}
 C {devices/lab_pin.sym} -800 -330 0 1 {name=l38 lab=u4a}
 C {devices/lab_pin.sym} -820 -360 0 0 {name=l39 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -800 -280 0 0 {name=R4B W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} -800 -280 0 0 {name=R4B[2:0] W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -800 -310 0 1 {name=l40 lab=u4a}
 C {devices/lab_pin.sym} -800 -250 0 1 {name=l41 lab=u4b}
 C {devices/lab_pin.sym} -820 -280 0 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -800 -200 0 0 {name=R4C W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} -800 -200 0 0 {name=R4C[2:0] W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -800 -230 0 1 {name=l43 lab=u4b}
 C {devices/lab_pin.sym} -800 -170 0 1 {name=l44 lab=r3}
 C {devices/lab_pin.sym} -820 -200 0 0 {name=l45 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -800 -100 0 0 {name=R3A W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} -800 -100 0 0 {name=R3A[2:0] W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -800 -130 0 1 {name=l46 lab=r3}
 C {devices/lab_pin.sym} -800 -70 0 1 {name=l47 lab=u3a}
 C {devices/lab_pin.sym} -820 -100 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -800 -20 0 0 {name=R3B W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} -800 -20 0 0 {name=R3B[2:0] W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -800 -50 0 1 {name=l49 lab=u3a}
 C {devices/lab_pin.sym} -800 10 0 1 {name=l50 lab=u3b}
 C {devices/lab_pin.sym} -820 -20 0 0 {name=l51 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -800 60 0 0 {name=R3C W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} -800 60 0 0 {name=R3C[2:0] W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -800 30 0 1 {name=l52 lab=u3b}
 C {devices/lab_pin.sym} -800 90 0 1 {name=l53 lab=T128}
 C {devices/lab_pin.sym} -820 60 0 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -800 160 0 0 {name=R2A W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} -800 160 0 0 {name=R2A[2:0] W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -800 130 0 1 {name=l55 lab=T128}
 C {devices/lab_pin.sym} -800 190 0 1 {name=l56 lab=u2a}
 C {devices/lab_pin.sym} -820 160 0 0 {name=l57 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -800 240 0 0 {name=R2B W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} -800 240 0 0 {name=R2B[2:0] W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -800 210 0 1 {name=l58 lab=u2a}
 C {devices/lab_pin.sym} -800 270 0 1 {name=l59 lab=u2b}
 C {devices/lab_pin.sym} -820 240 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -800 320 0 0 {name=R2C W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} -800 320 0 0 {name=R2C[2:0] W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -800 290 0 1 {name=l61 lab=u2b}
 C {devices/lab_pin.sym} -800 350 0 1 {name=l62 lab=T64}
 C {devices/lab_pin.sym} -820 320 0 0 {name=l63 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -800 420 0 0 {name=R1A W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} -800 420 0 0 {name=R1A[2:0] W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -800 390 0 1 {name=l64 lab=T64}
 C {devices/lab_pin.sym} -800 450 0 1 {name=l65 lab=u1a}
 C {devices/lab_pin.sym} -820 420 0 0 {name=l66 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -800 500 0 0 {name=R1B W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} -800 500 0 0 {name=R1B[2:0] W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -800 470 0 1 {name=l67 lab=u1a}
 C {devices/lab_pin.sym} -800 530 0 1 {name=l68 lab=u1b}
 C {devices/lab_pin.sym} -820 500 0 0 {name=l69 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -800 580 0 0 {name=R1C W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} -800 580 0 0 {name=R1C[2:0] W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -800 550 0 1 {name=l70 lab=u1b}
 C {devices/lab_pin.sym} -800 610 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} -820 580 0 0 {name=l72 lab=VSS}
-T {Units 1 to 4 are 3 x 3 strips:
-sigma near 0.12 %, tap ratios
+T {Units 1 to 4 are 3 x 3 strips, each
+strip its own instance: sigma near 0.12 %, tap ratios
 hold to 0.3 LSB at 3 sigma} -640 -320 0 0 0.2 0.2 {}
 T {Units 5 to 16 are single strips:
 they scale the low taps together,

@@ -111,8 +111,8 @@ N 1580 -570 1580 -520 {lab=bp}
 N 1580 -545 1630 -545 {lab=bp}
 C {devices/lab_pin.sym} 1630 -545 0 1 {name=l32 sig_type=std_logic lab=bp}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 -600 0 0 {name=MP6 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1880 -630 0 1 {name=l33 sig_type=std_logic lab=VDD}
-N 1880 -600 1880 -630 {lab=VDD}
+C {devices/lab_pin.sym} 1880 -630 0 1 {name=l33 sig_type=std_logic lab=vsw}
+N 1880 -600 1880 -630 {lab=vsw}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 -490 0 0 {name=MN6 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 -460 0 1 {name=l34 sig_type=std_logic lab=VSS}
 N 1880 -490 1880 -460 {lab=VSS}
@@ -133,8 +133,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 -160 0 0 {name=MSP W=32 L=0.35 nf=4 mult=
 C {devices/lab_pin.sym} 780 -130 0 1 {name=l41 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 780 -190 0 1 {name=l42 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 740 -160 0 0 {name=l43 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} 780 -160 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {lvt, carries 0.7 to 1.1 V} 910 -172 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 780 -160 0 1 {name=l44 sig_type=std_logic lab=vsw}
+T {lvt, carries 0.7 to 1.1 V, well on vsw} 910 -172 0 0 0.2 0.2 {}
 
 T {AZ input buffer and reset NOR} 2340 -1700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -1600 0 0 {name=MPA1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -176,3 +176,18 @@ T {series pair doubled for the same edge} 2460 -1350 0 0 0.2 0.2 {}T {AZ buffer,
 T {6/3 drives the NOR inputs} 2460 -1530 0 0 0.2 0.2 {}
 T {TRACK leg of the NOR} 2460 -1430 0 0 0.2 0.2 {}
 T {AZ pull-down, as MN3} 2660 -1330 0 0 0.2 0.2 {}
+T {Switch rail, filtered VDD} 2340 -700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 -600 0 0 {name=RSW W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 -630 0 1 {name=lsw1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2400 -570 0 1 {name=lsw2 sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 2380 -600 0 0 {name=lsw3 sig_type=std_logic lab=VSS}
+T {122k, with CSW 250 ns} 2460 -612 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -600 0 0 {name=CSW W=16 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2580 -600 0 0 {name=lsw4 sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 2620 -630 0 1 {name=lsw5 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2620 -570 0 1 {name=lsw6 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2620 -600 0 1 {name=lsw7 sig_type=std_logic lab=VSS}
+T {2 pF, 36 mV droop when bn rises} 2660 -612 0 0 0.2 0.2 {}
+T {bn and the well of MSP couple to VB. They are held on vsw, so that
+a VDD edge reaches VB slowed to the rail time constant and is not
+sampled through the source resistance.} 2340 -480 0 0 0.2 0.2 {}
