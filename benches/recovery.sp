@@ -30,6 +30,18 @@ vsrc vin_src 0 pwl(
 .control
 set num_threads=1
 run
+
+* Stored nodes of the comparator, for the datasheet plot
+let az       = xadc.az
+let top_diff = xadc.xcore.top - xadc.xcore.topd
+let o1_diff  = xadc.xcore.xcmp.o1p - xadc.xcore.xcmp.o1n
+let x2_diff  = xadc.xcore.xcmp.x2p - xadc.xcore.xcmp.x2n
+let x3_diff  = xadc.xcore.xcmp.x3p - xadc.xcore.xcmp.x3n
+let x2_mean  = (xadc.xcore.xcmp.x2p + xadc.xcore.xcmp.x2n) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata stored.dat az top_diff o1_diff x2_diff x3_diff x2_mean
+
 .include common/words.ctl
 .endc
 
