@@ -16,11 +16,11 @@ RTL       := rtl/sar_ctrl.sv
 COSIM     := build/rtl/sar_ctrl.vvp
 GATES     := build/synth/sar_ctrl.spice
 
-.PHONY: all build netlist rtl synth convert test logic check signoff pending clean
+.PHONY: all build netlist rtl synth layout convert crossings test logic check signoff pending clean
 
 all: build
 
-build: netlist rtl synth
+build: netlist rtl synth layout
 
 # ---------------------------------------------------------------- netlists
 # xschem comments out the top cell's .subckt lines; they are restored so
@@ -36,6 +36,15 @@ build/netlist/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' \
 	  build/netlist/$*.raw.spice > $@
 	@rm -f build/netlist/$*.raw.spice
+
+# ---------------------------------------------------------------- layout
+# The comparator is drawn by its Magic script on every build (a few
+# seconds), and the script empties build/layout first.
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK)/libs.tech/magic/sky130A.magicrc \
+	  layout/comparator.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/comparator.gds
 
 # ---------------------------------------------------------------- logic
 rtl: $(COSIM)
@@ -59,6 +68,12 @@ $(GATES): build/synth/sar_ctrl.json tools/gates_to_spice.py
 convert: build
 	signoff sim signoff/embranger.toml demo --corner tt --out build/demo
 	@grep -h "^conversion" build/demo/spec/demo/*/post.log
+
+# ---------------------------------------------------------------- sweeps outside CI
+# Block testbenches at the corner crossings; doc/crossings.rst records them
+crossings: build
+	signoff sim signoff/sweeps/crossings.toml cell_comparator cell_sampler cell_ladder \
+	  --out build/crossings
 
 # ---------------------------------------------------------------- checks
 test:

@@ -20,7 +20,8 @@ load comparator -silent
 
 # ---------------------------------------------------------------- devices
 # name    type  w     l     units  drain      gate       source
-# Units are fingers times multiplier; w is the width of one unit.
+# Units are fingers times multiplier, and w is the width of one unit.
+# Type pl is the low-threshold pfet.
 set devices {
     MCK1P   p   0.84  0.15  1  clk_n      CLK        VDD
     MCK1N   n   0.42  0.15  1  clk_n      CLK        VSS
@@ -51,9 +52,11 @@ set devices {
     MEQ1P   p   0.84  0.15  1  eq_p       strobe     VDD
     MEQ1N   n   0.42  0.15  1  eq_a       strobe     VSS
     MEQ4P   p   0.84  0.15  1  eq_a       en_n       eq_p
-    MEQ5P   p   0.84  0.15  1  eq_a       az_n       eq_p
+    MEQ5P   p   0.84  0.15  1  eq_a       az_late_n  eq_p
     MEQ4N   n   0.42  0.15  1  eq_a       en_n       eq_s
-    MEQ5N   n   0.42  0.15  1  eq_s       az_n       VSS
+    MEQ5N   n   0.42  0.15  1  eq_s       az_late_n  VSS
+    MAZ6P   p   0.84  0.15  1  az_late_n  az_rc      VDD
+    MAZ6N   n   0.42  0.15  1  az_late_n  az_rc      VSS
     MEQ2P   p   0.84  0.15  1  eq_d       eq_rc      VDD
     MEQ2N   n   0.42  0.15  1  eq_d       eq_rc      VSS
     MEQ3P   p   0.84  0.15  1  eq_n       eq_d       VDD
@@ -64,16 +67,16 @@ set devices {
     MEQA    p   2     0.15  1  o1p        eq_n       o1n
     MZ1PN   n   1.68  0.15  1  x2p        az1        vr
     MZ1NN   n   1.68  0.15  1  x2n        az1        vr
-    MZ1PP   p   3.36  0.15  1  x2p        az1_b      vr
-    MZ1NP   p   3.36  0.15  1  x2n        az1_b      vr
+    MZ1PP   pl  10.08 0.35  1  x2p        az1_b      vr
+    MZ1NP   pl  10.08 0.35  1  x2n        az1_b      vr
     M2P     n   6     0.3   2  o2n        x2p        s2
     M2N     n   6     0.3   2  o2p        x2n        s2
     M2T     n   4     1     2  s2         NB         VSS
     MEQB    p   1     0.15  1  o2p        eq_n       o2n
     MZ2PN   n   1.68  0.15  1  x3p        az2        vr
     MZ2NN   n   1.68  0.15  1  x3n        az2        vr
-    MZ2PP   p   3.36  0.15  1  x3p        az2_b      vr
-    MZ2NP   p   3.36  0.15  1  x3n        az2_b      vr
+    MZ2PP   pl  3.36  0.35  1  x3p        az2_b      vr
+    MZ2NP   pl  3.36  0.35  1  x3n        az2_b      vr
     MLIP    n   2     0.3   2  fp         x3p        tail
     MLIN    n   2     0.3   2  fn         x3n        tail
     MLT     n   4     0.15  1  tail       strobe     VSS
@@ -119,6 +122,7 @@ set resistors {
     RV1   0.35  6   25    vr     VDD
     RV2   0.35  10  28    VSS    vr
     REQ   0.35  2   27.5  eq_rc  eq_a
+    RAZ   0.35  4   25    az_rc  AZ
 }
 
 # ---------------------------------------------------------------- capacitors
@@ -137,19 +141,24 @@ set capacitors {
     CB2   5     o2p    o2n
     CVR   16    vr     VSS
     CEQ   7     eq_rc  VSS
+    CAZ   14    az_rc  VSS
 }
 
 # ---------------------------------------------------------------- row order
 # Each group sits in its own guard ring: a substrate tie round n groups and
 # resistors, an n-well tie round p groups. Units are device:index, listed
-# left to right. The stage-1 pair is ABBA in four groups of four.
+# left to right, and device:index:m swaps the unit's source and drain.
+# The stage-1 pair is ABBA in four groups of four.
 set groups {
+    r  {R1P R1N}
     n  {DN1:0 M1P:0 M1N:0 M1N:1 M1P:1 M1P:2 M1N:2 M1N:3 M1P:3
         M1N:4 M1P:4 M1P:5 M1N:5 M1N:6 M1P:6 M1P:7 M1N:7 DN1:1}
     n  {M1T:0 M1T:1 M1T:2 M1T:3 M1T:4 M1T:5 M1T:6 M1T:7 M1T:8}
+    p  {MZ1PP:0 MEQA:0 MZ1NP:0:m}
+    n  {MZ1PN:0 MZ1NN:0:m MZ2PN:0 MZ2NN:0:m}
     n  {DN2:0 M2P:0 M2N:0 M2N:1 M2P:1 DN2:1 M2T:0 M2T:1}
-    n  {MZ1PN:0 MZ1NN:0 MZ2PN:0 MZ2NN:0}
-    p  {MEQA:0 MEQB:0 MZ1PP:0 MZ1NP:0 MZ2PP:0 MZ2NP:0}
+    r  {R2P R2N}
+    p  {MZ2PP:0 MEQB:0 MZ2NP:0:m}
     n  {DN3:0 MLIP:0 MLIN:0 MLIN:1 MLIP:1 DN3:1 MLT:0 MLXP:0 MLXN:0}
     p  {MLFP:0 MLRP:0 MLPP:0 MLPN:0 MLRN:0 MLFN:0}
     p  {MBPP:0 MBNP:0 MSQPA:0 MSQPB:0 MSBPB:0 MSBPA:0 MOD1P:0 MOD2P:0 MOBP:0}
@@ -158,9 +167,9 @@ set groups {
         MAZ1N:0 MAZ2N:0 MAZ3N:0 MAZ4N:0 MAZ5N:0}
     p  {MCK1P:0 MCK2P:0 MCK3P:0 MEN1P:0 MEN2P:0 MSTPA:0 MSTPB:0 MST3P:0
         MAZ1P:0 MAZ2P:0 MAZ3P:0 MAZ4P:0 MAZ5P:0}
-    n  {MEQ1N:0 MEQ4N:0 MEQ5N:0 MEQ2N:0 MEQ3N:0}
-    p  {MEQ1P:0 MEQ4P:0 MEQ5P:0 MEQ2P:0 MEQ3P:0}
-    r  {R1P R1N R2P R2N REQ RV1 RV2}
+    n  {MEQ1N:0 MEQ4N:0 MEQ5N:0 MEQ2N:0 MEQ3N:0 MAZ6N:0}
+    p  {MEQ1P:0 MEQ4P:0 MEQ5P:0 MEQ2P:0 MEQ3P:0 MAZ6P:0}
+    r  {REQ RAZ RV1 RV2}
 }
 
 # ---------------------------------------------------------------- geometry
@@ -287,18 +296,18 @@ proc via1 {x y} {
 }
 
 # ---------------------------------------------------------------- unit transistor
-proc mos_unit {type w l x0 y0 drain gate source} {
+proc mos_unit {type w l x0 y0 drain gate source mirror} {
     global unit_gap
-    set kind [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    set kind [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8
+                        pl sky130_fd_pr__pfet_01v8_lvt} $type]
     set info [prototype $kind w $w l $l nf 1 guard 0 botc 0]
     set shapes [dict get $info shapes]
-    set body [bounds $shapes {ndiff pdiff nmos pmos poly}]
+    set body [bounds $shapes {ndiff pdiff nmos pmos pmoslvt poly}]
     lassign $body bx1 by1 bx2 by2
-    set contacts [lsort -real -index 0 [dict get $shapes ${type}diffc]]
+    set contacts [lsort -real -index 0 [dict get $shapes [string index $type 0]diffc]]
     set poly_contact [lindex [dict get $shapes polycont] 0]
 
-    # gate strap sits left of the source, clear of the first finger
-    set x [expr {$x0 - $bx1 + 0.8}]
+    set x [expr {$x0 - $bx1 + 0.7}]
     set y [expr {$y0 - $by1}]
     place [dict get $info def] $x $y
 
@@ -309,15 +318,18 @@ proc mos_unit {type w l x0 y0 drain gate source} {
     set dx [expr {$dx+$x}]; set dy [expr {$dy+$y}]
     set gx [expr {$gx+$x}]; set gy [expr {$gy+$y}]
 
-    set gs [expr {$sx - 0.55}]
-    rect metal1 [expr {$gs-0.16}] [expr {$gy-0.115}] [expr {$gx+0.145}] [expr {$gy+0.115}]
-    via1 $gs $gy
-    via1 $sx $sy
-    via1 $dx $dy
-    pin $gate $gs $gy m2
-    pin $source $sx $sy m2
-    pin $drain $dx $dy m2
-    return [list [expr {$x0}] [expr {$y0}] [expr {$bx2+$x}] [expr {$by2+$y}]]
+    # The gate rises from its own contact, and source and drain jog out
+    # by the same distance, so a unit couples alike to both sides.
+    rect m2contact [expr {$gx-0.16}] [expr {$gy-0.13}] [expr {$gx+0.16}] [expr {$gy+0.13}]
+    pin $gate $gx $gy m2
+    if {$mirror} { lassign [list $drain $source] source drain }
+    foreach {net cx cy side} [list $source $sx $sy -1 $drain $dx $dy 1] {
+        set jog [expr {$cx + $side*0.5}]
+        via1 $cx $cy
+        rect metal2 [expr {min($cx,$jog)-0.07}] [expr {$cy-0.07}] [expr {max($cx,$jog)+0.07}] [expr {$cy+0.07}]
+        pin $net $jog $cy m2
+    }
+    return [list $x0 $y0 [expr {$bx2+$x+0.6}] [expr {$by2+$y}]]
 }
 
 # ---------------------------------------------------------------- resistor chain
@@ -419,9 +431,10 @@ foreach {kind members} $groups {
             lassign [dict get $chain $member] w segments length first last
             lassign [resistor $w $segments $length $x $y0 $first $last] - - x2 y2
         } else {
-            lassign [split $member :] name index
+            lassign [split $member :] name index flip
             lassign [dict get $device $name] type w l drain gate source
-            lassign [mos_unit $type $w $l $x $y0 $drain $gate $source] - - x2 y2
+            set mirror [expr {$flip eq "m"}]
+            lassign [mos_unit $type $w $l $x $y0 $drain $gate $source $mirror] - - x2 y2
         }
         set x [expr {$x2 + $unit_gap}]
         set top [expr {max($top, $y2)}]
@@ -442,17 +455,18 @@ foreach {name w top bottom} $capacitors {
 }
 
 # ---------------------------------------------------------------- channel
-# One metal3 track for each net, supplies wider, in a fixed order
-set power {VSS VDD}
-set nets [lsort [dict keys $pins]]
-foreach {name w top bottom} $capacitors {
-    foreach net [list $top $bottom] {
-        if {[lsearch $nets $net] < 0} { lappend nets $net }
-    }
+# One metal3 track for each net. The signal path takes the lowest tracks,
+# mirrored about s1 between two quiet nets (NB, vr), so that its straps
+# are short and each half of a pair has the same neighbours. The supplies
+# are widest and highest.
+set power {VDD VSS}
+set path {NB x3p o2p x2p o1p INP s1 INN o1n x2n o2n x3n vr
+          s2 tail fp lp ln fn eq_n strobe}
+set ordered $path
+foreach net [lsort [dict keys $pins]] {
+    if {[lsearch $ordered $net] < 0 && [lsearch $power $net] < 0} { lappend ordered $net }
 }
-set ordered {}
-foreach net $power { lappend ordered $net }
-foreach net $nets { if {[lsearch $power $net] < 0} { lappend ordered $net } }
+lappend ordered {*}$power
 
 set y [expr {$row_top + $channel_gap}]
 foreach net $ordered {

@@ -57,7 +57,7 @@ vsen     strobe_en  0  pulse(0 {vdd} {4*tc+td} {tr} {tr} {10*tc-tr} {16*tc})
 .param gain_in = 1.15
 .param vlsb    = 125u
 .param v1 = 0.9   v2 = {-vlsb}  v3 = -0.9  v4  = {vlsb}   v5  = 0.9
-.param v6 = {-vlsb}  v7 = -0.9  v8 = {vlsb}  v9 = {vlsb}  v10 = {-vlsb}
+.param v6 = {-vlsb}  v7 = -0.9  v8 = {vlsb}  v9 = 0.9     v10 = {-vlsb}
 .param te  = 1n
 vbn  bnsrc  0  pwl(
 + 0              {bn0}
@@ -85,12 +85,12 @@ linearize
 
 * ---------------------------------------------------------------- decisions
 * DOUT is read at the clock edge that ends each compare clock. Only the
-* half-LSB decisions, which follow an overload, are counted.
+* half-LSB decisions are counted.
 let step = 50p
 let tclk = 62.5n
 let half = v(vdd)[0]/2
 compose expected values 1 0 0 1 1 0 0 1 1 0
-compose counted  values 0 1 0 1 0 1 0 1 1 1
+compose counted  values 0 1 0 1 0 1 0 1 0 1
 let errors = 0
 let index = 0
 while index lt 10
