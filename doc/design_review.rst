@@ -11,7 +11,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification, the plan and the locked limits. A later reading of the plan
-and the specification added cases C1 to C4. The table gives each failing
+and the specification added cases C1 to C4, and a review of the first
+built converter, which ran inputs and supply phases that its testbenches
+did not use, added R10 and R11. The table gives each failing
 case, its severity, the fix, and the test or run that covers it. A run named
 below is a bench of ``signoff/embranger.toml`` at the corners that its rows
 name, unless it says otherwise.
@@ -106,8 +108,10 @@ name, unless it says otherwise.
        and 56 in range 3, and to at most 223 in ranges 0 to 2.
      - control (row control_words_and_thresholds): tests/logic/sar_ctrl_tb.sv
        ramps across 112 and 224 mV in 0.1 mV steps with shifted taps, and
-       fails twice without the limits. Not run on transistors with
-       mismatch.
+       fails twice without the limits. On transistors with fixed-seed
+       mismatch of every DAC unit, ladder strip and transistor: the rows
+       boundary_56mV_mismatch to monotonic_224mV_mismatch (ten samples at
+       tt).
    * - C2
      - An input step just before AZ ended was stored as comparator offset,
        since AZ ended while the input still moved the top plate. A 0 to
@@ -138,10 +142,24 @@ name, unless it says otherwise.
        tap switches on VB, while TOPD's units go straight to VSS. An edge
        just before the strobe of a late fine bit was expected to flip it
        and spread the eight conversions by more than 2 LSB.
-     - Not seen
-     - None yet. The coupling is real but small: at ss_cold the square wave
-       turned one conversion's code 159 into 158, and the eight words spread
-       by 2 LSB with it and by 1 LSB without it (a run of the same bench with
-       a quiet supply). At tt and ff_hot they spread by 1 LSB.
-     - psr at every corner, with edges 0.8 to 4.6 ns before the strobes of
-       clocks 11 to 13 (C3).
+     - Not seen at first, shown as R11
+     - At the phase of C3 the coupling spread the words by one code more at
+       ss_cold only. The same path at another phase is R11.
+     - See R11.
+   * - R10
+     - A small input converted right after a full-scale one came out low:
+       3 LSB at tt and 20 LSB at ss_cold (30.125 mV as 25 mV, 57.25 mV in
+       range 0). When AZ starts, the bottom plates fall from the last code
+       to VSS, TOP kicks to about 0.08 V and stage 1 overloads. It
+       recovered through R1 C1 (25 to 37 ns), and the storage switches had
+       almost no overdrive at ss_cold, so up to 170 mV of the previous state
+       was stored as offset.
+     - Serious
+     - The stage equalizers stay on for the first 30 ns of AZ, from a late
+       AZ made in the comparator by an RC and an inverter, and the pMOS
+       storage switches are LVT (stage 1's three times wider). The stored
+       nodes now settle within 1 mV of their level in the phase at every
+       corner, and about 3 mV of stage-1 residue remains at ss_cold.
+     - recovery at every corner (row recovery_after_full_scale: 30.125,
+       57.25 and 150.5 mV, each right after 1010 mV); its stored-node plot
+       in the README.

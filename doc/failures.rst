@@ -76,6 +76,30 @@ fix. The notes are grouped by block.
    releases 4.7 ns after the rising edge of clock 4 as in every compare.
    The same input then converts in range 1.
 
+1.11 Storage switches nearly off at ss_cold
+   After a full-scale code the recovery testbench converted 30.125 mV as
+   25 mV and 57.25 mV in range 0 at ss_cold (20 LSB). With VR near 1.1 V on
+   a 1.7 V supply at -40 C, both devices of each storage switch had almost
+   no overdrive, and x2 and x3 still held 45 to 170 mV of the previous
+   state when AZ fell. Fix: the four pMOS storage switches are
+   pfet_01v8_lvt with L = 0.35 um, and stage 1's are three times wider
+   (10.08 um). With that alone the error was still 11 LSB.
+
+1.12 Preamplifier overload stored as offset
+   At the start of AZ the bottom plates fall from the last code to VSS and
+   drive TOP to about 0.08 V. Stage 1 saturates and recovers through R1 C1
+   (25 to 37 ns), which left 84 to 117 mV on C1 after a full-scale code.
+   Fix: the stage equalizers stay on for the first 30 ns of AZ, from a late
+   copy of AZ made in the cell by a res_high_po and MIM delay (RAZ, CAZ)
+   and one inverter. About 3 mV remains on stage 1 when AZ falls at
+   ss_cold, and the recovery testbench gives 1 LSB there.
+
+1.13 Equalizer pulse with narrow storage switches
+   With the pulse and 3.36 um LVT switches the error was 2 LSB at ss_cold,
+   because the switch resistance and the weak equalizer at 1.7 V left
+   about 18 mV on C1 when the equalizer opened. Fix: the stage-1 switches
+   widened to 10.08 um, as in 1.11.
+
 2. Sampler, bit switches and DAC
 ================================
 
