@@ -100,6 +100,18 @@ fix. The notes are grouped by block.
    about 18 mV on C1 when the equalizer opened. Fix: the stage-1 switches
    widened to 10.08 um, as in 1.11.
 
+1.14 Stored charge lost in overload at ff, 85 C, 1.7 V
+   The comparator's testbench decided +0.3 mV wrong two compares after a
+   +0.9 V overload at ff, 85 C, 1.7 V with resistors and capacitors low,
+   one of the corner crossings. The 1.1 V stage-1 overload lifted one x2
+   node to within 50 mV of VDD, and the off LVT pMOS storage switch (gate
+   at VDD) leaked about 3 mV from C1; C2 behaved the same way. Fix:
+   diode-connected nMOS clamps across o1 (1/0.15) and o2 (0.42/0.15),
+   which hold the overload near 0.8 V so that the stored nodes stay about
+   0.2 V below VDD. They are off for small inputs, and the switch sizes
+   that settle at ss, -40 C are kept. The row
+   comparator_decisions_ff_low_supply keeps the case.
+
 2. Sampler, bit switches and DAC
 ================================
 
