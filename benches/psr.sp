@@ -8,9 +8,8 @@ Converter supply rejection at 40 mV
 
 * ---------------------------------------------------------------- supply
 * 50 mV peak to peak at 3.3 MHz with 2 ns edges, the first edge starting
-* tphase after clock 0. At 64 ns a falling edge ends 1.25 ns before the
-* sampling instant of the first conversion, and a rising edge 1.75 ns
-* before that of the sixth.
+* tphase after clock 0. At 64 ns an edge ends 1.2 ns before the sampling
+* instant of the first conversion (falling) and of the sixth (rising).
 .param tphase=64n
 .param fripple=3.3e6
 .param tripple={1/fripple}

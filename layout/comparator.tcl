@@ -65,6 +65,8 @@ set devices {
     M1N     n   8     0.5   8  o1p        INN        s1
     M1T     n   4     1     9  s1         NB         VSS
     MEQA    p   2     0.15  1  o1p        eq_n       o1n
+    MCL1P   n   1     0.15  1  o1p        o1p        o1n
+    MCL1N   n   1     0.15  1  o1n        o1n        o1p
     MZ1PN   n   1.68  0.15  1  x2p        az1        vr
     MZ1NN   n   1.68  0.15  1  x2n        az1        vr
     MZ1PP   pl  10.08 0.35  1  x2p        az1_b      vr
@@ -73,6 +75,8 @@ set devices {
     M2N     n   6     0.3   2  o2p        x2n        s2
     M2T     n   4     1     2  s2         NB         VSS
     MEQB    p   1     0.15  1  o2p        eq_n       o2n
+    MCL2P   n   0.42  0.15  1  o2p        o2p        o2n
+    MCL2N   n   0.42  0.15  1  o2n        o2n        o2p
     MZ2PN   n   1.68  0.15  1  x3p        az2        vr
     MZ2NN   n   1.68  0.15  1  x3n        az2        vr
     MZ2PP   pl  3.36  0.35  1  x3p        az2_b      vr
@@ -127,16 +131,19 @@ set resistors {
 
 # ---------------------------------------------------------------- capacitors
 # name    w     top    bottom
-# Top plate first. Dummies sit at the ends of each matched pair.
+# Top plate first. The bottom plate rises on the right edge, so each
+# plate of a matched pair has a dummy on its left and a quiet plate on
+# its right, and both halves face the same neighbours.
 set capacitors {
     CD1A  31.5  VSS    VSS
     C1P   31.5  x2p    o1p
-    C1N   31.5  x2n    o1n
     CD1B  31.5  VSS    VSS
+    C1N   31.5  x2n    o1n
     CD2A  12.1  VSS    VSS
     C2P   12.1  x3p    o2p
-    C2N   12.1  x3n    o2n
     CD2B  12.1  VSS    VSS
+    C2N   12.1  x3n    o2n
+    CD2C  12.1  VSS    VSS
     CB1   9     o1p    o1n
     CB2   5     o2p    o2n
     CVR   16    vr     VSS
@@ -148,19 +155,25 @@ set capacitors {
 # Each group sits in its own guard ring: a substrate tie round n groups and
 # resistors, an n-well tie round p groups. Units are device:index, listed
 # left to right, and device:index:m swaps the unit's source and drain.
-# The stage-1 pair is ABBA in four groups of four.
+# Every pair is drawn so that its group reads the same from the right with
+# the halves exchanged, which gives each strap of one half a twin of the
+# other half with the same neighbours. The stage-1 pair is ABBA in four
+# groups of four, and its right half is mirrored.
 set groups {
     r  {R1P R1N}
     n  {DN1:0 M1P:0 M1N:0 M1N:1 M1P:1 M1P:2 M1N:2 M1N:3 M1P:3
-        M1N:4 M1P:4 M1P:5 M1N:5 M1N:6 M1P:6 M1P:7 M1N:7 DN1:1}
+        M1N:4:m M1P:4:m M1P:5:m M1N:5:m M1N:6:m M1P:6:m M1P:7:m M1N:7:m DN1:1}
     n  {M1T:0 M1T:1 M1T:2 M1T:3 M1T:4 M1T:5 M1T:6 M1T:7 M1T:8}
     p  {MZ1PP:0 MEQA:0 MZ1NP:0:m}
     n  {MZ1PN:0 MZ1NN:0:m MZ2PN:0 MZ2NN:0:m}
-    n  {DN2:0 M2P:0 M2N:0 M2N:1 M2P:1 DN2:1 M2T:0 M2T:1}
+    n  {MCL1P:0 MCL1N:0:m}
+    n  {DN2:0 M2P:0 M2N:0 M2P:1:m M2N:1:m DN2:1 M2T:0 M2T:1}
     r  {R2P R2N}
+    n  {MCL2P:0 MCL2N:0:m}
     p  {MZ2PP:0 MEQB:0 MZ2NP:0:m}
-    n  {DN3:0 MLIP:0 MLIN:0 MLIN:1 MLIP:1 DN3:1 MLT:0 MLXP:0 MLXN:0}
-    p  {MLFP:0 MLRP:0 MLPP:0 MLPN:0 MLRN:0 MLFN:0}
+    n  {DN3:0 MLIP:0 MLIN:0 MLIP:1:m MLIN:1:m DN3:1 MLT:0}
+    n  {MLXP:0 MLXN:0:m}
+    p  {MLFP:0 MLRP:0 MLPP:0 MLPN:0:m MLRN:0:m MLFN:0:m}
     p  {MBPP:0 MBNP:0 MSQPA:0 MSQPB:0 MSBPB:0 MSBPA:0 MOD1P:0 MOD2P:0 MOBP:0}
     n  {MBPN:0 MBNN:0 MSQNA:0 MSQNB:0 MSBNB:0 MSBNA:0 MOD1N:0 MOD2N:0 MOBN:0}
     n  {MCK1N:0 MCK2N:0 MCK3N:0 MEN1N:0 MEN2N:0 MSTNA:0 MSTNB:0 MST3N:0
@@ -409,6 +422,7 @@ proc ring {kind x1 y1 x2 y2} {
     rect metal1 [expr {$tx-0.16}] [expr {$ty-0.16}] [expr {$tx+0.16}] [expr {$ty+0.16}]
     via1 $tx $ty
     pin $net $tx $ty m2
+    if {$net eq "VSS"} { lappend ::ties $tx }
 }
 
 # ---------------------------------------------------------------- device row
@@ -419,6 +433,7 @@ foreach {name w segments length first last} $resistors {
     dict set chain $name [list $w $segments $length $first $last]
 }
 
+set ties {}
 set x 0.0
 set row_top 0.0
 foreach {kind members} $groups {
@@ -445,66 +460,109 @@ foreach {kind members} $groups {
     set row_top [expr {max($row_top, $gy2)}]
     set x [expr {$gx2 + $group_gap}]
 }
-set row_right $x
 
 # ---------------------------------------------------------------- capacitor row
+# Top plate and bottom plate drop on metal4 straps. The row is laid out
+# here and placed once the height of the channel is known.
+set x [expr {$ring_width}]
 foreach {name w top bottom} $capacitors {
     set info [mim $w]
     set shapes [dict get $info shapes]
-    lappend cap_rows [list $name $info $top $bottom]
-}
-
-# ---------------------------------------------------------------- channel
-# One metal3 track for each net. The signal path takes the lowest tracks,
-# mirrored about s1 between two quiet nets (NB, vr), so that its straps
-# are short and each half of a pair has the same neighbours. The supplies
-# are widest and highest.
-set power {VDD VSS}
-set path {NB x3p o2p x2p o1p INP s1 INN o1n x2n o2n x3n vr
-          s2 tail fp lp ln fn eq_n strobe}
-set ordered $path
-foreach net [lsort [dict keys $pins]] {
-    if {[lsearch $ordered $net] < 0 && [lsearch $power $net] < 0} { lappend ordered $net }
-}
-lappend ordered {*}$power
-
-set y [expr {$row_top + $channel_gap}]
-foreach net $ordered {
-    set width [expr {[lsearch $power $net] >= 0 ? $power_width : $track_width}]
-    dict set track $net [list [expr {$y + $width/2.0}] $width]
-    set y [expr {$y + $width + $track_pitch - $track_width}]
-}
-set channel_top $y
-
-# Capacitors above the channel, top plate and bottom plate on metal4 straps
-set x [expr {$ring_width}]
-set cy [expr {$channel_top + $cap_gap}]
-foreach row $cap_rows {
-    lassign $row name info top bottom
-    set shapes [dict get $info shapes]
     lassign [bounds $shapes {metal3 metal4}] bx1 by1 bx2 by2
     set px [expr {$x - $bx1}]
-    set py [expr {$cy - $by1}]
-    place [dict get $info def] $px $py
     lassign [lindex [dict get $shapes mimcapcontact] 0] tx1 ty1 tx2 ty2
     lassign [lindex [dict get $shapes via3] 0] vx1 vy1 vx2 vy2
     set tcx [expr {$px + ($tx1+$tx2)/2.0}]
     set bcx [expr {$px + ($vx1+$vx2)/2.0}]
-    pin $top $tcx [expr {$py + $ty1 + 0.3}] m4
-    pin $bottom $bcx [expr {$py + $vy1 + 0.3}] m4
+    lappend cap_rows [list $info $px $by1 $top $tcx $ty1 $bottom $bcx $vy1]
     set x [expr {$x + $bx2 - $bx1 + $cap_gap}]
 }
-set cap_right $x
+
+# ---------------------------------------------------------------- channel
+# One metal3 track for each net. A track reaches 1.5 um past its outer
+# straps, so that a strap beside the end of another net's track crosses it
+# or misses it by a clear margin.
+set power  {VDD VSS}
+set pairs  {INP INN o1p o1n x2p x2n o2p o2n x3p x3n fp fn lp ln}
+set track_end 1.5
+set track_gap 1.0
+
+foreach net [dict keys $pins] {
+    dict set places $net [lmap p [dict get $pins $net] {lindex $p 0}]
+}
+foreach row $cap_rows {
+    lassign $row - - - top tcx - bottom bcx -
+    dict lappend places $top $tcx
+    dict lappend places $bottom $bcx
+}
+dict for {net xs} $places {
+    dict set reach $net [list [expr {[tcl::mathfunc::min {*}$xs] - $track_end}] \
+                              [expr {[tcl::mathfunc::max {*}$xs] + $track_end}]]
+}
+
+# The clocks and controls take the lowest tracks, packed from the left,
+# where the straps of both halves of a pair rise through them side by side
+# and the capacitor straps never reach them.
+set others {}
+dict for {net range} $reach {
+    if {[lsearch $pairs $net] < 0 && [lsearch $power $net] < 0} {
+        lappend others [list $net {*}$range]
+    }
+}
+set level_ends {}
+foreach entry [lsort -real -index 1 $others] {
+    lassign $entry net x1 x2
+    set level 0
+    while {$level < [llength $level_ends] && [lindex $level_ends $level] + $track_gap > $x1} {
+        incr level
+    }
+    if {$level == [llength $level_ends]} { lappend level_ends $x2 } else { lset level_ends $level $x2 }
+    dict set track $net [list [expr {$row_top + $channel_gap + $level*$track_pitch + $track_width/2.0}] $track_width]
+}
+
+# Above them the two halves of each pair take adjacent tracks of the same
+# length, with a VSS shield the full width between pairs, so each half sees
+# the other, one shield and the same crossings. The supplies are widest
+# and highest.
+set y [expr {$row_top + $channel_gap + [llength $level_ends]*$track_pitch}]
+set shield {}
+foreach {positive negative} $pairs {
+    lassign [dict get $reach $positive] a1 a2
+    lassign [dict get $reach $negative] b1 b2
+    set both [list [expr {min($a1,$b1)}] [expr {max($a2,$b2)}]]
+    dict set reach $positive $both
+    dict set reach $negative $both
+    lappend shield [expr {$y + $track_width/2.0}]
+    dict set track $positive [list [expr {$y + $track_pitch + $track_width/2.0}] $track_width]
+    dict set track $negative [list [expr {$y + 2*$track_pitch + $track_width/2.0}] $track_width]
+    set y [expr {$y + 3*$track_pitch}]
+}
+lappend shield [expr {$y + $track_width/2.0}]
+set y [expr {$y + $track_pitch}]
+foreach net $power {
+    dict set track $net [list [expr {$y + $power_width/2.0}] $power_width]
+    set y [expr {$y + $power_width + $track_pitch - $track_width}]
+}
+set channel_top $y
+
+# Capacitors above the channel
+set cy [expr {$channel_top + $cap_gap}]
+foreach row $cap_rows {
+    lassign $row info px by1 top tcx ty1 bottom bcx vy1
+    set py [expr {$cy - $by1}]
+    place [dict get $info def] $px $py
+    pin $top $tcx [expr {$py + $ty1 + 0.3}] m4
+    pin $bottom $bcx [expr {$py + $vy1 + 0.3}] m4
+}
 
 # ---------------------------------------------------------------- straps
+set left 1e9
+set right -1e9
 foreach net [dict keys $pins] {
     lassign [dict get $track $net] ty width
-    set xmin 1e9
-    set xmax -1e9
+    lassign [dict get $reach $net] xmin xmax
     foreach p [dict get $pins $net] {
         lassign $p px py layer
-        set xmin [expr {min($xmin, $px)}]
-        set xmax [expr {max($xmax, $px)}]
         if {$layer eq "m2"} {
             rect metal2 [expr {$px-0.07}] $py [expr {$px+0.07}] $ty
             pad m3contact $px $ty 0.2
@@ -514,14 +572,23 @@ foreach net [dict keys $pins] {
         }
     }
     set half [expr {$width/2.0}]
-    rect metal3 [expr {$xmin-0.4}] [expr {$ty-$half}] [expr {$xmax+0.4}] [expr {$ty+$half}]
+    rect metal3 $xmin [expr {$ty-$half}] $xmax [expr {$ty+$half}]
     dict set span $net [list $xmin $ty]
+    set left  [expr {min($left, $xmin)}]
+    set right [expr {max($right, $xmax)}]
+}
+
+# Shields, tied down to VSS on every guard ring's tie strap
+set half [expr {$track_width/2.0}]
+foreach ty $shield {
+    rect metal3 $left [expr {$ty-$half}] $right [expr {$ty+$half}]
+    foreach tx $ties { pad m3contact $tx $ty 0.2 }
 }
 
 # ---------------------------------------------------------------- ports
 foreach net {INP INN NB AZ STROBE_EN CLK DOUT VDD VSS} {
     lassign [dict get $span $net] xmin ty
-    box values [um [expr {$xmin-0.4}]] [um [expr {$ty-0.2}]] [um [expr {$xmin}]] [um [expr {$ty+0.2}]]
+    box values [um $xmin] [um [expr {$ty-0.2}]] [um [expr {$xmin+0.4}]] [um [expr {$ty+0.2}]]
     label $net c metal3
     port make
 }

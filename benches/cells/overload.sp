@@ -1,6 +1,6 @@
-Comparator decisions of half an LSB right after a full overload
+Comparator trip point, then half-LSB decisions right after a full overload
 * ============================================================================
-* overload.sp  Half-LSB decisions right after a 0.9 V overload
+* overload.sp  Trip point and half-LSB decisions after overload
 * ============================================================================
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -41,67 +41,131 @@ xtnp   inn  track_n  vref  vdd  sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 
 
 * ---------------------------------------------------------------- conversion timing
 * AZ and TRACK start high so that the operating point holds the stored
-* nodes at their reset level.
+* nodes at their reset level. Compare clocks 4 to 13 of every 16 decide.
 vclk     clk        0  pulse(0 {vdd} 0 {tr} {tr} {tc/2-tr} {tc})
 vaz      az         0  pulse({vdd} 0 {3.5*tc+td} {tr} {tr} {12.5*tc-tr} {16*tc})
 vtrack   track      0  pulse({vdd} 0 {3.5*tc+td} {tr} {tr} {12.5*tc-tr} {16*tc})
 vtrackn  track_n    0  pulse(0 {vdd} {3.5*tc+td} {tr} {tr} {12.5*tc-tr} {16*tc})
 vsen     strobe_en  0  pulse(0 {vdd} {4*tc+td} {tr} {tr} {10*tc-tr} {16*tc})
 
-* ---------------------------------------------------------------- compare sequence
-* INP - INN in compare clocks 4 to 13: overloads of either sign, each
-* followed by half a fine LSB of range 0 of the opposite sign. The bottom
-* plates of INN move by the input times gain_in, which makes up for the
-* division by the comparator's own input capacitance.
+* ---------------------------------------------------------------- input bus
+* INP - INN is set by the bottom plates of INN, which move by the input
+* times gain_in to make up for the division by the comparator's own
+* input capacitance. The bus is back at bn0 whenever the top plates are
+* reset. The first run (search = 1) ramps the input slowly through the
+* trip point. The second brings overloads of either sign, each followed
+* by half a fine LSB of range 0 of the opposite sign about the trip point.
+.param search  = 1
 .param bn0     = 0.5
 .param gain_in = 1.15
+.param te      = 1n
+.param vstart  = -488u
+.param dv      = 16u
+.param nconv   = 6
+.param trip    = 0
 .param vlsb    = 125u
-.param v1 = 0.9   v2 = {-vlsb}  v3 = -0.9  v4  = {vlsb}   v5  = 0.9
-.param v6 = {-vlsb}  v7 = -0.9  v8 = {vlsb}  v9 = 0.9     v10 = {-vlsb}
-.param te  = 1n
-vbn  bnsrc  0  pwl(
-+ 0              {bn0}
-+ {4*tc+td}      {bn0}                {4*tc+td+te}     {bn0-gain_in*v1}
-+ {5*tc+td}      {bn0-gain_in*v1}     {5*tc+td+te}     {bn0-gain_in*v2}
-+ {6*tc+td}      {bn0-gain_in*v2}     {6*tc+td+te}     {bn0-gain_in*v3}
-+ {7*tc+td}      {bn0-gain_in*v3}     {7*tc+td+te}     {bn0-gain_in*v4}
-+ {8*tc+td}      {bn0-gain_in*v4}     {8*tc+td+te}     {bn0-gain_in*v5}
-+ {9*tc+td}      {bn0-gain_in*v5}     {9*tc+td+te}     {bn0-gain_in*v6}
-+ {10*tc+td}     {bn0-gain_in*v6}     {10*tc+td+te}    {bn0-gain_in*v7}
-+ {11*tc+td}     {bn0-gain_in*v7}     {11*tc+td+te}    {bn0-gain_in*v8}
-+ {12*tc+td}     {bn0-gain_in*v8}     {12*tc+td+te}    {bn0-gain_in*v9}
-+ {13*tc+td}     {bn0-gain_in*v9}     {13*tc+td+te}    {bn0-gain_in*v10}
-+ {15*tc+td}     {bn0-gain_in*v10}    {15*tc+td+te}    {bn0} )
+.param v1 = 0.9          v2 = {trip-vlsb}   v3 = -0.9         v4  = {trip+vlsb}
+.param v5 = 0.9          v6 = {trip-vlsb}   v7 = -0.9         v8  = {trip+vlsb}
+.param v9 = 0.9          v10 = {trip-vlsb}
+.param tstop = {search > 0.5 ? (16*nconv-1.5)*tc : 14.5*tc}
+
+vramp    ramp    0  pwl(
++ {4*tc}         {vstart}             {14*tc}          {vstart+10*dv}
++ {20*tc}        {vstart+10*dv}       {30*tc}          {vstart+20*dv}
++ {36*tc}        {vstart+20*dv}       {46*tc}          {vstart+30*dv}
++ {52*tc}        {vstart+30*dv}       {62*tc}          {vstart+40*dv}
++ {68*tc}        {vstart+40*dv}       {78*tc}          {vstart+50*dv}
++ {84*tc}        {vstart+50*dv}       {94*tc}          {vstart+60*dv} )
+vwindow  window  0  pulse(0 1 {4*tc+td} {te} {te} {11*tc-te} {16*tc})
+vsteps   steps   0  pwl(
++ 0              0
++ {4*tc+td}      0       {4*tc+td+te}     {v1}
++ {5*tc+td}      {v1}    {5*tc+td+te}     {v2}
++ {6*tc+td}      {v2}    {6*tc+td+te}     {v3}
++ {7*tc+td}      {v3}    {7*tc+td+te}     {v4}
++ {8*tc+td}      {v4}    {8*tc+td+te}     {v5}
++ {9*tc+td}      {v5}    {9*tc+td+te}     {v6}
++ {10*tc+td}     {v6}    {10*tc+td+te}    {v7}
++ {11*tc+td}     {v7}    {11*tc+td+te}    {v8}
++ {12*tc+td}     {v8}    {12*tc+td+te}    {v9}
++ {13*tc+td}     {v9}    {13*tc+td+te}    {v10}
++ {15*tc+td}     {v10}   {15*tc+td+te}    0 )
+bbn  bnsrc  0  v = bn0 - gain_in*(search*v(ramp)*v(window) + (1 - search)*v(steps))
 
 * A step of 20 ps or less lets two pulse breakpoints land 1e-23 s apart,
 * which stops ngspice with "timestep too small".
-.tran 50p {14.5*tc}
+.tran 50p {tstop}
 
 .control
 set num_threads=1
 save v(clk) v(dout) v(vdd)
+
+* ---------------------------------------------------------------- trip point
+* DOUT is read at the clock edge that ends each compare clock. The ramp
+* rises by dv in each compare clock and stands still while the top plates
+* are reset. The trip point lies between the inputs of the last 0 and the
+* first 1 once the zeros are counted, so a stray decision moves it by one
+* step only. The ramp starts half a step off the grid of dv, so a measured
+* trip point is never exactly zero.
+let tclk = 62.5n
+let nconv = 6
+let vstart = -488u
+let dv = 16u
 run
 linearize
-
-* ---------------------------------------------------------------- decisions
-* DOUT is read at the clock edge that ends each compare clock. Only the
-* half-LSB decisions are counted.
 let step = 50p
-let tclk = 62.5n
 let half = v(vdd)[0]/2
-compose expected values 1 0 0 1 1 0 0 1 1 0
-compose counted  values 0 1 0 1 0 1 0 1 0 1
-let errors = 0
-let index = 0
-while index lt 10
-  let icapture = floor((index + 5)*tclk/step + 0.5)
-  let decision = v(dout)[icapture] gt half
-  if (counted[index] gt 0.5) & (decision ne expected[index])
-    let errors = errors + 1
+let ndecision = 10*nconv
+let zeros = 0
+let conversion = 0
+while conversion lt nconv
+  let clock = 4
+  while clock lt 14
+    let icapture = floor((16*conversion + clock + 1)*tclk/step + 0.5)
+    if v(dout)[icapture] lt half
+      let zeros = zeros + 1
+    end
+    let clock = clock + 1
   end
-  let index = index + 1
+  let conversion = conversion + 1
 end
-echo "errors = $&errors"
+
+* The input of decision k, counted from 0, is vstart + (k + 0.5)*dv
+let trip = vstart + zeros*dv
+let trip_uv = trip*1e6
+echo "zeros $&zeros of $&ndecision"
+
+* ---------------------------------------------------------------- overload
+* Only the half-LSB decisions are counted, and a decision that cannot be
+* read counts as wrong. Without a crossing in the ramp neither figure is
+* printed, so the run fails.
+if (zeros gt 0) & (zeros lt ndecision)
+  echo "trip_uv = $&trip_uv"
+  alterparam trip = $&trip
+  alterparam search = 0
+  reset
+  run
+  linearize
+  let tclk = 62.5n
+  let step = 50p
+  compose expected values 1 0 0 1 1 0 0 1 1 0
+  compose counted  values 0 1 0 1 0 1 0 1 0 1
+  let half = v(vdd)[0]/2
+  let checked = 0
+  let right = 0
+  let index = 0
+  while index lt 10
+    let icapture = floor((index + 5)*tclk/step + 0.5)
+    let decision = v(dout)[icapture] gt half
+    let checked = checked + counted[index]
+    let right = right + counted[index]*(decision eq expected[index])
+    let index = index + 1
+  end
+  let errors = checked - right
+  echo "errors = $&errors"
+else
+  echo "no trip point in the ramp"
+end
 .endc
 
 .end
