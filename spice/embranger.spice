@@ -21,11 +21,13 @@ xlad  VREF  VB    SEL3  SEL2  SEL1  SEL0  VDD VSS ladder
 xbias VREF  NB    VDD   VSS   bias
 xcmp  TOPD  TOP   NB    AZ    STROBE_EN CLK DOUT VDD VSS comparator
 
-* Estimated wire loads, removed when a block is drawn
-cw_top   TOP   VSS 100f
-cw_topd  TOPD  VSS 100f
+* Estimated wire loads, removed when a block is drawn. The comparator is
+* simulated from its extracted layout, which holds its own 57 fF on each
+* input and the NB wire from the bias cell beside it, so TOP and TOPD keep
+* only the route from the CDAC to the comparator's edge.
+cw_top   TOP   VSS 45f
+cw_topd  TOPD  VSS 45f
 cw_vb    VB    VSS 50f
-cw_nb    NB    VSS 20f
 cw_dout  DOUT  VSS 5f
 cw_bp8  BP8  VSS 5f
 cw_bp7  BP7  VSS 5f
