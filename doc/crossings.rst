@@ -1,0 +1,136 @@
+.. ============================================================================
+.. crossings.rst  Block testbenches at the corner crossings
+.. ============================================================================
+
+========================================
+Block testbenches at the corner crossings
+========================================
+
+1. Crossings
+============
+
+The three corners of sign-off move process, supply, temperature and the
+passives together. The specification's ranges also allow them apart, so
+each block's shortest testbench was run once, outside CI, at the four
+crossings listed below. ``make crossings`` runs them through
+``signoff/sweeps/crossings.toml``, which sets only these corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold_hv
+     - ss
+     - 1.9 V
+     - -40 C
+     - high
+   * - ff_hot_lv
+     - ff
+     - 1.7 V
+     - 85 C
+     - low
+   * - ss_rc_low
+     - ss
+     - 1.7 V
+     - -40 C
+     - low
+   * - ff_rc_high
+     - ff
+     - 1.9 V
+     - 85 C
+     - high
+
+2. Results
+==========
+
+Every figure below is from the schematics (the comparator's testbench runs
+the schematic, not the drawn cell). The table gives each testbench, the
+crossing, its main figures and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 42 28
+
+   * - Testbench
+     - Crossing
+     - Figures
+     - Done
+   * - cell_comparator
+     - ss_cold_hv
+     - 0 wrong decisions of 20, 20 strobes and none in a high half,
+       A1 10.15, A2 9.48, 0.42 ns from STROBE to DOUT
+     - Nothing needed.
+   * - cell_comparator
+     - ff_hot_lv
+     - First run: 1 wrong decision (+0.3 mV two compares after a 0.9 V
+       overload). After the fix: 0 wrong, A1 9.31, A2 9.01, 0.40 ns
+     - Mended with overload clamps across both stage outputs (failure
+       note 1.14). Kept as the row comparator_decisions_ff_low_supply
+       (ff_hot at 1.7 V).
+   * - cell_comparator
+     - ss_rc_low
+     - 0 wrong, A1 9.47, A2 9.26, 0.54 ns
+     - Nothing needed.
+   * - cell_comparator
+     - ff_rc_high
+     - 0 wrong, A1 9.99, A2 9.07, 0.33 ns
+     - Nothing needed.
+   * - cell_ladder
+     - ss_cold_hv
+     - taps 64.000, 128.000, 256.000 mV; ladder 115.9 uA; tap settling
+       13.7 ns, with the DAC load 17.9 ns; off leakage 0.01 uV
+     - Nothing needed.
+   * - cell_ladder
+     - ff_hot_lv
+     - ladder 145.4 uA; settling 9.1 ns, with the DAC load 10.9 ns;
+       off leakage 0.32 uV
+     - Nothing needed.
+   * - cell_ladder
+     - ss_rc_low
+     - ladder 154.1 uA; settling 8.6 ns, with the DAC load 10.3 ns
+     - Nothing needed.
+   * - cell_ladder
+     - ff_rc_high
+     - ladder 109.3 uA; settling 14.5 ns, with the DAC load 19.0 ns
+       (the slowest of all corners, inside the 31 ns high half)
+     - Nothing needed.
+   * - cell_sampler
+     - ss_cold_hv
+     - sampling order 0.94 ns; track error 9.7 uV; sampled charge error
+       0.02 mV; VB settling 20.9 ns, bit 7 trial 18.1 ns, bit 6 trial
+       14.2 ns
+     - Nothing needed (ss_cold: 21.2, 18.3 and 14.4 ns).
+   * - cell_sampler
+     - ff_hot_lv
+     - order 1.20 ns; track error 11.7 uV; sampled charge error 0.23 mV;
+       settling 15.8, 13.6 and 10.6 ns
+     - Nothing needed. The charge error is the largest of all corners
+       (ff_hot: 0.17 mV) and is common to every range.
+   * - cell_sampler
+     - ss_rc_low
+     - order 1.27 ns; track error 9.3 uV; charge error 0.02 mV; settling
+       15.8, 13.6 and 10.8 ns
+     - Nothing needed.
+   * - cell_sampler
+     - ff_rc_high
+     - order 0.98 ns; track error 11.1 uV; charge error 0.12 mV; settling
+       20.9, 18.1 and 14.1 ns
+     - Nothing needed.
+
+The comparator figures after its fix come from one run of its testbench at
+each crossing and at tt, ss_cold and ff_hot (seven runs), and its recovery
+after a full-scale input was run again at ss_cold and at ff, 85 C, 1.7 V
+(1 LSB at both). The ladder figures come from one ``signoff sim`` run of
+cell_ladder and one of cell_sampler at the four crossings, and one of
+cell_sampler at tt, ss_cold and ff_hot for comparison. The sampler's
+testbench holds the sampler, the bit switches and the CDAC.
+
+3. Not run
+==========
+
+The whole converter was not run at the crossings, and mismatch was not
+combined with them.

@@ -58,6 +58,13 @@ The leaf cells are xschem schematics in `xschem/`, the top level is
 Icarus through ngspice's d_cosim, and every control line enters its cell
 through the cell's own transistor buffer.
 
+The sampler and every bit switch drive their nMOS switch gates and bias
+the n-wells of their pMOS switches on VB from a switch rail of their own
+(VDD through a resistor, decoupled by a MOS capacitor, about 250 ns), so a
+supply edge reaches VB too slowly to be sampled as input. The comparator
+is drawn in Magic by `layout/comparator.tcl`, and every converter bench
+simulates its extracted netlist.
+
 ## 3. Ports
 
 The ports of the top level are listed below.
@@ -83,6 +90,10 @@ nothing moves. TRACK then connects every bottom plate to VIN for clocks 0 to
 which is the sampling instant. Clocks 4 and 5 compare the input with 112 mV
 and then with 224 mV or 56 mV, clocks 6 to 13 find the fine bits MSB first
 on the tap of the chosen range, and clock 14 loads D and asserts VALID.
+The bottom plates fall from the last code to VSS as AZ rises, which
+overloads the preamplifier, so the comparator holds its stage equalizers
+on for the first 30 ns of AZ (a late copy of AZ made in the cell) and
+stores its offsets in the 64 ns that follow.
 STROBE is formed inside the comparator as STROBE_EN and not CLK, so it fires
 once in the low half of every compare clock. A start from reset begins with
 the auto-zero phase, so the first word appears 17 clocks after the first
@@ -138,43 +149,69 @@ offset, a spread of 7 LSB, 138 uV of noise and 337 uW.
 ## 6. Verification
 
 The benches are plain ngspice decks in `benches/`. The whole-converter
-benches (convert, boundary_56, boundary_112, boundary_224, psr, az_step,
-wave) run `spice/embranger.spice` with the control in d_cosim. VIN is driven
-through 1 kohm with 1 ns edges, CLK, RST_N and EN through 50 ohm with 0.5 ns
-edges, and VREF through 1 ohm. The word figures are made from the simulated
-VALID, D and TRACK waveforms by `embranger/figures.py`, and the timing
-figures of the wave bench by `embranger/timing.py`.
+benches (convert, boundary_56, boundary_112, boundary_224, psr,
+psr_phase20, recovery, az_step, wave) run `spice/embranger.spice` with the
+control in d_cosim and the comparator's extracted netlist. VIN is driven
+through 1 kohm with 1 ns edges, CLK, RST_N and EN through 50 ohm with
+0.5 ns edges, and VREF through 1 ohm. The word figures are made from the
+simulated VALID, D and TRACK waveforms by `embranger/figures.py`, and the
+timing figures of the wave bench by `embranger/timing.py`.
+
+The recovery bench converts 30.125 mV, 57.25 mV and 150.5 mV (code centres
+in ranges 0, 1 and 2), each right after 1010 mV (code 252 of range 3), and
+writes the comparator's stored nodes for the plot below. The psr bench
+starts its square wave 64 ns after clock 0, the worst of the phases swept
+in `doc/psr_phase.rst`, where an edge ends 1.2 ns before the sampling
+instant of the first and sixth conversions, and psr_phase20 keeps the
+earlier phase of 20 ns. The boundary benches also run with fixed-seed
+mismatch (ten samples at tt). Every DAC unit of the weights 2 to 128 and
+every ladder strip is its own instance there, so each draws its own
+mismatch.
 
 The power bench runs `spice/embranger_gates.spice`, in which the control is
 the Yosys netlist of `rtl/sar_ctrl.sv` on sky130_fd_sc_hd cells at
 transistor level on VDD, over one whole cycle of 16 clocks at tt. The offset
 bench runs the converter core with its control levels from bench sources:
 after auto-zero and track of a 1.024 V input, the VREF tap carries a
-reference that rises by 0.1 mV a clock, and the first decision that flips
-gives the offset. The noise bench runs `.noise` on the comparator in a
-compare clock's high half, integrates the output noise to 1 GHz, refers it
-to the input with the gain reached at STROBE, and adds the noise frozen on
-the storage capacitors and the sampled kT/C of TOP and TOPD with the CDAC's
-own capacitance at the corner. Its figure is an estimate, since ngspice has
-no periodic noise analysis.
+reference that climbs from -5 mV to +5 mV about the input, by 0.5 mV a
+clock outside +-1.5 mV and 0.1 mV a clock inside, and the first decision
+that flips gives the offset. The noise bench runs `.noise` on the
+comparator's extracted netlist in a compare clock's high half, integrates
+the output noise to 1 GHz, refers it to the input with the gain reached at
+STROBE, and adds the noise frozen on the storage capacitors and the sampled
+kT/C of TOP and TOPD with the CDAC's own capacitance at the corner. Its
+figure is an estimate, since ngspice has no periodic noise analysis.
 
-A run of one conversion takes about 35 s of one core at tt (the convert
-bench, eight conversions, took 4 min 56 s of wall time beside other runs).
-The control's own testbench, `tests/logic/sar_ctrl_tb.sv` (bench control),
-converts ideal inputs in Icarus, ramps across the 112 mV and 224 mV
-thresholds with shifted taps, and checks that auto-zero, track and strobes
-never overlap.
+A run of one conversion takes about 35 s of one core at tt. The control's
+own testbench, `tests/logic/sar_ctrl_tb.sv` (bench control), converts ideal
+inputs in Icarus, ramps across the 112 mV and 224 mV thresholds with
+shifted taps, and checks that auto-zero, track and strobes never overlap.
+
+The comparator's layout is signed off alone by `signoff/comparator.toml`
+(kind analog): zero DRC errors in the kit's KLayout deck and Magic's full
+rules, an LVS match, a C-only extraction, and its row
+half_lsb_after_overload on the extracted netlist at its own tt, ss_cold and
+ff_hot. That bench first finds the comparator's own trip point with a slow
+ramp, then decides the trip point +-125 uV, each right after a 0.9 V
+overload of the opposite sign.
 
 The block testbenches in `benches/cells/` (cell_comparator, cell_sampler,
-cell_ladder) are run by hand with `signoff sim` and no row judges them. The
+cell_ladder) are run with `signoff sim`, and one row judges
+cell_comparator at ff, 85 C, 1.7 V. They also ran once at the four corner
+crossings (`make crossings`, recorded in `doc/crossings.rst`). The
 sampler's testbench stands in the ladder by the tap's resistance and an
 ideal switch; the whole-converter testbenches have no ideal element between
 blocks.
 
-Not run yet: the crossings of the corners (slow and cold at high supply,
-fast and hot at low supply, passives against transistors) for every block;
-the comparator's bench ran at four of them, the ladder's at ff_hot with
-1.7 V. Mismatch is simulated only in the offset bench.
+Two faults are planted by signoff in copies of the project. In
+`signoff/embranger.toml` the 128 mV tap switch is wired one third of a unit
+above its tap (`tests/faults/ladder_tap_on_wrong_strip.patch`), which the
+row function_tt must catch. In `signoff/comparator.toml` one unit of the
+stage-1 pair is drawn on the wrong side (`tests/faults/layout_abba_unit.patch`),
+which LVS must catch.
+
+Not run: the whole converter at the corner crossings, and mismatch at any
+corner but tt.
 
 ## 7. Use
 
@@ -186,13 +223,15 @@ that ends `SIGNOFF OPEN` has every miss on the list in `signoff/pending`.
 
     make convert    # a handful of DC inputs on transistors at tt
     make check      # build, tests, and signoff run on every configuration
+    make crossings  # block testbenches at the corner crossings, outside CI
 
 `make convert` runs the demo testbench through `signoff sim` and prints
 each input with its word and reconstruction. `make
 check` is what CI runs (`.ci/run` installs what it uses first); it builds
 the netlists, the Icarus image of the control and its synthesised netlist,
-runs the Python tests and the control's testbench, prints `signoff/pending`,
-and runs `signoff run` on each configuration in `signoff/`.
+draws the comparator in Magic, runs the Python tests and the control's
+testbench, prints `signoff/pending`, and runs `signoff run` on each
+configuration in `signoff/`.
 
 ## 8. Contents
 
@@ -201,12 +240,13 @@ The project is laid out as below.
 | Path | Contents |
 |------|----------|
 | xschem/ | leaf cells: sampler, dacsw, cdac, ladder, bias, comparator |
+| layout/ | Magic Tcl script that draws the comparator |
 | spice/ | top level, and its variant with the synthesised control |
 | rtl/ | conversion control and its d_cosim wrapper |
 | benches/ | ngspice decks, one for each figure, and block benches in benches/cells/ |
 | embranger/ | reconstruction, word and timing figures, and the noise sum |
 | flow/ | synthesis script for the control |
-| tools/ | synthesised netlist to SPICE, net-name check, datasheet plot |
-| tests/ | pytest tests and the control's testbench |
-| signoff/ | configuration, locked limits and the open items |
-| doc/ | design review table, design failures, datasheet plot |
+| tools/ | synthesised netlist to SPICE, net-name check, datasheet plots |
+| tests/ | pytest tests, the control's testbench, and planted faults in tests/faults/ |
+| signoff/ | configurations, locked limits, open items, and the crossings in signoff/sweeps/ |
+| doc/ | design review table, design failures, ripple phase sweep, corner crossings, datasheet plots |
