@@ -163,3 +163,20 @@ name, unless it says otherwise.
      - recovery at every corner (row recovery_after_full_scale: 30.125,
        57.25 and 150.5 mV, each right after 1010 mV); its stored-node plot
        in the README.
+   * - R11
+     - A supply edge that ended a few ns before the sampling instant was
+       sampled as input. VDD reached VB through the gates of its nMOS
+       switches and the n-wells of its pMOS switches (about 150 fF) while
+       TOPD's units sat on VSS. With the psr square wave starting 64 ns
+       after clock 0 the eight words spread by 7 LSB at tt, and at 153 ns
+       by 5 LSB. The psr phase of C3 kept every sampling instant 15 ns after
+       an edge.
+     - Serious
+     - The sampler and every bit switch drive their nMOS switch gates and
+       bias their pMOS n-wells from a switch rail of their own: VDD through
+       a res_high_po (sampler, 122 kohm) or a long pMOS (bit switch,
+       1.4 Mohm) into a MOS capacitor, about 250 ns. The rail carries no
+       DC current.
+     - psr at every corner at 64 ns, the worst of eight phases swept at tt
+       and five at ss_cold (doc/psr_phase.rst); psr_phase20 at every corner
+       keeps the phase of C3 (row psr_ripple_at_20ns).
