@@ -160,6 +160,18 @@ fix. The notes are grouped by block.
    500 ohm ladder lowers the tap resistance to about 1.5 kohm, and the
    convert and boundary benches at ss_cold judge the result.
 
+2.9 Supply edge sampled as input
+   With the psr square wave starting 64 ns after clock 0, eight
+   conversions of 40 mV spread by 7 LSB at tt (5 LSB at 153 ns). The nMOS
+   switch gates (bn, tgn) and the pMOS switch n-wells on VB hung on VDD,
+   about 150 fF, so an edge that ended 1.2 ns before the top-plate reset
+   opened left about 1 mV on VB through the 1 kohm source, which was frozen
+   on TOP. Fix: a filtered switch rail in the sampler and in every bit
+   switch carries the gate drivers and the wells. The spread at that phase
+   became 0, 1 and 0 LSB at tt, ss_cold and ff_hot. The track error grew
+   from 0.1 to 10 uV, because a step on VB pushes charge into the rail
+   through the wells, which is far below an LSB.
+
 3. Ladder and bias
 ==================
 
