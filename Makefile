@@ -16,7 +16,7 @@ RTL       := rtl/sar_ctrl.sv
 COSIM     := build/rtl/sar_ctrl.vvp
 GATES     := build/synth/sar_ctrl.spice
 
-.PHONY: all build netlist rtl synth layout convert crossings test logic check signoff pending clean
+.PHONY: all build netlist rtl synth layout convert crossings psr-sweep test logic check signoff pending clean
 
 all: build
 
@@ -74,6 +74,12 @@ convert: build
 crossings: build
 	signoff sim signoff/sweeps/crossings.toml cell_comparator cell_sampler cell_ladder \
 	  --out build/crossings
+
+# Supply rejection over eight ripple phases; doc/psr_phase.rst records it
+PHASES := 20n,39n,58n,64n,77n,96n,115n,153n
+psr-sweep: build
+	signoff sim signoff/embranger.toml psr --corner tt,ss_cold --schematic \
+	  --at tphase=$(PHASES) --out build/psr_sweep
 
 # ---------------------------------------------------------------- checks
 test:

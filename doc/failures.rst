@@ -218,3 +218,63 @@ fix. The notes are grouped by block.
    Figures printed as ``bench.name = value`` were not read; signoff takes
    the bare name and adds the testbench's. Fix: every deck and script
    prints bare names.
+
+4.4 Overload testbench input drifting through its reset stand-in
+   The comparator's overload testbench decided the trip point -125 uV as 1
+   after a +0.9 V overload: 1 wrong decision at tt and 2 at ff_hot, on the
+   schematic and on the extracted layout alike. Each -0.9 V overload was
+   applied by raising INN's bottom plates, which lifted INN to 2.0 V,
+   above VDD and outside the converter's top-plate range of 0.11 to
+   1.31 V. The testbench's pMOS top-plate reset then conducted and removed
+   charge from the floating INN, about +100 uV of input at tt and 3.2 mV
+   at ff_hot for each overload, adding up over the conversion. The
+   comparator's own memory, read at every STROBE, was 10 uV or less. Fix:
+   a negative input lowers INP's bottom plates and a positive one INN's, so
+   every overload moves a top plate down. The row then gives 0 wrong
+   decisions at tt, ss_cold and ff_hot on the extracted layout.
+
+4.5 Overload testbench input never applied
+   In the B-source of the overload testbench, ngspice expanded
+   ``{1-search}*v(steps)`` as ``1-search*v(steps)``, so the second run's
+   steps never reached the comparator. Fix: parameters are written by bare
+   name in the B expression.
+
+4.6 Testbench printing zero errors after failing
+   The vectors made before ``reset`` were gone from the new plot, so every
+   reading of the second run failed and the count came out as zero. Fix:
+   they are set again after the second run, and the errors are counted as
+   decisions checked minus decisions right.
+
+5. Comparator layout
+====================
+
+5.1 Via pads wider than the finger pitch
+   0.32 um via1 pads on 0.44 um source and drain strips gave 146 m1.2 and
+   m2.2 errors in KLayout's deck and 876 in Magic's. Fix: pads 0.26 um
+   wide and 0.32 um tall.
+
+5.2 Tie rings with narrow contact frames
+   Tap contact frames 0.17 um wide failed li.5 (42 errors in KLayout, 85
+   in Magic). Fix: 0.33 um frames.
+
+5.3 MIM larger than the generator allows
+   Magic's generator refuses a MIM over 30 um, and C1 is 31.5 um square.
+   Fix: the kit's drawing procedure is called directly for C1.
+
+5.4 Offset added by the layout
+   The first drawn comparator tripped at about -400 uV at tt where the
+   schematic trips at +8 uV. vr and NB ran beside one half of x3, control
+   tracks crossed one half of a pair only, and the stage-1, stage-2 and
+   latch rows were not mirrored, so the coupling that moves between
+   auto-zero and compare differed between the halves (x3p 53.4 fF against
+   58.7 fF on x3n). Fix: each pair takes two adjacent tracks of equal
+   length with a VSS shield between pairs, the control tracks run below
+   the pairs, every pair group is mirrored, and a dummy stands left of
+   each storage capacitor plate. The trip point is now -40 uV at tt, and
+   every control coupling onto a pair matches between its halves within
+   0.05 fF.
+
+5.5 Clamp pair beside a stage output
+   With both overload clamp pairs in one group, o1p sat beside o2n
+   (2.07 fF against 0.79 fF for the other half). Fix: each clamp pair has
+   its own guard ring.

@@ -26,11 +26,12 @@ cwnb   nb    0  20f
 xcmp   inp  inn  nb  az  strobe_en  clk  dout  vdd  0  comparator
 cwout  dout  0  5f
 
-* CDAC stand-in: INP has its bottom plates on VSS, INN on the driven bus bn
-xcdp   inp  0   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=16
+* CDAC stand-in: each input has its bottom plates on a driven bus
+xcdp   inp  bp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=16
 xcdn   inn  bn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=16
 cwinp  inp  0   100f
 cwinn  inn  0   100f
+rbp    bp   bpsrc  500
 rbn    bn   bnsrc  500
 
 * Top-plate reset stand-in
@@ -49,9 +50,13 @@ vtrackn  track_n    0  pulse(0 {vdd} {3.5*tc+td} {tr} {tr} {12.5*tc-tr} {16*tc})
 vsen     strobe_en  0  pulse(0 {vdd} {4*tc+td} {tr} {tr} {10*tc-tr} {16*tc})
 
 * ---------------------------------------------------------------- input bus
-* INP - INN is set by the bottom plates of INN, which move by the input
-* times gain_in to make up for the division by the comparator's own
-* input capacitance. The bus is back at bn0 whenever the top plates are
+* INP - INN is set by the bottom plates, which move by the input times
+* gain_in to make up for the division by the comparator's own input
+* capacitance. A positive input lowers INN and a negative one lowers INP,
+* so a 0.9 V overload of either sign moves a top plate down and never
+* above VDD, as in the converter. A plate lifted above VDD would leak
+* through its pMOS reset and shift the input for the rest of the
+* conversion. Both buses are back at bn0 whenever the top plates are
 * reset. The first run (search = 1) ramps the input slowly through the
 * trip point. The second brings overloads of either sign, each followed
 * by half a fine LSB of range 0 of the opposite sign about the trip point.
@@ -90,7 +95,8 @@ vsteps   steps   0  pwl(
 + {12*tc+td}     {v8}    {12*tc+td+te}    {v9}
 + {13*tc+td}     {v9}    {13*tc+td+te}    {v10}
 + {15*tc+td}     {v10}   {15*tc+td+te}    0 )
-bbn  bnsrc  0  v = bn0 - gain_in*(search*v(ramp)*v(window) + (1 - search)*v(steps))
+bbn  bnsrc  0  v = bn0 - gain_in*max(search*v(ramp)*v(window) + (1 - search)*v(steps), 0)
+bbp  bpsrc  0  v = bn0 + gain_in*min(search*v(ramp)*v(window) + (1 - search)*v(steps), 0)
 
 * A step of 20 ps or less lets two pulse breakpoints land 1e-23 s apart,
 * which stops ngspice with "timestep too small".
