@@ -122,7 +122,10 @@ instant is at least 15 ns after an edge.
 Every figure below is from the schematic. The runs used ngspice on one
 thread with the decks that ``signoff sim`` writes for the psr testbench
 (16 MHz clock), with only tphase changed, and read the words with
-``python3 -m embranger.figures psr``. The column "before" is the design
+``python3 -m embranger.figures psr``. The ss_cold runs at 39, 77 and
+115 ns came from ``signoff sim ... psr --corner ss_cold --schematic --at
+tphase=39n,77n,115n``, and ``make psr-sweep`` repeats the whole sweep at
+tt and ss_cold. The column "before" is the design
 without the switch rail.
 
 The spread against the ripple phase is given in the following table. A
@@ -144,7 +147,7 @@ dash marks a run that was not made.
    * - 39
      - --
      - 0
-     - --
+     - 1
      - --
    * - 58
      - --
@@ -159,7 +162,7 @@ dash marks a run that was not made.
    * - 77
      - --
      - 0
-     - --
+     - 1
      - --
    * - 96
      - --
@@ -169,7 +172,7 @@ dash marks a run that was not made.
    * - 115
      - --
      - 0
-     - --
+     - 0
      - --
    * - 153
      - 5
@@ -177,8 +180,8 @@ dash marks a run that was not made.
      - 1
      - --
 
-At ss_cold every phase gives the same words: 160 in the first conversion
-and 159 in the other seven. The step does not follow the conversions that
+At ss_cold every phase but 115 ns gives the same words: 160 in the first
+conversion and 159 in the other seven. The step does not follow the conversions that
 meet an edge (1 and 6 at 58 and 64 ns, 2 and 7 at 153 ns), so it is not
 sampled ripple but a difference of the first conversion after reset. At tt
 the spread of 1 LSB at 58, 96 and 153 ns comes from one word of 159 among
