@@ -112,6 +112,20 @@ fix. The notes are grouped by block.
    that settle at ss, -40 C are kept. The row
    comparator_decisions_ff_low_supply keeps the case.
 
+1.15 Stage 2 slowed by the drawn wiring
+   With the comparator simulated from its extracted layout, the noise
+   estimate at 85 C rose to 102 uV at tt and 136 uV at ss, and the offset
+   reached 1.84 mV (mean plus 3 sigma of 30 samples at tt). The layout
+   adds about 245 fF to each stage-1 output and 85 fF to each stage-2
+   output, so the gain reached at STROBE fell from about 55 to 34 at tt
+   and 22 at ss, and both the decision noise and the latch's offset,
+   referred to the input, grew with it. Fix: the band-limiting capacitors
+   are cut to leave the wiring in their place (CB1 9 to 4.5 um, CB2 5 to
+   2 um), and stage 2 runs at twice the current into half the load (R2
+   L = 57 um, four tail units). The gain at STROBE is then 54 at tt and 45
+   at ss, the noise 87.8, 95.5 and 87.8 uV at tt, ss and ff (85 C), and
+   the offset 0.95 mV at tt.
+
 2. Sampler, bit switches and DAC
 ================================
 

@@ -73,7 +73,7 @@ set devices {
     MZ1NP   pl  10.08 0.35  1  x2n        az1_b      vr
     M2P     n   6     0.3   2  o2n        x2p        s2
     M2N     n   6     0.3   2  o2p        x2n        s2
-    M2T     n   4     1     2  s2         NB         VSS
+    M2T     n   4     1     4  s2         NB         VSS
     MEQB    p   1     0.15  1  o2p        eq_n       o2n
     MCL2P   n   0.42  0.15  1  o2p        o2p        o2n
     MCL2N   n   0.42  0.15  1  o2n        o2n        o2p
@@ -121,8 +121,8 @@ set devices {
 set resistors {
     R1P   0.69  1   25    o1p    VDD
     R1N   0.69  1   25    o1n    VDD
-    R2P   0.69  4   28.5  o2p    VDD
-    R2N   0.69  4   28.5  o2n    VDD
+    R2P   0.69  2   28.5  o2p    VDD
+    R2N   0.69  2   28.5  o2n    VDD
     RV1   0.35  6   25    vr     VDD
     RV2   0.35  10  28    VSS    vr
     REQ   0.35  2   27.5  eq_rc  eq_a
@@ -144,8 +144,8 @@ set capacitors {
     CD2B  12.1  VSS    VSS
     C2N   12.1  x3n    o2n
     CD2C  12.1  VSS    VSS
-    CB1   9     o1p    o1n
-    CB2   5     o2p    o2n
+    CB1   4.5   o1p    o1n
+    CB2   2     o2p    o2n
     CVR   16    vr     VSS
     CEQ   7     eq_rc  VSS
     CAZ   14    az_rc  VSS
@@ -167,7 +167,7 @@ set groups {
     p  {MZ1PP:0 MEQA:0 MZ1NP:0:m}
     n  {MZ1PN:0 MZ1NN:0:m MZ2PN:0 MZ2NN:0:m}
     n  {MCL1P:0 MCL1N:0:m}
-    n  {DN2:0 M2P:0 M2N:0 M2P:1:m M2N:1:m DN2:1 M2T:0 M2T:1}
+    n  {DN2:0 M2P:0 M2N:0 M2P:1:m M2N:1:m DN2:1 M2T:0 M2T:1 M2T:2 M2T:3}
     r  {R2P R2N}
     n  {MCL2P:0 MCL2N:0:m}
     p  {MZ2PP:0 MEQB:0 MZ2NP:0:m}
