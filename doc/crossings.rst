@@ -62,22 +62,22 @@ crossing, its main figures and what was done.
    * - cell_comparator
      - ss_cold_hv
      - 0 wrong decisions of 20, 20 strobes and none in a high half,
-       A1 10.15, A2 9.48, 0.42 ns from STROBE to DOUT
+       A1 10.28, A2 9.54, 0.42 ns from STROBE to DOUT
      - Nothing needed.
    * - cell_comparator
      - ff_hot_lv
      - First run: 1 wrong decision (+0.3 mV two compares after a 0.9 V
-       overload). After the fix: 0 wrong, A1 9.31, A2 9.01, 0.40 ns
+       overload). After the fix: 0 wrong, A1 9.33, A2 8.52, 0.40 ns
      - Mended with overload clamps across both stage outputs (failure
        note 1.14). Kept as the row comparator_decisions_ff_low_supply
        (ff_hot at 1.7 V).
    * - cell_comparator
      - ss_rc_low
-     - 0 wrong, A1 9.47, A2 9.26, 0.54 ns
+     - 0 wrong, A1 9.48, A2 8.64, 0.54 ns
      - Nothing needed.
    * - cell_comparator
      - ff_rc_high
-     - 0 wrong, A1 9.99, A2 9.07, 0.33 ns
+     - 0 wrong, A1 10.16, A2 9.41, 0.33 ns
      - Nothing needed.
    * - cell_ladder
      - ss_cold_hv
@@ -121,13 +121,13 @@ crossing, its main figures and what was done.
        20.9, 18.1 and 14.1 ns
      - Nothing needed.
 
-The comparator figures after its fix come from one run of its testbench at
-each crossing and at tt, ss_cold and ff_hot (seven runs), and its recovery
-after a full-scale input was run again at ss_cold and at ff, 85 C, 1.7 V
-(1 LSB at both). The ladder figures come from one ``signoff sim`` run of
-cell_ladder and one of cell_sampler at the four crossings, and one of
-cell_sampler at tt, ss_cold and ff_hot for comparison. The sampler's
-testbench holds the sampler, the bit switches and the CDAC.
+The comparator figures are from one run of its testbench at the four
+crossings with the final schematic (after failure notes 1.14 and 1.15),
+and the first ff_hot_lv figure from the run that found the fault. The
+ladder figures come from one ``signoff sim`` run of cell_ladder and one of
+cell_sampler at the four crossings, and one of cell_sampler at tt, ss_cold
+and ff_hot for comparison. The sampler's testbench holds the sampler, the
+bit switches and the CDAC.
 
 3. Not run
 ==========
