@@ -102,49 +102,87 @@ clock edge with EN high.
 ## 5. Results
 
 Each figure below names the testbench and the corners that made it, and
-whether it comes from the schematic, an extracted layout or the model. No
-block is drawn yet, so every transistor figure is from the schematics with
-estimated wire loads, and no row is judged on the model yet. The corners are
-tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high)
-and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). The figures come
-from one `signoff run signoff/embranger.toml` in a clean clone on 2026-12-20,
-whose spec check took 21 minutes on 8 cores. The rows of the specification
-and the project's own rows are listed below, with the worst figure over the
-corners that each row names.
+whether it comes from the schematic, an extracted layout or the model. The
+comparator is drawn, and every converter testbench simulates its C-only
+extraction; the other cells are schematics with estimated wire loads, so
+signoff labels these rows "met on the schematic". No row is judged on the
+model yet. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C,
+resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and
+capacitors low). The figures come from one `.ci/run` in a clean clone with
+an empty HOME on 2026-12-21, whose `signoff run signoff/embranger.toml`
+spec check took 44 minutes on 8 cores. The rows of the specification are
+listed below with the worst figure over the corners that each row names,
+and the margin to the limit.
+
+| Row | Limit | Figure | Margin | Worst at | Testbench | Source |
+|-----|-------|--------|--------|----------|-----------|--------|
+| function_tt (eight DC inputs) | at most 2 LSB | 0.6 LSB | 1.4 LSB | tt | convert | schematic, extracted comparator |
+| function (the same, every corner) | at most 2 LSB | 1.3 LSB | 0.7 LSB | ff_hot (tt 0.6, ss_cold 0.4) | convert | schematic, extracted comparator |
+| boundary_56mV | at most 2 LSB | 0.25 LSB | 1.75 LSB | every corner | boundary_56 | schematic, extracted comparator |
+| boundary_112mV | at most 2 LSB | 0.25 LSB | 1.75 LSB | every corner | boundary_112 | schematic, extracted comparator |
+| boundary_224mV | at most 2 LSB | 0.125 LSB | 1.875 LSB | every corner | boundary_224 | schematic, extracted comparator |
+| monotonic_56mV | at least 0 mV | 2.125 mV | 2.125 mV | every corner | boundary_56 | schematic, extracted comparator |
+| monotonic_112mV | at least 0 mV | 2.25 mV | 2.25 mV | every corner | boundary_112 | schematic, extracted comparator |
+| monotonic_224mV | at least 0 mV | 2.5 mV | 2.5 mV | every corner | boundary_224 | schematic, extracted comparator |
+| offset, mean plus 3 sigma | within 1.5 mV | 0.97 mV (mean minus 3 sigma -0.47 mV) | 0.53 mV | tt, 30 samples | offset | extracted comparator, schematic core |
+| psr, ripple at 64 ns | at most 2 LSB | 1 LSB | 1 LSB | ss_cold, ff_hot (tt 0) | psr | schematic, extracted comparator |
+| noise at 85 C | below 100 uV rms | 95.5 uV rms | 4.5 uV | ss_cold (tt 87.8, ff_hot 87.8) | noise | extracted comparator, .noise estimate |
+| power, VDD and VREF | below 500 uW | 440.2 uW | 59.8 uW | tt | power | schematic, extracted comparator, synthesised control |
+| agreement, model against transistors | at most 2 LSB | not measured | | | | no model yet |
+
+The project's own rows are listed below in the same way.
 
 | Row | Limit | Figure | Worst at | Testbench | Source |
 |-----|-------|--------|----------|-----------|--------|
-| function_tt (eight DC inputs) | at most 2 LSB | 0.4 LSB | tt | convert | schematic |
-| function (the same, every corner) | at most 2 LSB | 0.9 LSB | ss_cold | convert | schematic |
-| boundary_56mV | at most 2 LSB | 0.75 LSB | tt, ss_cold | boundary_56 | schematic |
-| boundary_112mV | at most 2 LSB | 0.75 LSB | tt, ss_cold | boundary_112 | schematic |
-| boundary_224mV | at most 2 LSB | 0.125 LSB | every corner | boundary_224 | schematic |
-| monotonic_56mV | at least 0 mV | 1.625 mV | tt, ss_cold | boundary_56 | schematic |
-| monotonic_112mV | at least 0 mV | 1.25 mV | tt, ss_cold | boundary_112 | schematic |
-| monotonic_224mV | at least 0 mV | 2.5 mV | every corner | boundary_224 | schematic |
-| offset, mean plus 3 sigma | within 1.5 mV | 0.65 mV | tt, 30 samples | offset | schematic, not yet the extracted layout |
-| psr, spread of eight words | at most 2 LSB | 2 LSB | ss_cold | psr | schematic |
-| noise at 85 C | below 100 uV rms | 88.1 uV rms | ff_hot | noise | schematic, .noise estimate |
-| power, VDD and VREF | below 500 uW | 375.1 uW | tt | power | schematic and synthesised control |
-| input_step_before_sampling | at most 2 LSB | 1.5 LSB | ss_cold | az_step | schematic |
-| strobe_low_half_only | 0 | 0 | every corner | wave | schematic |
-| strobe_every_compare | 10 | 10 | every corner | wave | schematic |
-| sampling_order | at least 0.3 ns | 1.0 ns | ff_hot | wave | schematic |
+| recovery_after_full_scale | at most 2 LSB | 1 LSB | ff_hot (tt 0, ss_cold 0) | recovery | schematic, extracted comparator |
+| psr_ripple_at_20ns | at most 2 LSB | 1 LSB | ff_hot (tt 0, ss_cold 0) | psr_phase20 | schematic, extracted comparator |
+| boundary_56mV_mismatch | at most 2 LSB | 0.75 LSB | tt, 10 samples | boundary_56 | schematic, extracted comparator |
+| boundary_112mV_mismatch | at most 2 LSB | 0.75 LSB | tt, 10 samples | boundary_112 | schematic, extracted comparator |
+| boundary_224mV_mismatch | at most 2 LSB | 0.375 LSB | tt, 10 samples | boundary_224 | schematic, extracted comparator |
+| monotonic_56mV_mismatch | at least 0 mV | 1.875 mV | tt, 10 samples | boundary_56 | schematic, extracted comparator |
+| monotonic_112mV_mismatch | at least 0 mV | 1.75 mV | tt, 10 samples | boundary_112 | schematic, extracted comparator |
+| monotonic_224mV_mismatch | at least 0 mV | 2.5 mV | tt, 10 samples | boundary_224 | schematic, extracted comparator |
+| comparator_decisions_ff_low_supply | 0 | 0 | ff, 85 C, 1.7 V | cell_comparator | extracted comparator |
+| input_step_before_sampling | at most 2 LSB | 1.5 LSB | ss_cold | az_step | schematic, extracted comparator |
+| strobe_low_half_only | 0 | 0 | every corner | wave | schematic, extracted comparator |
+| strobe_every_compare | 10 | 10 | every corner | wave | schematic, extracted comparator |
+| sampling_order | at least 0.3 ns | 1.0 ns | ff_hot | wave | schematic, extracted comparator |
 | control_words_and_thresholds | 0 | 0 | no corner | control | RTL in Icarus |
-| agreement, model against transistors | at most 2 LSB | not measured | | | no model yet |
+| comparator: half_lsb_after_overload | 0 | 0 | tt, ss_cold, ff_hot | overload | extracted comparator |
 
-The power splits into 232.4 uW from VDD and 142.7 uW from VREF, which
-carries the ladder's 128 uA and the bias cell's 10 uA. The noise estimate at ff_hot is 62 uV of
-decision noise, 34 uV frozen on the storage capacitors and 53 uV of sampled
-kT/C on 3.5 pF a side. The rows of the logic bench and the OpenROAD flow are
-not measured yet and stand in `signoff/pending` with the parts not built.
+The power splits into 297.4 uW from VDD and 142.7 uW from VREF, which
+carries the ladder's 128 uA and the bias cell's 10 uA. The noise estimate
+at ss_cold and 85 C is 78.0 uV of decision noise, 32.2 uV frozen on the
+storage capacitors and 44.5 uV of sampled kT/C on 5.0 pF a side. The rows
+of the logic bench and the OpenROAD flow are not measured yet and stand in
+`signoff/pending` with the parts not built.
+
+`signoff run signoff/comparator.toml` signs off the drawn comparator alone:
+zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS
+match, and its row at tt, ss_cold and ff_hot on the extraction, where the
+trip point found by its bench lies at -24 to -8 uV. The cell measures
+66,758 um2, and the planted layout fault is caught by LVS. The layout is
+shown below (made by `tools/plot_layout.py` from the built GDS), with the
+MIM row (C1, C2 and their dummies, the band-limiting and delay capacitors)
+above the routing channel and the device rows below.
+
+![Comparator layout](doc/comparator_layout.png)
+
+The stored nodes of the comparator settle within the auto-zero phase after
+code 252 of range 3. The plot below is from the recovery testbench at
+ss_cold, the slowest corner, on the extracted comparator (made by
+`tools/plot_recovery.py` from that run's stored.dat). The small inputs
+after each full-scale one converted exactly to their code centres there.
+
+![Stored nodes after a full-scale code](doc/recovery.png)
 
 The stretch rows at 2 MS/s (32 MHz clock, ss_cold) are printed on every run
-and gate nothing. With the 1 MS/s sizing they are expected to miss, as the
-preamplifier and VB do not settle in a 15.6 ns half clock, and they do: the
-same run gave 3.7 LSB for the eight DC inputs, 3, 2.5 and 1.875 LSB at the
-three thresholds, steps of -0.5 and -5.5 mV at 112 and 224 mV, 1.66 mV of
-offset, a spread of 7 LSB, 138 uV of noise and 337 uW.
+and gate nothing. The same run gave 0.4 LSB for the eight DC inputs, 0.75,
+0.75 and 0.125 LSB at the three thresholds, steps of 1.625, 1.25 and 2.5 mV,
+a spread of 0 LSB and 412.8 uW. The noise estimate there is 9.8 mV, because
+the preamplifier has not settled at STROBE in a 15.6 ns half clock and the
+gain reached collapses. The offset was not measured, as one of its 30
+samples lay outside the testbench's +-5 mV reach.
 
 ## 6. Verification
 
