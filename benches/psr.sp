@@ -7,16 +7,11 @@ Converter supply rejection at 40 mV
 .include common/converter.sp
 
 * ---------------------------------------------------------------- supply
-* 50 mV peak to peak at 3.3 MHz with 2 ns edges, the first edge starting
-* tphase after clock 0. At 64 ns an edge ends 1.2 ns before the sampling
-* instant of the first conversion (falling) and of the sixth (rising).
+* The ripple starts tphase after clock 0. At 64 ns an edge ends 1.2 ns
+* before the sampling instant of the first conversion (falling) and of the
+* sixth (rising), the worst of the phases swept.
 .param tphase=64n
-.param fripple=3.3e6
-.param tripple={1/fripple}
-vdd    vdd  0  pulse({vdd - 25m} {vdd + 25m} {t0 + tphase} 2n 2n {tripple / 2 - 2n} {tripple})
-
-* ---------------------------------------------------------------- inputs
-vsrc vin_src 0 40m
+.include common/psr_ripple.sp
 
 * ---------------------------------------------------------------- run
 .tran 0.5n {t0 + 8 * tconv + 2 / fclk}
