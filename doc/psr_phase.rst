@@ -239,3 +239,5 @@ The following files hold the design and the testbenches of this page.
      - psr testbench, ripple phase tphase (default 64 ns)
    * - benches/psr_phase20.sp
      - psr testbench with the ripple at 20 ns
+   * - benches/common/psr_ripple.sp
+     - square wave on VDD and the 40 mV input, shared by both testbenches
