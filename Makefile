@@ -14,13 +14,12 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 RTL       := rtl/sar_ctrl.sv
 COSIM     := build/rtl/sar_ctrl.vvp
-GATES     := build/synth/sar_ctrl.spice
 
-.PHONY: all build netlist rtl synth layout convert crossings psr-sweep test logic check signoff pending clean
+.PHONY: all build netlist rtl flow layout convert crossings psr-sweep test logic check signoff pending clean
 
 all: build
 
-build: netlist rtl synth layout
+build: netlist rtl flow layout
 
 # ---------------------------------------------------------------- netlists
 # xschem comments out the top cell's .subckt lines; they are restored so
@@ -53,15 +52,27 @@ $(COSIM): rtl/sar_ctrl_cosim.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-synth: $(GATES)
+# ---------------------------------------------------------------- flow
+# The stock OpenROAD flow places and routes the control in a few minutes,
+# and its final netlist becomes the control of the power bench.
+FLOW_RESULTS := build/flow/orfs/results/sky130hd/sar_ctrl/base
+ROUTED       := build/flow/sar_ctrl.spice
+ROUTED_PORTS := clk rst_n en dout track az strobe_en sel bit_on d valid
 
-build/synth/sar_ctrl.json: flow/synth.ys $(RTL)
-	@mkdir -p $(@D)
-	cp $(HD_TYP) build/synth/typical.lib
-	TMPDIR=/tmp yosys -q -l build/synth/yosys.log flow/synth.ys
+flow: $(ROUTED)
 
-$(GATES): build/synth/sar_ctrl.json tools/gates_to_spice.py
-	$(PYTHON) tools/gates_to_spice.py $< $(HD_SPICE) $@ --top sar_ctrl
+$(FLOW_RESULTS)/6_final.v: $(RTL) flow/config.mk flow/sar_ctrl.sdc flow/run.sh \
+                           flow/corner_sta.tcl flow/routing.tcl
+	@mkdir -p build/flow
+	bash flow/run.sh > build/flow/run.log || { cat build/flow/run.log; exit 1; }
+	@grep -E "^(violations|setup_slack|hold_slack)" build/flow/run.log
+
+build/flow/sar_ctrl.json: $(FLOW_RESULTS)/6_final.v
+	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(HD_TYP); read_verilog $<; \
+	  hierarchy -check -top sar_ctrl; write_json $@"
+
+$(ROUTED): build/flow/sar_ctrl.json tools/gates_to_spice.py
+	$(PYTHON) tools/gates_to_spice.py $< $(HD_SPICE) $@ --top sar_ctrl --ports $(ROUTED_PORTS)
 
 # ---------------------------------------------------------------- main job
 # A handful of DC inputs on transistors at the typical corner
@@ -87,6 +98,7 @@ test:
 
 logic: $(RTL) tests/logic/sar_ctrl_tb.sv
 	bash tests/logic/run.sh
+	bash tests/logic/model.sh
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do \

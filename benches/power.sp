@@ -1,4 +1,4 @@
-Converter power at 1 MS/s with synthesised control
+Converter power at 1 MS/s with the routed control
 * ============================================================================
 * power.sp  Supply and reference power over one conversion
 * ============================================================================
@@ -6,7 +6,7 @@ Converter power at 1 MS/s with synthesised control
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include common/cells.sp
 .include ../spice/embranger_gates.spice
-.include ../build/synth/sar_ctrl.spice
+.include ../build/flow/sar_ctrl.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include common/clock.sp
 .include common/word_loads.sp

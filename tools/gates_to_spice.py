@@ -39,12 +39,23 @@ def bit_name(name, index, width):
     return name if width == 1 else f"{name}{index}"
 
 
-def spice(netlist, top, pins):
-    """SPICE text of module top."""
+def direction(netlist, kind, pin):
+    """Direction of a cell pin, from the cell's blackbox module if the netlist holds one."""
+    port = netlist["modules"].get(kind, {}).get("ports", {}).get(pin, {})
+    return port.get("direction")
+
+
+def spice(netlist, top, pins, order=None):
+    """SPICE text of module top, with its ports in the given order if any."""
     try:
         module = netlist["modules"][top]
     except KeyError:
         raise NetlistError(f"no module {top}") from None
+    if order is not None:
+        if sorted(order) != sorted(module["ports"]):
+            raise NetlistError(f"ports {' '.join(order)} are not those of {top}: "
+                               f"{' '.join(module['ports'])}")
+        module = dict(module, ports={port: module["ports"][port] for port in order})
     names = {"0": "VSS", "1": "VDD"}
     ports = []
     for port, entry in module["ports"].items():
@@ -70,6 +81,9 @@ def spice(netlist, top, pins):
                 if len(bits) != 1:
                     raise NetlistError(f"pin {pin} of {instance} has {len(bits)} bits")
                 nodes.append(names[bits[0]] if bits[0] in names else names.setdefault(bits[0], f"n{bits[0]}"))
+            elif direction(netlist, kind, pin) == "output":
+                # Clock tree dummy loads leave their outputs open
+                nodes.append(f"open_{number}_{pin}")
             else:
                 raise NetlistError(f"pin {pin} of {instance} ({kind}) is not connected")
         lines.append(f"x{number} {' '.join(nodes)} {kind}")
@@ -83,10 +97,11 @@ def main(argv=None):
     parser.add_argument("library", help="the kit's standard cell SPICE file")
     parser.add_argument("output")
     parser.add_argument("--top", required=True)
+    parser.add_argument("--ports", nargs="+", help="port order of the subcircuit")
     args = parser.parse_args(argv)
     try:
         netlist = json.loads(Path(args.json).read_text())
-        text = spice(netlist, args.top, kit_pins(args.library))
+        text = spice(netlist, args.top, kit_pins(args.library), args.ports)
     except (OSError, json.JSONDecodeError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
