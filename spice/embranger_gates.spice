@@ -1,10 +1,11 @@
 * ============================================================================
-* embranger_gates.spice  Converter with synthesised control on kit cells
+* embranger_gates.spice  Converter with routed control on kit cells
 * ============================================================================
 
 * The analog core is the one of embranger.spice. The control is the
-* synthesised netlist of rtl/sar_ctrl.sv on sky130_fd_sc_hd cells, powered
-* from VDD, so that the supply current includes the logic.
+* routed netlist of rtl/sar_ctrl.sv from the stock OpenROAD flow, on
+* sky130_fd_sc_hd cells powered from VDD, so that the supply current
+* includes the logic, its clock tree and its buffers.
 .subckt embranger_gates VDD VSS VIN VREF CLK RST_N EN
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID
 
