@@ -292,3 +292,42 @@ fix. The notes are grouped by block.
    With both overload clamp pairs in one group, o1p sat beside o2n
    (2.07 fF against 0.79 fF for the other half). Fix: each clamp pair has
    its own guard ring.
+
+6. Model, control bench and flow
+================================
+
+6.1 Model clock with no period
+   The conversion driver started its clock in an ``always`` block whose
+   delay was still zero when the clock period was read from the command
+   line, so Icarus looped at time zero until the process ran out of memory.
+   A ``case`` on parameter names had also compared strings as bit vectors.
+   Fix: the clock starts once the period is known, names are compared with
+   ``==``, and every run stops with an error three conversions after its
+   last input.
+
+6.2 Shifted-tap parameter files out of date
+   The first shifted-tap cases were whole copies of the nominal parameter
+   set, and one name later left the set. Fix: a case file holds only the
+   lines that differ, and the logic bench merges it into the nominal set
+   and stops on an unknown name.
+
+6.3 Routed control refused by the converter
+   The flow's final netlist lists its ports in alphabetical order, and the
+   clock tree's dummy loads have open outputs, so the gate-level top level
+   did not connect. Fix: the netlist writer restores the port order of the
+   RTL and gives each open output a node of its own.
+
+6.4 Slack read in the wrong unit
+   OpenSTA's worst slack is in seconds, so every slack printed as 0.000.
+   Fix: the value is converted to the user's time unit.
+
+6.5 DOUT budget ignored the strobe
+   The first SDC gave DOUT 40 % of the period as input delay, although the
+   comparator decides in the low half of the clock. Fix: DOUT arrives at
+   70 % of the period, and EN and RST_N at 20 %.
+
+6.6 Swapped-range test too weak
+   Swapping the weights of ranges 0 and 1 moved the sine fit's pull width
+   only from 0.99 to 1.07, because those ranges hold 19 % of the samples.
+   Fix: the test judges the two ranges' own widths, which change by a
+   factor of two.
