@@ -86,8 +86,13 @@ module embranger_model (
   endfunction
 
   // Every name must be given exactly once, so a short or repeated file
-  // stops the run instead of leaving a parameter at zero.
-  localparam int NAMES = 25;
+  // stops the run instead of leaving a parameter at zero. The noise pair
+  // (vn, ktc) may be left out together where it has no estimate, and is
+  // then refused with the noise on.
+  localparam int NAMES       = 25;
+  localparam int NOISE_NAMES = 2;
+
+  bit noise_given;
 
   function automatic bit is_number(input string text);
     byte character;
@@ -145,7 +150,8 @@ module embranger_model (
     end
     $fclose(file);
 
-    if (given != NAMES)
+    noise_given = contains(seen, " vn ") && contains(seen, " ktc ");
+    if (given != (noise_given ? NAMES : NAMES - NOISE_NAMES))
       $fatal(1, "model: %s gives %0d of the %0d parameters", path, given, NAMES);
   endtask
 
@@ -160,6 +166,7 @@ module embranger_model (
     if (!$value$plusargs("params=%s", path)) $fatal(1, "model: no +params=FILE");
     read_parameters(path);
     if (!$value$plusargs("noise=%d", noise_on)) noise_on = 0;
+    if (noise_on && !noise_given) $fatal(1, "model: %s has no vn and ktc for the noise", path);
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (cunit <= 0.0) $fatal(1, "model: cunit must be positive");
   end
