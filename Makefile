@@ -77,7 +77,7 @@ $(ROUTED): build/flow/sar_ctrl.json tools/gates_to_spice.py
 # ---------------------------------------------------------------- main job
 # A handful of DC inputs on transistors at the typical corner
 convert: build
-	signoff sim signoff/embranger.toml demo --corner tt --out build/demo
+	signoff sim signoff/sweeps/demo.toml demo --corner tt --out build/demo
 	@grep -h "^conversion" build/demo/spec/demo/*/post.log
 
 # ---------------------------------------------------------------- sweeps outside CI
