@@ -40,8 +40,9 @@ name, unless it says otherwise.
      - The power row could not count the logic, because d_cosim draws
        nothing from VDD. It would read about 60 uW low.
      - Serious
-     - The power bench runs the synthesised sar_ctrl on sky130_fd_sc_hd
-       cells at transistor level on VDD (``spice/embranger_gates.spice``).
+     - The power bench runs sar_ctrl, routed by the kit's stock OpenROAD
+       flow, on sky130_fd_sc_hd cells at transistor level on VDD
+       (``spice/embranger_gates.spice``).
      - power at tt; its cells.spice holds the kit cells.
    * - R3
      - The noise bench would under-report: integrating only to fclk keeps
@@ -108,7 +109,9 @@ name, unless it says otherwise.
        and 56 in range 3, and to at most 223 in ranges 0 to 2.
      - control (row control_words_and_thresholds): tests/logic/sar_ctrl_tb.sv
        ramps across 112 and 224 mV in 0.1 mV steps with shifted taps, and
-       fails twice without the limits. On transistors with fixed-seed
+       fails twice without the limits. logic (row logic_bench) ramps across
+       56, 112 and 224 mV around the model with taps shifted at each, and
+       catches the planted fault floor_mid_off_by_one. On transistors with fixed-seed
        mismatch of every DAC unit, ladder strip and transistor: the rows
        boundary_56mV_mismatch to monotonic_224mV_mismatch (ten samples at
        tt).
@@ -162,7 +165,9 @@ name, unless it says otherwise.
        corner, and about 3 mV of stage-1 residue remains at ss_cold.
      - recovery at every corner (row recovery_after_full_scale: 30.125,
        57.25 and 150.5 mV, each right after 1010 mV); its stored-node plot
-       in the README.
+       in the README. logic (row logic_bench) converts large and small
+       inputs in both orders around the model, which holds no memory, so
+       it covers the control's words in that order only.
    * - R11
      - A supply edge that ended a few ns before the sampling instant was
        sampled as input. VDD reached VB through the gates of its nMOS
