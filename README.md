@@ -8,6 +8,10 @@ the lowest range. One capacitor DAC, one reference tap mux and one
 auto-zeroed comparator make both the range decisions and the fine bits, and
 the comparator stores its offset afresh on every sample.
 
+The datasheet, `doc/datasheet.rst`, gives every figure at each corner with
+its testbench and source, the noise, the layout, the real-number model and
+the control's flow. This page keeps the design, the results and the use.
+
 ## 1. Transfer function
 
 The four ranges share ground as their lower reference. A range is chosen
@@ -207,8 +211,9 @@ every ladder strip is its own instance there, so each draws its own
 mismatch.
 
 The power bench runs `spice/embranger_gates.spice`, in which the control is
-the Yosys netlist of `rtl/sar_ctrl.sv` on sky130_fd_sc_hd cells at
-transistor level on VDD, over one whole cycle of 16 clocks at tt. The offset
+the netlist of `rtl/sar_ctrl.sv` routed by the kit's stock OpenROAD flow, on
+sky130_fd_sc_hd cells at transistor level on VDD, over one whole cycle of
+16 clocks at tt. The offset
 bench runs the converter core with its control levels from bench sources:
 after auto-zero and track of a 1.024 V input, the VREF tap carries a
 reference that climbs from -5 mV to +5 mV about the input, by 0.5 mV a
@@ -224,6 +229,31 @@ A run of one conversion takes about 35 s of one core at tt. The control's
 own testbench, `tests/logic/sar_ctrl_tb.sv` (bench control), converts ideal
 inputs in Icarus, ramps across the 112 mV and 224 mV thresholds with
 shifted taps, and checks that auto-zero, track and strobes never overlap.
+
+The real-number model, `model/embranger_model.sv`, runs around the real
+control in Icarus (section 8 of the datasheet). Every bench that uses it
+first takes its parameters from block testbenches at its own corner
+(`embranger/params.py`, decks in `benches/model/`) on the corner's models
+and cells, with the comparator's extraction. The agreement bench converts
+eight inputs, two in each range, with the whole converter on transistors
+and with the model, noise off, and prints the largest difference in fine
+LSB. The model_ramp bench runs the model alone on the same inputs. The sine
+bench converts a 0.95 full-scale sine of 8192 samples on the model with its
+noise on from a fixed seed, and `embranger/sinefit.py` fits it with each
+sample weighted by its range's step over the square root of 12.
+
+The logic bench (`tests/logic/model.sh`) runs two Icarus testbenches around
+the model. `embranger_tb.sv` converts ramps across every threshold, every
+code and large and small inputs in both orders, with nominal taps and with
+taps shifted at each threshold, and checks every word against the ideal
+transfer function. `reset_tb.sv` counts every X or Z on the outputs of the
+control and the model after power-up, after RST_N in each clock and half
+clock, and after EN falls in each clock and half clock. The flow bench
+(`flow/run.sh`) takes the control through the kit's stock OpenROAD flow on
+sky130hd, then times the routed netlist with its parasitics at
+ss_n40C_1v60 and at ff_n40C_1v95, one corner a session, with a 5% derate at
+16 MHz, and counts routing DRC markers, antenna violations and unrouted
+nets. `make build` runs the same flow once for the power bench's netlist.
 
 The comparator's layout is signed off alone by `signoff/comparator.toml`
 (kind analog): zero DRC errors in the kit's KLayout deck and Magic's full
@@ -241,12 +271,17 @@ sampler's testbench stands in the ladder by the tap's resistance and an
 ideal switch; the whole-converter testbenches have no ideal element between
 blocks.
 
-Two faults are planted by signoff in copies of the project. In
+Four faults are planted by signoff in copies of the project. In
 `signoff/embranger.toml` the 128 mV tap switch is wired one third of a unit
 above its tap (`tests/faults/ladder_tap_on_wrong_strip.patch`), which the
-row function_tt must catch. In `signoff/comparator.toml` one unit of the
-stage-1 pair is drawn on the wrong side (`tests/faults/layout_abba_unit.patch`),
-which LVS must catch.
+row function_tt must catch; the ladder unit above the 256 mV tap is drawn
+2 um too long (`tests/faults/ladder_unit_long.patch`), which moves the
+model's taps so that the row model_ramp_error must catch it; and the
+control's fine-code floor of ranges 1 and 2 is written as 111
+(`tests/faults/floor_mid_off_by_one.patch`), which the row logic_bench must
+catch. In `signoff/comparator.toml` one unit of the stage-1 pair is drawn
+on the wrong side (`tests/faults/layout_abba_unit.patch`), which LVS must
+catch.
 
 Not run: the whole converter at the corner crossings, and mismatch at any
 corner but tt.
@@ -254,8 +289,9 @@ corner but tt.
 ## 7. Use
 
 The tools come with the machine: ngspice 45 with d_cosim and Icarus, xschem,
-Yosys, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's
-sign-off command. signoff is a tool that the project needs and does not
+Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic,
+Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the
+project's sign-off command. signoff is a tool that the project needs and does not
 contain. Only a run whose last line is `SIGNOFF PASS` is signed off; a run
 that ends `SIGNOFF OPEN` has every miss on the list in `signoff/pending`.
 
@@ -263,13 +299,14 @@ that ends `SIGNOFF OPEN` has every miss on the list in `signoff/pending`.
     make check      # build, tests, and signoff run on every configuration
     make crossings  # block testbenches at the corner crossings, outside CI
 
-`make convert` runs the demo testbench through `signoff sim` and prints
-each input with its word and reconstruction. `make
-check` is what CI runs (`.ci/run` installs what it uses first); it builds
-the netlists, the Icarus image of the control and its synthesised netlist,
-draws the comparator in Magic, runs the Python tests and the control's
-testbench, prints `signoff/pending`, and runs `signoff run` on each
-configuration in `signoff/`.
+`make convert` runs the demo testbench (`signoff/sweeps/demo.toml`)
+through `signoff sim` and prints each input with its word and
+reconstruction. `make check` is what CI runs (`.ci/run` installs what it
+uses first); it builds the netlists, the Icarus image of the control and
+its routed netlist from the OpenROAD flow, draws the comparator in Magic,
+runs the Python tests and the control's and the model's testbenches,
+prints `signoff/pending`, and runs `signoff run` on each configuration in
+`signoff/`.
 
 ## 8. Contents
 
@@ -279,12 +316,13 @@ The project is laid out as below.
 |------|----------|
 | xschem/ | leaf cells: sampler, dacsw, cdac, ladder, bias, comparator |
 | layout/ | Magic Tcl script that draws the comparator |
-| spice/ | top level, and its variant with the synthesised control |
+| spice/ | top level, and its variant with the routed control on kit cells |
 | rtl/ | conversion control and its d_cosim wrapper |
+| model/ | real-number model, its conversion driver and the nominal parameters |
 | benches/ | ngspice decks, one for each figure, and block benches in benches/cells/ |
-| embranger/ | reconstruction, word and timing figures, and the noise sum |
-| flow/ | synthesis script for the control |
-| tools/ | synthesised netlist to SPICE, net-name check, datasheet plots |
-| tests/ | pytest tests, the control's testbench, and planted faults in tests/faults/ |
-| signoff/ | configurations, locked limits, open items, and the crossings in signoff/sweeps/ |
-| doc/ | design review table, design failures, ripple phase sweep, corner crossings, datasheet plots |
+| embranger/ | reconstruction, word and timing figures, the noise sum, model parameters, agreement and sine fit |
+| flow/ | stock OpenROAD flow of the control, its SDC and the slack and routing checks |
+| tools/ | gate netlist to SPICE, net-name check, datasheet plots |
+| tests/ | pytest tests, the logic testbenches in tests/logic/, test inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | configurations, locked limits, open items, and the crossings and demo in signoff/sweeps/ |
+| doc/ | datasheet, design review table, design failures, ripple phase sweep, corner crossings, datasheet plots |
