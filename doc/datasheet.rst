@@ -1,0 +1,1041 @@
+.. ============================================================================
+.. datasheet.rst  Embranger four-range SAR ADC datasheet
+.. ============================================================================
+
+==========================================
+Embranger four-range SAR ADC on SKY130
+==========================================
+
+1. Description
+==============
+
+Embranger is a four-range piecewise-linear successive-approximation ADC
+for the analog front end of a SKY130 microcontroller (sky130A, 1.8 V
+devices). It converts at 1 MS/s from a 16 MHz clock and returns a 10-bit
+word of two range bits and eight fine bits, which spans twelve bits of
+dynamic range with a 250 uV step in the lowest range. One capacitor DAC,
+one reference tap mux and one auto-zeroed comparator make both the range
+decisions and the fine bits, and the comparator stores its offset afresh
+on every sample.
+
+The main figures are listed below, each as the worst over the corners
+that its row names. Section 5 gives every corner, with the run and the
+source of each figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Conditions
+   * - Resolution
+     - 10-bit word, 12 bits of range
+     - four ranges of 256 codes, 0.25 mV to 4 mV steps
+   * - Conversion rate
+     - 1 MS/s
+     - 16 MHz clock, 16 clocks a conversion
+   * - Input range
+     - 0 to 1.024 V
+     - VREF = 1.024 V
+   * - Error of eight DC inputs
+     - 1.3 LSB at most
+     - ff_hot; 0.6 at tt, 0.4 at ss_cold
+   * - Error at the thresholds
+     - 0.75 LSB at most
+     - ten mismatch samples at tt; 0.25 LSB without mismatch
+   * - Comparator offset, mean + 3 sigma
+     - 0.97 mV
+     - 30 mismatch samples at tt, extracted comparator
+   * - Input noise at 85 C
+     - 95.5 uV rms
+     - ss_cold, .noise estimate
+   * - Supply rejection, 50 mV p-p square wave
+     - 1 LSB spread at most
+     - ss_cold and ff_hot
+   * - Power, VDD and VREF
+     - 459.8 uW
+     - tt, 1 MS/s, routed control included
+   * - Model against transistors
+     - 1 LSB at most
+     - eight inputs, every corner
+   * - Sine pull width, model
+     - 1.11 at most
+     - 0.95 full scale, 8192 samples
+   * - Comparator area
+     - 66,758 um2
+     - drawn in Magic
+
+2. Transfer function
+====================
+
+The four ranges share ground as their lower reference. A range is chosen
+against a threshold at seven eighths of the top of the range below it, as
+the following table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range D[9:8]
+     - Top T(r)
+     - Fine LSB
+     - Chosen for VIN in
+     - Fine code D[7:0]
+   * - 0
+     - 64 mV
+     - 0.25 mV
+     - 0 to 56 mV
+     - 0 to 223
+   * - 1
+     - 128 mV
+     - 0.5 mV
+     - 56 to 112 mV
+     - 112 to 223
+   * - 2
+     - 256 mV
+     - 1 mV
+     - 112 to 224 mV
+     - 112 to 223
+   * - 3
+     - 1024 mV
+     - 4 mV
+     - 224 to 1024 mV
+     - 56 to 255
+
+A word with range r and fine code k stands for V = (k + 1/2) T(r) / 256.
+Its linear equivalent in 0.25 mV units is k times 1, 2, 4 or 16, which
+spans 0 to 4080. A threshold is the fine code 224 placed on the tap of the
+range below it, so the range search uses the same DAC, taps and comparator
+as the fine bits, and a comparator error near a threshold only moves the
+input into the neighbouring range, which still holds it. The fine code is
+held inside the overlap of the neighbouring ranges (the last column), so a
+rising input never reconstructs lower across a threshold, whatever the tap
+and DAC errors at the code edges.
+
+The plot below shows the model's transfer function around the three
+thresholds at tt, noise off, with its parameters from the block
+testbenches of the ``sine`` run at tt (made by ``tools/plot_transfer.py``).
+
+.. image:: transfer.png
+
+3. Ports
+========
+
+The ports of the top level are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.7 to 1.9 V, shared with core logic
+   * - VIN
+     - input
+     - 0 to 1.024 V, driven through up to 1 kohm
+   * - VREF
+     - input
+     - 1.024 V reference, also the top plates' common mode
+   * - CLK
+     - input
+     - 16 MHz conversion clock
+   * - RST_N
+     - input
+     - asynchronous reset, active low
+   * - EN
+     - input
+     - converts continuously while high
+   * - D[9:0]
+     - output
+     - D[9:8] range, D[7:0] fine code
+   * - VALID
+     - output
+     - high for clock 14 of every conversion
+
+4. Timing
+=========
+
+A conversion takes 16 clocks, as the following table gives. Every output
+of the control changes on the rising edge of CLK, except TRACK, which
+falls on the falling edge of clock 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Action
+   * - 14 to falling edge of 15
+     - Auto-zero. Both top plates are reset to VCM with every bottom plate
+       on VSS, and the comparator stores its offsets. A start from reset
+       begins here.
+   * - 0 to 3
+     - Track. Every bottom plate follows VIN, the top plates stay reset.
+   * - falling edge of 3
+     - Sampling instant. The top-plate reset opens, and the bottom-plate
+       gate about 1 ns later.
+   * - 4
+     - VIN against 112 mV (code 224 on the 128 mV tap).
+   * - 5
+     - VIN against 224 mV or 56 mV, which sets the range.
+   * - 6 to 13
+     - The eight fine bits, MSB first, on the tap of the range.
+   * - 14
+     - D is loaded and VALID is asserted.
+
+STROBE is formed inside the comparator as STROBE_EN and not CLK, so it
+fires once in the low half of each of the ten compare clocks, and the
+control takes DOUT on the next rising edge. The first word appears 17
+clocks after the first clock edge with EN high. EN falling ends the
+conversion at its last clock and leaves the converter in auto-zero, and
+RST_N may be asserted in any clock.
+
+The waveform below is one conversion of 150 mV at tt from the ``wave``
+testbench on the schematic, made by ``tools/plot_conversion.py``. Its lower
+panel shows VB, which settles on the tap after every bit's charge step,
+and the top-plate difference TOP - TOPD that the comparator decides on.
+
+.. image:: conversion.png
+
+5. Electrical characteristics
+=============================
+
+The figures below come from the run named in section 5.1. The comparator
+is drawn, and every converter testbench simulates its C-only extraction,
+while the sampler, bit switches, DAC, ladder and bias are schematics with
+estimated wire loads. signoff labels such rows "met on the schematic". A
+figure marked model comes from the real-number model of section 8 with its
+parameters from that corner's block testbenches.
+
+5.1 Conditions
+--------------
+
+The corners are listed below. VREF is 1.024 V through 1 ohm at every
+corner, VIN is driven through 1 kohm with 1 ns edges, and CLK, RST_N and EN
+through 50 ohm with 0.5 ns edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.7 V
+     - -40 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.9 V
+     - 85 C
+     - low
+
+The figures of this section, and of sections 6 to 10 unless they say
+otherwise, come from one ``.ci/run`` on a clean clone of commit c877002
+with an empty HOME on 2026-12-21, whose ``signoff run
+signoff/embranger.toml`` spec check took 55 minutes on 8 cores. The
+tables of section 5.2 to 5.4 were printed from that run's
+``spec/values.csv`` by ``tools/datasheet_tables.py``.
+
+5.2 Figures at each corner
+--------------------------
+
+The rows of the specification are listed below with the figure at each
+corner that the row names, its limit and the testbench figure that gives
+it. Every figure comes from the schematic with the extracted comparator,
+except agreement, which compares the model with it. A dash marks a corner
+that the row does not name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Figure
+   * - function_tt
+     - at most 2 LSB
+     - 0.6
+     - -
+     - -
+     - convert.max_err_lsb
+   * - function
+     - at most 2 LSB
+     - 0.6
+     - 0.4
+     - 1.3
+     - convert.max_err_lsb
+   * - boundary_56mV
+     - at most 2 LSB
+     - 0.25
+     - 0.25
+     - 0.25
+     - boundary_56.err_lsb
+   * - boundary_112mV
+     - at most 2 LSB
+     - 0.25
+     - 0.25
+     - 0.25
+     - boundary_112.err_lsb
+   * - boundary_224mV
+     - at most 2 LSB
+     - 0.125
+     - 0.125
+     - 0.125
+     - boundary_224.err_lsb
+   * - monotonic_56mV
+     - at least 0 mV
+     - 2.125
+     - 2.125
+     - 2.125
+     - boundary_56.step_mv
+   * - monotonic_112mV
+     - at least 0 mV
+     - 2.25
+     - 2.25
+     - 2.25
+     - boundary_112.step_mv
+   * - monotonic_224mV
+     - at least 0 mV
+     - 2.5
+     - 2.5
+     - 2.5
+     - boundary_224.step_mv
+   * - psr
+     - at most 2 LSB
+     - 0
+     - 1
+     - 1
+     - psr.spread_lsb
+   * - noise
+     - at most 100 uV rms
+     - 87.83
+     - 95.45
+     - 87.85
+     - noise.vn_uv
+   * - power
+     - at most 500 uW
+     - 459.8
+     - -
+     - -
+     - power.total_uw
+   * - agreement
+     - at most 2 LSB
+     - 1
+     - 0
+     - 1
+     - agreement.max_dev_lsb
+
+The project's own rows are listed below in the same way. model_ramp_error
+comes from the model alone, and cell_comparator runs the comparator's
+block testbench on its extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Figure
+   * - psr_ripple_at_20ns
+     - at most 2 LSB
+     - 0
+     - 0
+     - 1
+     - psr_phase20.spread_lsb
+   * - comparator_decisions_ff_low_supply
+     - at most 0
+     - -
+     - -
+     - 0
+     - cell_comparator.errors
+   * - recovery_after_full_scale
+     - at most 2 LSB
+     - 0
+     - 0
+     - 1
+     - recovery.max_err_lsb
+   * - input_step_before_sampling
+     - at most 2 LSB
+     - 0.5
+     - 1.5
+     - 0.5
+     - az_step.max_err_lsb
+   * - strobe_low_half_only
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - wave.strobes_high
+   * - strobe_every_compare
+     - 10 to 10
+     - 10
+     - 10
+     - 10
+     - wave.strobes_low
+   * - sampling_order
+     - at least 0.3 ns
+     - 1.154
+     - 1.495
+     - 0.9978
+     - wave.order_ns
+   * - model_ramp_error
+     - at most 2 LSB
+     - 1
+     - 0
+     - 1
+     - model_ramp.max_err_lsb
+
+The power splits into 317.0 uW from VDD and 142.7 uW from VREF, which
+carries the ladder's 128 uA and the bias cell's 10 uA. The control is the
+routed netlist from the OpenROAD flow at transistor level, with its clock
+tree and buffers, and takes about 20 uW more than the synthesised netlist
+did. The rows of the control's testbenches and of its flow simulate no
+corner, and section 9 gives them.
+
+5.3 Mismatch
+------------
+
+The offset and the three boundaries were run with fixed-seed mismatch at
+tt. Every DAC unit of the weights 2 to 128 and every ladder strip is its
+own instance, so each draws its own mismatch. The results are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Figure
+   * - offset
+     - -1.5 to 1.5 mV
+     - -0.4676 to 0.9743 (mean -+ 3 sigma of 30)
+     - -
+     - -
+     - offset.vos_mv
+   * - boundary_56mV_mismatch
+     - at most 2 LSB
+     - 0.25 to 0.75 (10 samples)
+     - -
+     - -
+     - boundary_56.err_lsb
+   * - monotonic_56mV_mismatch
+     - at least 0 mV
+     - 1.875 to 2.375 (10 samples)
+     - -
+     - -
+     - boundary_56.step_mv
+   * - boundary_112mV_mismatch
+     - at most 2 LSB
+     - 0.25 to 0.75 (10 samples)
+     - -
+     - -
+     - boundary_112.err_lsb
+   * - monotonic_112mV_mismatch
+     - at least 0 mV
+     - 1.75 to 2.75 (10 samples)
+     - -
+     - -
+     - boundary_112.step_mv
+   * - boundary_224mV_mismatch
+     - at most 2 LSB
+     - 0.125 to 0.375 (10 samples)
+     - -
+     - -
+     - boundary_224.err_lsb
+   * - monotonic_224mV_mismatch
+     - at least 0 mV
+     - 2.5 to 3.5 (10 samples)
+     - -
+     - -
+     - boundary_224.step_mv
+
+5.4 At 2 MS/s
+-------------
+
+The stretch rows run the same schedule from a 32 MHz clock at ss_cold.
+They are printed on every run and gate nothing. The results are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Figure
+   * - sine_pull
+     - at most 1.3
+     - 1.089
+     - 1.078
+     - 1.111
+     - sine.pull_width
+   * - function_2MSps
+     - at most 2 LSB
+     - -
+     - 0.4
+     - -
+     - convert.max_err_lsb
+   * - boundary_56mV_2MSps
+     - at most 2 LSB
+     - -
+     - 0.75
+     - -
+     - boundary_56.err_lsb
+   * - boundary_112mV_2MSps
+     - at most 2 LSB
+     - -
+     - 0.75
+     - -
+     - boundary_112.err_lsb
+   * - boundary_224mV_2MSps
+     - at most 2 LSB
+     - -
+     - 0.125
+     - -
+     - boundary_224.err_lsb
+   * - monotonic_56mV_2MSps
+     - at least 0 mV
+     - -
+     - 1.625
+     - -
+     - boundary_56.step_mv
+   * - monotonic_112mV_2MSps
+     - at least 0 mV
+     - -
+     - 1.25
+     - -
+     - boundary_112.step_mv
+   * - monotonic_224mV_2MSps
+     - at least 0 mV
+     - -
+     - 2.5
+     - -
+     - boundary_224.step_mv
+   * - offset_2MSps
+     - -1.5 to 1.5 mV
+     - -
+     - not measured
+     - -
+     - offset.vos_mv
+   * - psr_2MSps
+     - at most 2 LSB
+     - -
+     - 0
+     - -
+     - psr.spread_lsb
+   * - noise_2MSps
+     - at most 100 uV rms
+     - -
+     - 9768
+     - -
+     - noise.vn_uv
+   * - power_2MSps
+     - at most 500 uW
+     - -
+     - 444.1
+     - -
+     - power.total_uw
+   * - agreement_2MSps
+     - at most 2 LSB
+     - -
+     - 0
+     - -
+     - agreement.max_dev_lsb
+
+The noise estimate at 32 MHz is not a noise, as section 6 explains. The
+offset at 32 MHz was not measured, because one of its 30 samples lay
+outside the testbench's reach of +-5 mV. Both stand in ``signoff/pending``.
+
+6. Noise
+========
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the input noise is an estimate. The noise testbench runs
+``.noise`` on the comparator's extracted netlist in the high half of a
+compare clock, integrates the output noise to 1 GHz and refers it to the
+input with the preamplifier gain reached at STROBE, half a clock after a
+DAC step. It adds in power the noise frozen on the storage capacitors when
+AZ opens, 2kT(1 + gamma A1)/(A1^2 C1) and the C2 term over A1 A2, and the
+sampled kT/C of TOP and TOPD with the DAC's own capacitance at the corner
+plus its wire. The parts at 85 C are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part at 85 C (uV rms, estimate)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - decision noise
+     - 65.6
+     - 78.0
+     - 61.3
+   * - frozen on C1 and C2
+     - 32.5
+     - 32.2
+     - 33.9
+   * - sampled kT/C of TOP and TOPD
+     - 48.5
+     - 44.5
+     - 53.1
+   * - noise.vn_uv, the sum in power
+     - 87.8
+     - 95.5
+     - 87.8
+
+At ss_cold with a 32 MHz clock the same testbench reads 9.8 mV, because
+the preamplifier has not settled at STROBE in a 15.6 ns half clock and the
+gain reached there collapses, so that figure is a limit of the method
+rather than a noise.
+
+The model draws the decision noise for every comparison and the fixed part
+once a sample, from the parameters vn and ktc of section 8. A 0.95
+full-scale sine of 8192 samples, 127 cycles, fitted with each sample
+weighted by its range's step over the square root of 12
+(``embranger/sinefit.py``), gives the pull widths below. An ideal
+quantiser gives 0.99 for this record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull width (model)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - range 0
+     - 1.557
+     - 1.494
+     - 1.676
+   * - range 1
+     - 1.178
+     - 1.164
+     - 1.184
+   * - range 2
+     - 1.034
+     - 1.034
+     - 1.042
+   * - range 3
+     - 0.991
+     - 0.991
+     - 0.993
+   * - sine.pull_width, all samples
+     - 1.089
+     - 1.078
+     - 1.111
+
+The histogram below is the ``sine`` run at tt (made by
+``tools/plot_sine.py``). Range 0 is widest, because the input noise of
+about 80 uV is comparable with its quantisation noise of 72 uV.
+
+.. image:: sine_pull.png
+
+7. Layout
+=========
+
+The comparator is drawn by ``layout/comparator.tcl`` in Magic from the
+kit's device generators. The stage-1 pair is common-centroid (ABBA) with
+dummies, the stage-2 and latch pairs are interdigitated and mirrored, C1
+and C2 stand in MIM rows with dummies, and every pair takes two adjacent
+routing tracks of equal length with a VSS shield between pairs. The ports
+lie on metal 3.
+
+The drawn comparator is signed off alone by ``signoff/comparator.toml``
+(kind analog), with the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - area
+     - 66,758 um2
+   * - DRC, kit's KLayout deck
+     - no violation
+   * - LVS
+     - 104 devices and 9 ports match
+   * - C-only extraction
+     - 2,508 fF of wiring
+   * - half_lsb_after_overload (trip point +-125 uV right after 0.9 V overloads)
+     - 0 wrong at tt, ss_cold and ff_hot, extracted
+   * - trip point (stretch)
+     - -24, -8 and -24 uV at tt, ss_cold and ff_hot, extracted
+
+The plot below is made by ``tools/plot_layout.py`` from the built GDS. The
+MIM row (C1, C2 and their dummies, the band-limiting and delay capacitors)
+stands above the routing channel and the device rows below it.
+
+.. image:: comparator_layout.png
+
+The sampler, the bit switches, the DAC, the ladder and the bias are not
+drawn. The conversion control is placed and routed by the kit's stock
+OpenROAD flow (section 9), whose layout is not merged with the analog
+cells.
+
+8. Model
+========
+
+The real-number model, ``model/embranger_model.sv``, is SystemVerilog
+around the real ``rtl/sar_ctrl.sv`` and runs in Icarus. Each of its four
+parts is written as its equation.
+
+Sampler
+   After a track time t the plates hold VIN (1 - exp(-t / tau)) plus the
+   sampling offset, because every plate starts the track phase from VSS.
+   With the noise on, the fixed noise (ktc) is drawn once a sample.
+
+Capacitor DAC
+   V_dac = V_B C_on / C_total over the nine plates (128 units down to 1,
+   and the terminating unit), and the comparator sees
+   a (V_sampled - V_dac), where a = C_total / (C_total + C_top) is the
+   attenuation by the top-plate parasitics.
+
+Ladder taps
+   V_B settles towards the selected tap through the tap's source
+   resistance into C_eff = C_vb + C_on (S - C_on) / S, with
+   S = C_total + C_top. A plate that switches first shares its charge with
+   V_B through TOP.
+
+Comparator
+   DOUT is high when a (V_sampled - V_dac) exceeds the residual offset
+   after auto-zero, with the decision noise (vn) added when the noise is
+   on. The noise is drawn by ``$dist_normal`` from a named seed given on
+   the command line.
+
+Every run that uses the model first takes its parameters from block
+testbenches at its own corner (``embranger/params.py``). It runs the decks
+of ``benches/model/`` and the noise testbench on the corner's models and
+cells (``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with the comparator's
+extraction) and writes ``model.params`` into its own run folder. The
+parameters and how each is taken are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Testbench
+     - Method
+   * - tap0 to tap3
+     - ladder.sp
+     - operating point of each tap through its mux
+   * - rtap0 to rtap3
+     - ladder.sp
+     - a 1 A AC current into VB at 1 Hz
+   * - cunit, weight8 to weight0, cvb
+     - dac.sp
+     - each plate's share of the TOP swing at 1 MHz, core held in a compare state
+   * - ctop
+     - sample.sp, sampling.sp
+     - attenuation between two sampled states (VREF and 32 mV)
+   * - track_tau
+     - sample.sp
+     - 50 % and 90 % crossings of the MSB plate in track
+   * - sample_offset
+     - sample.sp
+     - VB - VIN less (TOP - TOPD) over the attenuation, after the sampling instant
+   * - vos
+     - sample.sp
+     - the offset testbench's reference ramp, 0.05 mV a clock near zero
+   * - vn
+     - noise.sp
+     - decision noise, .noise estimate
+   * - ktc
+     - noise.sp
+     - kT/C of TOP and TOPD and the noise frozen on C1 and C2, estimate
+
+The parameters of the three corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tap0, tap1, tap2 (mV)
+     - 63.991, 127.983, 255.965
+     - 63.992, 127.985, 255.969
+     - 63.990, 127.980, 255.961
+   * - tap3 (mV)
+     - 1023.86
+     - 1023.88
+     - 1023.84
+   * - rtap0 to rtap3 (ohm)
+     - 708, 995, 1565, 676
+     - 748, 1085, 1725, 892
+     - 653, 893, 1387, 471
+   * - cunit (fF)
+     - 16.02
+     - 19.08
+     - 13.31
+   * - weight8 to weight0
+     - 128 to 1, and 1
+     - 128 to 1, and 1
+     - 128 to 1, and 1
+   * - ctop (fF)
+     - 336
+     - 373
+     - 323
+   * - cvb (fF)
+     - 172
+     - 177
+     - 165
+   * - track_tau (ns)
+     - 7.45
+     - 11.72
+     - 5.95
+   * - sample_offset (uV)
+     - 95
+     - 5
+     - 172
+   * - vos (uV)
+     - -59
+     - -12
+     - -63
+   * - vn (uV rms, estimate)
+     - 57.8
+     - 60.6
+     - 61.3
+   * - ktc (uV rms, estimate)
+     - 51.8
+     - 42.7
+     - 61.6
+
+The weights come out exactly binary, because the schematic's MIM units
+carry no mismatch at the nominal corner and no parasitics until drawn. At
+ss_cold with a 32 MHz clock the preamplifier has not settled at STROBE, the
+noise testbench's gain there is negative, and the parameter file leaves vn
+and ktc out. The model then runs with its noise off only, which is all
+that the agreement needs.
+
+The ``agreement`` testbench converts eight inputs, two in each range, on
+code centres and at least 4 mV from every threshold (16.125, 40.125,
+70.25, 100.25, 140.5, 200.5, 402 and 898 mV), with the whole converter on
+transistors and with the model, noise off, at the same corner. Its figure
+is the largest difference between the two reconstructions in fine LSB of
+the input's range. The ``model_ramp`` testbench runs the model alone on
+the same inputs and gives its largest error against the input. The
+results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - tt, transistors / model
+     - ss_cold, transistors / model
+     - ff_hot, transistors / model
+   * - 16.125 mV
+     - 0-64 / 0-65
+     - 0-64 / 0-64
+     - 0-65 / 0-65
+   * - 40.125 mV
+     - 0-160 / 0-161
+     - 0-160 / 0-160
+     - 0-161 / 0-161
+   * - 70.25 mV
+     - 1-140 / 1-140
+     - 1-140 / 1-140
+     - 1-140 / 1-141
+   * - 100.25 mV
+     - 1-200 / 1-200
+     - 1-200 / 1-200
+     - 1-200 / 1-201
+   * - 140.5 mV
+     - 2-140 / 2-140
+     - 2-140 / 2-140
+     - 2-140 / 2-140
+   * - 200.5 mV
+     - 2-200 / 2-200
+     - 2-200 / 2-200
+     - 2-200 / 2-200
+   * - 402 mV
+     - 3-100 / 3-100
+     - 3-100 / 3-100
+     - 3-100 / 3-100
+   * - 898 mV
+     - 3-224 / 3-224
+     - 3-224 / 3-224
+     - 3-224 / 3-224
+   * - agreement.max_dev_lsb
+     - 1
+     - 0
+     - 1
+
+A word is written as range-code. Every difference is one code, where the
+model's residual offset and sampling offset together put a code centre a
+fraction of an LSB past the edge that the transistors keep it below. At
+ss_cold with a 32 MHz clock (agreement_2MSps) the model and the transistors
+give the same eight words.
+
+The plot below shows the model's transfer function around the thresholds,
+noise off, with the tt parameters of the ``sine`` run (made by
+``tools/plot_transfer.py``).
+
+.. image:: transfer.png
+
+9. Conversion control
+=====================
+
+The control, ``rtl/sar_ctrl.sv``, is synthesisable SystemVerilog. Its
+outputs are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Width
+     - Function
+   * - track
+     - 1
+     - high in clocks 0 to 3, falls on the falling edge of clock 3
+   * - az
+     - 1
+     - high from clock 14 to the falling edge of clock 15, and while idle
+   * - strobe_en
+     - 1
+     - enables STROBE in the ten compare clocks 4 to 13
+   * - sel
+     - 4
+     - one-hot tap select (64, 128, 256 mV, VREF), all low while tracking
+   * - bit_on
+     - 9
+     - bottom plates on VB (bit 0 is the terminating unit), all high while tracking
+   * - d
+     - 10
+     - the word, loaded in clock 14
+   * - valid
+     - 1
+     - high for clock 14
+
+The control's testbenches run in Icarus and are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Testbench
+     - Limit
+     - Figure
+   * - logic_bench (logic.failures)
+     - tests/logic/embranger_tb.sv around the model
+     - 0
+     - 0 of 7,080 words
+   * - logic_reset (logic.unknown_outputs)
+     - tests/logic/reset_tb.sv, control and model
+     - 0
+     - 0 of 12,129 samples of every output bit
+   * - control_words_and_thresholds (control.failures)
+     - tests/logic/sar_ctrl_tb.sv around an ideal converter
+     - 0
+     - 0 of 101 checks
+
+The logic testbench (``tests/logic/embranger_tb.sv``) converts ramps
+across the 56, 112 and 224 mV thresholds in fine steps, rising and
+falling, every code of every range, and large and small inputs in both
+orders, 1,770 words for each parameter set. It runs with the nominal
+parameters and with three sets whose taps are shifted so that only the
+fine-code limits keep a rising input from reconstructing lower. Every word
+must equal the ideal transfer function for the taps of its set. The reset
+testbench (``tests/logic/reset_tb.sv``) samples every output bit of the
+control and of the model early and late in every half clock, after power-up,
+after RST_N asserted in each of the 16 clocks in either half, and after EN
+falls in each clock in either half.
+
+The control is placed and routed by the kit's stock OpenROAD flow
+(``flow/``, sky130_fd_sc_hd) with the slow (ss_n40C_1v60) and fast
+(ff_n40C_1v95) libraries and a 5 % derate at 16 MHz. Each corner is timed
+on the routed netlist with its parasitics in its own session, with only
+that corner's library loaded. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+   * - flow_routed (routing DRC markers, antenna nets, unrouted nets)
+     - 0
+     - 0 (0, 0, 0 of 280 signal nets)
+   * - flow_setup_slow, ss_n40C_1v60
+     - at least 0 ns
+     - 15.642 ns
+   * - flow_hold_slow, ss_n40C_1v60
+     - at least 0 ns
+     - 0.285 ns
+   * - flow_setup_fast, ff_n40C_1v95
+     - at least 0 ns
+     - 17.784 ns
+   * - flow_hold_fast, ff_n40C_1v95
+     - at least 0 ns
+     - 0.122 ns
+
+The SDC gives DOUT 70 % of the period as input delay, because the
+comparator decides in the low half of a compare clock, and EN, RST_N and
+every output 20 %. The worst setup path at both corners runs from DOUT to
+D[3], and the worst hold check is the removal of RST_N. The flow took
+about 190 s on one core.
+
+The power testbench runs the routed netlist on the kit's cells at
+transistor level, so its current includes the clock tree and the flow's
+buffers.
+
+10. Planted faults
+==================
+
+Four faults are planted by signoff, each as a patch on a copy of the
+project, and each must turn a passing row into a failing one. They are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ladder_tap_on_wrong_strip
+     - the 128 mV tap switch wired one third of a unit above its tap
+     - function_tt, on transistors
+   * - ladder_unit_long
+     - the ladder unit above the 256 mV tap drawn at L = 9.53 um in place of 7.53 um, so the three low taps sit 1.4 % low
+     - model_ramp_error, the model fed by that corner's block testbenches (3 LSB at tt)
+   * - floor_mid_off_by_one
+     - the fine-code floor of ranges 1 and 2 written as 111 in place of 112
+     - logic_bench
+   * - layout_abba_unit
+     - one unit of the stage-1 pair drawn on the other side
+     - LVS of the comparator (signoff/comparator.toml)
+
+11. What was not run
+====================
+
+The following were not run:
+
+- the whole converter at the corner crossings (the block testbenches were,
+  as ``doc/crossings.rst`` records);
+- mismatch at any corner other than tt;
+- the ripple phase sweep at ff_hot beyond 20 and 64 ns;
+- layout of the sampler, bit switches, DAC, ladder and bias, so their
+  parasitics are estimated wire loads;
+- the model against the transistors with mismatch, and the sine on
+  transistors;
+- the offset at 2 MS/s, whose testbench's reach of +-5 mV one sample
+  exceeded;
+- a routed layout of the control merged with the analog cells, and LVS of
+  the control (the flow's own LVS does not run as installed).

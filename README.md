@@ -109,14 +109,16 @@ Each figure below names the testbench and the corners that made it, and
 whether it comes from the schematic, an extracted layout or the model. The
 comparator is drawn, and every converter testbench simulates its C-only
 extraction; the other cells are schematics with estimated wire loads, so
-signoff labels these rows "met on the schematic". No row is judged on the
-model yet. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C,
+signoff labels these rows "met on the schematic". The agreement, model_ramp
+and sine rows are judged on the real-number model, with its parameters from
+block testbenches at the same corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C,
 resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and
-capacitors low). The figures come from one `.ci/run` in a clean clone with
-an empty HOME on 2026-12-21, whose `signoff run signoff/embranger.toml`
-spec check took 44 minutes on 8 cores. The rows of the specification are
-listed below with the worst figure over the corners that each row names,
-and the margin to the limit.
+capacitors low). The figures come from one `.ci/run` in a clean clone of
+commit c877002 with an empty HOME on 2026-12-21, whose `signoff run
+signoff/embranger.toml` spec check took 55 minutes on 8 cores. The
+datasheet gives every corner. The rows of the specification are listed
+below with the worst figure over the corners that each row names, and the
+margin to the limit.
 
 | Row | Limit | Figure | Margin | Worst at | Testbench | Source |
 |-----|-------|--------|--------|----------|-----------|--------|
@@ -131,8 +133,15 @@ and the margin to the limit.
 | offset, mean plus 3 sigma | within 1.5 mV | 0.97 mV (mean minus 3 sigma -0.47 mV) | 0.53 mV | tt, 30 samples | offset | extracted comparator, schematic core |
 | psr, ripple at 64 ns | at most 2 LSB | 1 LSB | 1 LSB | ss_cold, ff_hot (tt 0) | psr | schematic, extracted comparator |
 | noise at 85 C | below 100 uV rms | 95.5 uV rms | 4.5 uV | ss_cold (tt 87.8, ff_hot 87.8) | noise | extracted comparator, .noise estimate |
-| power, VDD and VREF | below 500 uW | 440.2 uW | 59.8 uW | tt | power | schematic, extracted comparator, synthesised control |
-| agreement, model against transistors | at most 2 LSB | not measured | | | | no model yet |
+| power, VDD and VREF | below 500 uW | 459.8 uW | 40.2 uW | tt | power | schematic, extracted comparator, routed control |
+| agreement, model against transistors | at most 2 LSB | 1 LSB | 1 LSB | tt, ff_hot (ss_cold 0) | agreement | model against schematic with extracted comparator |
+| logic_bench | 0 | 0 | 0 | no corner | logic | RTL and model in Icarus |
+| logic_reset | 0 | 0 | 0 | no corner | logic | RTL and model in Icarus |
+| flow_routed | 0 | 0 | 0 | no corner | flow | routed control, sky130hd |
+| flow_setup_slow, ss_n40C_1v60 | at least 0 ns | 15.642 ns | 15.642 ns | no corner | flow | routed control with parasitics, 5% derate |
+| flow_hold_slow, ss_n40C_1v60 | at least 0 ns | 0.285 ns | 0.285 ns | no corner | flow | routed control with parasitics, 5% derate |
+| flow_setup_fast, ff_n40C_1v95 | at least 0 ns | 17.784 ns | 17.784 ns | no corner | flow | routed control with parasitics, 5% derate |
+| flow_hold_fast, ff_n40C_1v95 | at least 0 ns | 0.122 ns | 0.122 ns | no corner | flow | routed control with parasitics, 5% derate |
 
 The project's own rows are listed below in the same way.
 
@@ -152,14 +161,15 @@ The project's own rows are listed below in the same way.
 | strobe_every_compare | 10 | 10 | every corner | wave | schematic, extracted comparator |
 | sampling_order | at least 0.3 ns | 1.0 ns | ff_hot | wave | schematic, extracted comparator |
 | control_words_and_thresholds | 0 | 0 | no corner | control | RTL in Icarus |
+| model_ramp_error | at most 2 LSB | 1 LSB | tt, ff_hot (ss_cold 0) | model_ramp | model |
 | comparator: half_lsb_after_overload | 0 | 0 | tt, ss_cold, ff_hot | overload | extracted comparator |
 
-The power splits into 297.4 uW from VDD and 142.7 uW from VREF, which
-carries the ladder's 128 uA and the bias cell's 10 uA. The noise estimate
+The power splits into 317.0 uW from VDD and 142.7 uW from VREF, which
+carries the ladder's 128 uA and the bias cell's 10 uA. The control in the
+power bench is the routed netlist of the OpenROAD flow, with its clock tree
+and buffers. The noise estimate
 at ss_cold and 85 C is 78.0 uV of decision noise, 32.2 uV frozen on the
-storage capacitors and 44.5 uV of sampled kT/C on 5.0 pF a side. The rows
-of the logic bench and the OpenROAD flow are not measured yet and stand in
-`signoff/pending` with the parts not built.
+storage capacitors and 44.5 uV of sampled kT/C on 5.0 pF a side.
 
 `signoff run signoff/comparator.toml` signs off the drawn comparator alone:
 zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS
@@ -180,10 +190,13 @@ after each full-scale one converted exactly to their code centres there.
 
 ![Stored nodes after a full-scale code](doc/recovery.png)
 
-The stretch rows at 2 MS/s (32 MHz clock, ss_cold) are printed on every run
-and gate nothing. The same run gave 0.4 LSB for the eight DC inputs, 0.75,
-0.75 and 0.125 LSB at the three thresholds, steps of 1.625, 1.25 and 2.5 mV,
-a spread of 0 LSB and 412.8 uW. The noise estimate there is 9.8 mV, because
+The stretch rows are printed on every run and gate nothing. On the model,
+the 0.95 full-scale sine of 8192 samples gives a pull width of 1.089, 1.078
+and 1.111 at tt, ss_cold and ff_hot (sine_pull, at most 1.3). At 2 MS/s
+(32 MHz clock, ss_cold) the same run gave 0.4 LSB for the eight DC inputs,
+0.75, 0.75 and 0.125 LSB at the three thresholds, steps of 1.625, 1.25 and
+2.5 mV, a spread of 0 LSB, 444.1 uW, and an agreement of 0 LSB between the
+model and the transistors. The noise estimate there is 9.8 mV, because
 the preamplifier has not settled at STROBE in a 15.6 ns half clock and the
 gain reached collapses. The offset was not measured, as one of its 30
 samples lay outside the testbench's +-5 mV reach.
