@@ -241,7 +241,8 @@ through 50 ohm with 0.5 ns edges.
 The figures of this section, and of sections 6 to 10 unless they say
 otherwise, come from one ``.ci/run`` on a clean clone of commit c877002
 with an empty HOME on 2026-12-21, whose ``signoff run
-signoff/embranger.toml`` spec check took 55 minutes on 8 cores. The
+signoff/embranger.toml`` spec check took 55 minutes on 8 cores. The whole
+run took 73 minutes, and both configurations ended SIGNOFF PASS. The
 tables of section 5.2 to 5.4 were printed from that run's
 ``spec/values.csv`` by ``tools/datasheet_tables.py``.
 

@@ -115,7 +115,8 @@ block testbenches at the same corner. The corners are tt (1.8 V, 27 C), ss_cold 
 resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and
 capacitors low). The figures come from one `.ci/run` in a clean clone of
 commit c877002 with an empty HOME on 2026-12-21, whose `signoff run
-signoff/embranger.toml` spec check took 55 minutes on 8 cores. The
+signoff/embranger.toml` spec check took 55 minutes on 8 cores. The whole
+run took 73 minutes, and both configurations ended SIGNOFF PASS. The
 datasheet gives every corner. The rows of the specification are listed
 below with the worst figure over the corners that each row names, and the
 margin to the limit.
