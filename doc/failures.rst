@@ -331,3 +331,24 @@ fix. The notes are grouped by block.
    only from 0.99 to 1.07, because those ranges hold 19 % of the samples.
    Fix: the test judges the two ranges' own widths, which change by a
    factor of two.
+
+6.7 DAC probes never switched on
+   ``alter @ibp$plate[acmag] = 1`` inside a ``foreach`` is read by ngspice
+   as an index into the loop variable, so every plate's share of the TOP
+   swing was divided by zero. Fix: the form ``alter ibp$plate acmag = 1``.
+
+6.8 Sampling offset that followed the input
+   The first extraction gave +0.56 mV at 1.024 V and -0.36 mV at 16 mV,
+   because the bottom-plate gate kicks VB by about 20 mV as it opens and
+   the kick was divided by the 1 MHz attenuation (0.944), where TOP follows
+   with 0.924 once held. Fix: the attenuation, and from it C_top, is taken
+   between two sampled states, and the offset is then the same from 16 mV
+   to 1.024 V within 15 uV.
+
+6.9 Model parameters at 32 MHz
+   At ss_cold with a 32 MHz clock the noise testbench's gain at STROBE is
+   -0.57 for a negative step, because the preamplifier has not settled,
+   and the extraction stopped, so agreement_2MSps was not measured. Fix:
+   the parameter file leaves vn and ktc out where the gain is not
+   positive, and the model then refuses to run with its noise on. The
+   agreement runs with the noise off and gives 0 LSB there.
