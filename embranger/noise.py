@@ -40,6 +40,10 @@ class NoiseError(ValueError):
     """Bench output that can't give the noise figures."""
 
 
+class UnsettledError(NoiseError):
+    """A gain at STROBE that is not positive, so no noise can be referred."""
+
+
 # ---------------------------------------------------------------- reading
 def _number(text, where):
     try:
@@ -108,7 +112,8 @@ def integrated_rms(frequency, density, f_max=F_MAX):
 def worst_gain(first, second):
     """The smaller of two gains, which gives the larger input noise."""
     if not (first > 0 and second > 0):
-        raise NoiseError(f"gains {first:g} and {second:g} are not both positive")
+        raise UnsettledError(f"gains {first:g} and {second:g} at STROBE are not both positive, so the "
+                             "preamplifier has not settled and the noise has no estimate")
     return min(first, second)
 
 

@@ -81,19 +81,24 @@ class Corner:
 
 
 # ---------------------------------------------------------------- corner
+def _finite(text, where):
+    """A finite number, or an error that names where the text came from."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ParamsError(f"{where} is not a number") from None
+    if not math.isfinite(value):
+        raise ParamsError(f"{where} is not finite")
+    return value
+
+
 def _environment_number(environment, name, default=None):
     text = environment.get(name, "")
     if not text:
         if default is None:
             raise ParamsError(f"{name} is not set")
         return default
-    try:
-        value = float(text)
-    except ValueError:
-        raise ParamsError(f"{name}={text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ParamsError(f"{name}={text!r} is not finite")
-    return value
+    return _finite(text, f"{name}={text!r}")
 
 
 def corner_from_environment(environment=None):
@@ -172,13 +177,7 @@ def read_values(path, names):
         name, equals, text = line.partition("=")
         if not equals or not name.strip():
             raise ParamsError(f"{path}:{number}: not 'name = value'")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ParamsError(f"{path}:{number}: {text.strip()!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ParamsError(f"{path}:{number}: {text.strip()!r} is not finite")
-        values[name.strip().lower()] = value
+        values[name.strip().lower()] = _finite(text, f"{path}:{number}: {text.strip()!r}")
     if missing := [name for name in names if name not in values]:
         raise ParamsError(f"{path}: no value for {', '.join(missing)}")
     return values
@@ -306,14 +305,13 @@ def noise_params(folder, temperature_c, capacitance):
     try:
         frequency, density = noise.read_density(Path(folder) / noise.DENSITY_FILE)
         values = noise.read_values(Path(folder) / noise.VALUES_FILE)
-        if min(values["gain_plus"], values["gain_minus"]) <= 0:
-            raise UnsettledError(f"the gain at STROBE is {values['gain_plus']:g} and {values['gain_minus']:g}, "
-                                 "so the preamplifier has not settled and the noise has no estimate")
         gain = noise.worst_gain(values["gain_plus"], values["gain_minus"])
         decision = noise.integrated_rms(frequency, density) / gain
         stored = noise.stored_rms(temperature_k, values["a1"], values["a2"], values["c1"], values["c2"],
                                   values["gamma"])
         sampled = noise.ktc_rms(temperature_k, capacitance)
+    except noise.UnsettledError as error:
+        raise UnsettledError(str(error)) from None
     except noise.NoiseError as error:
         raise ParamsError(str(error)) from None
     return {"vn": decision, "ktc": noise.total_rms(sampled, stored)}
