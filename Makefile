@@ -7,7 +7,8 @@ PDK       := $(PDK_ROOT)/sky130A
 XSCHEMRC  := $(PDK)/libs.tech/xschem/xschemrc
 HD_SPICE  := $(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 HD_TYP    := $(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-PYTHON    ?= python3
+VENV      := build/venv
+PYTHON    := $(VENV)/bin/python3
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -15,16 +16,27 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 RTL       := rtl/sar_ctrl.sv
 COSIM     := build/rtl/sar_ctrl.vvp
 
-.PHONY: all build netlist rtl flow layout convert crossings psr-sweep test logic check signoff pending clean
+# Every recipe, and every testbench script that signoff starts, finds the
+# project's Python environment first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all build venv netlist rtl flow layout convert crossings psr-sweep test logic check signoff pending clean
 
 all: build
 
-build: netlist rtl flow layout
+build: venv netlist rtl flow layout
+
+# ---------------------------------------------------------------- python
+venv: $(VENV)/bin/pytest
+
+$(VENV)/bin/pytest:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check pytest numpy
 
 # ---------------------------------------------------------------- netlists
 # xschem comments out the top cell's .subckt lines; they are restored so
 # that plain ngspice decks can instantiate the cell.
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) | venv
 	$(PYTHON) tools/check_net_names.py $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch
@@ -71,7 +83,7 @@ build/flow/sar_ctrl.json: $(FLOW_RESULTS)/6_final.v
 	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(HD_TYP); read_verilog $<; \
 	  hierarchy -check -top sar_ctrl; write_json $@"
 
-$(ROUTED): build/flow/sar_ctrl.json tools/gates_to_spice.py
+$(ROUTED): build/flow/sar_ctrl.json tools/gates_to_spice.py | venv
 	$(PYTHON) tools/gates_to_spice.py $< $(HD_SPICE) $@ --top sar_ctrl --ports $(ROUTED_PORTS)
 
 # ---------------------------------------------------------------- main job
@@ -93,7 +105,7 @@ psr-sweep: build
 	  --at tphase=$(PHASES) --out build/psr_sweep
 
 # ---------------------------------------------------------------- checks
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 logic: $(RTL) tests/logic/sar_ctrl_tb.sv
@@ -108,7 +120,11 @@ signoff: build
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: build test logic pending signoff
+# The build's four parts are independent and run side by side.
+check:
+	$(MAKE) venv
+	$(MAKE) -j4 build
+	$(MAKE) test logic pending signoff
 
 clean:
 	rm -rf build

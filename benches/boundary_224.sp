@@ -17,9 +17,11 @@ vsrc vin_src 0 pwl(
 + {tchange}         223m  {tchange + 1n}  225m )
 
 * ---------------------------------------------------------------- run
-.tran 0.5n {t0 + 2 * tconv + 2 / fclk}
+.tran 0.5n {t0 + 2 * tconv + 2 / fclk} 0 {tmax}
 
 .control
+set num_threads=1
+.include common/save_words.ctl
 run
 .include common/words.ctl
 .endc

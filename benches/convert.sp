@@ -24,9 +24,11 @@ vsrc vin_src 0 pwl(
 + {tchange + 7 * tconv}      412.7m  {tchange + 7 * tconv + 1n}  950.3m )
 
 * ---------------------------------------------------------------- run
-.tran 0.5n {t0 + 8 * tconv + 2 / fclk}
+.tran 0.5n {t0 + 8 * tconv + 2 / fclk} 0 {tmax}
 
 .control
+set num_threads=1
+.include common/save_words.ctl
 run
 .include common/words.ctl
 .endc

@@ -20,9 +20,11 @@ vsrc vin_src 0 pwl(
 + {tchange + 4 * tconv}       300m   {tchange + 4 * tconv + 1n}  1.10 )
 
 * ---------------------------------------------------------------- run
-.tran 0.5n {t0 + 5 * tconv + 2 / fclk}
+.tran 0.5n {t0 + 5 * tconv + 2 / fclk} 0 {tmax}
 
 .control
+set num_threads=1
+.include common/save_words.ctl
 run
 .include common/words.ctl
 .endc

@@ -15,9 +15,11 @@ Converter supply rejection at 40 mV, ripple at 20 ns
 .include common/psr_ripple.sp
 
 * ---------------------------------------------------------------- run
-.tran 0.5n {t0 + 8 * tconv + 2 / fclk}
+.tran 0.5n {t0 + 8 * tconv + 2 / fclk} 0 {tmax}
 
 .control
+set num_threads=1
+.include common/save_words.ctl
 run
 .include common/words.ctl
 .endc

@@ -25,10 +25,13 @@ vsrc vin_src 0 pwl(
 + {tchange + 5 * tconv}       {vfull}  {tchange + 5 * tconv + 1n}  150.5m )
 
 * ---------------------------------------------------------------- run
-.tran 0.5n {t0 + 6 * tconv + 2 / fclk}
+.tran 0.5n {t0 + 6 * tconv + 2 / fclk} 0 {tmax}
 
 .control
 set num_threads=1
+.include common/save_words.ctl
+save xadc.az xadc.xcore.top xadc.xcore.topd xadc.xcore.xcmp.o1p xadc.xcore.xcmp.o1n
++ xadc.xcore.xcmp.x2p xadc.xcore.xcmp.x2n xadc.xcore.xcmp.x3p xadc.xcore.xcmp.x3n
 run
 
 * Stored nodes of the comparator, for the datasheet plot

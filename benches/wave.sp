@@ -13,9 +13,14 @@ vdd    vdd  0  {vdd}
 vsrc   vin_src  0  150m
 
 * ---------------------------------------------------------------- run
-.tran 0.5n {t0 + tconv + 2 / fclk}
+* The edges are read on the 0.1 ns output grid, which resolves the
+* sampling order to a few tens of picoseconds.
+.tran 0.1n {t0 + tconv + 2 / fclk} 0 {tmax}
 
 .control
+set num_threads=1
+save clk xadc.track xadc.az xadc.xcore.xcmp.strobe xadc.xcore.xsmp.rstg xadc.xcore.xsmp.bn
++ xadc.dout xadc.xcore.vb xadc.xcore.top xadc.xcore.topd valid
 run
 linearize clk xadc.track xadc.az xadc.xcore.xcmp.strobe xadc.xcore.xsmp.rstg
 + xadc.xcore.xsmp.bn xadc.dout xadc.xcore.vb xadc.xcore.top xadc.xcore.topd

@@ -181,7 +181,7 @@ def main(argv=None):
         _report(found)
         _need(found, args.count)
         if args.bench == "words":
-            pass
+            print(f"words = {len(found)}")
         elif args.bench == "convert":
             print(f"max_err_lsb = {max_error_lsb(found):.4f}")
         elif args.bench == "boundary":

@@ -154,6 +154,14 @@ def test_command_prints_figure(tmp_path, capsys):
     assert "err_lsb = 0.2500" in out
 
 
+def test_word_listing_prints_count(tmp_path, capsys):
+    path = write(tmp_path, table_text([-20.0, 300.0, 1100.0], [0, 0b11_0100_1011, 0b11_1111_1111]))
+    assert figures.main(["words", str(path), "--count", "3", "--vdd", "1.8"]) == 0
+    out = capsys.readouterr().out
+    assert "words = 3" in out
+    assert "code 255   output 1022.000 mV" in out
+
+
 def test_no_supply_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     path = write(tmp_path, table_text([20.0], [80]))

@@ -9,6 +9,11 @@
 .param tstart = 10n
 .param tedge  = 0.5n
 
+* Largest transient step. Edges and settling are held by the error
+* control; 2 ns only stops long strides through quiet clock halves, and
+* the words match those of a 0.5 ns limit.
+.param tmax   = 2n
+
 * ---------------------------------------------------------------- reference
 vref   vref_src  0  {vref}
 rref   vref_src  vref  1
