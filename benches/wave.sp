@@ -19,14 +19,15 @@ vsrc   vin_src  0  150m
 
 .control
 set num_threads=1
-save clk xadc.track xadc.az xadc.xcore.xcmp.strobe xadc.xcore.xsmp.rstg xadc.xcore.xsmp.bn
+save clk xadc.track xadc.az xadc.eq xadc.xcore.xcmp.strobe xadc.xcore.xsmp.rstg xadc.xcore.xsmp.bn
 + xadc.dout xadc.xcore.vb xadc.xcore.top xadc.xcore.topd valid
 run
-linearize clk xadc.track xadc.az xadc.xcore.xcmp.strobe xadc.xcore.xsmp.rstg
+linearize clk xadc.track xadc.az xadc.eq xadc.xcore.xcmp.strobe xadc.xcore.xsmp.rstg
 + xadc.xcore.xsmp.bn xadc.dout xadc.xcore.vb xadc.xcore.top xadc.xcore.topd
 + valid
 let track  = xadc.track
 let az     = xadc.az
+let equalize = xadc.eq
 let strobe = xadc.xcore.xcmp.strobe
 let reset  = xadc.xcore.xsmp.rstg
 let gate   = xadc.xcore.xsmp.bn
@@ -36,7 +37,7 @@ let top    = xadc.xcore.top
 let topd   = xadc.xcore.topd
 set wr_singlescale
 set wr_vecnames
-wrdata wave.dat clk track az strobe reset gate dout vb top topd valid
+wrdata wave.dat clk track az equalize strobe reset gate dout vb top topd valid
 .endc
 
 .end

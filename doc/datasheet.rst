@@ -157,31 +157,46 @@ The ports of the top level are listed below.
 =========
 
 A conversion takes 16 clocks, as the following table gives. Every output
-of the control changes on the rising edge of CLK, except TRACK, which
-falls on the falling edge of clock 3.
+of the control changes on the rising edge of CLK, except TRACK, AZ and EQ,
+which may change on the falling edge. Every window of the auto-zero is
+made from the clock by the control, so each scales with the clock period
+and none depends on a delay inside a cell.
 
 .. list-table::
    :header-rows: 1
 
    * - Clock
      - Action
-   * - 14 to falling edge of 15
-     - Auto-zero. Both top plates are reset to VCM with every bottom plate
-       on VSS, and the comparator stores its offsets. A start from reset
+   * - 14, high half
+     - Auto-zero starts. AZ and EQ are high, every bottom plate falls to
+       VSS, and both top plates are reset to VCM. EQ shorts both stage
+       outputs while TOP recovers from the last code. A start from reset
        begins here.
-   * - 0 to 3
-     - Track. Every bottom plate follows VIN, the top plates stay reset.
+   * - falling edge of 14 to falling edge of 0
+     - Store. AZ stays high and EQ is low, and the comparator stores the
+       offsets of both stages for 125 ns.
+   * - falling edge of 0
+     - AZ falls and EQ rises. The top plates float for half a clock with
+       every bottom plate on VSS.
+   * - 1 to falling edge of 3
+     - Track. Every bottom plate follows VIN, and the top plates are reset
+       again.
    * - falling edge of 3
      - Sampling instant. The top-plate reset opens, and the bottom-plate
        gate about 1 ns later.
    * - 4
-     - VIN against 112 mV (code 224 on the 128 mV tap).
+     - EQ falls. VIN against 112 mV (code 224 on the 128 mV tap).
    * - 5
      - VIN against 224 mV or 56 mV, which sets the range.
    * - 6 to 13
      - The eight fine bits, MSB first, on the tap of the range.
    * - 14
      - D is loaded and VALID is asserted.
+
+The store window holds about 3.5 stage-1 time constants at every corner,
+so that at most 3% of the stage-1 offset is left (row az_residue). The
+ladder draws its current only in the ten compare clocks, while a tap
+drives VB.
 
 STROBE is formed inside the comparator as STROBE_EN and not CLK, so it
 fires once in the low half of each of the ten compare clocks, and the

@@ -18,6 +18,7 @@ from embranger.figures import FigureError, read_table  # noqa: E402
 LEVELS = (
     ("clk", "CLK"),
     ("az", "AZ"),
+    ("equalize", "EQ"),
     ("track", "TRACK"),
     ("reset", "top reset gate"),
     ("gate", "bottom gate"),

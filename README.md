@@ -51,8 +51,8 @@ and DAC errors at the code edges.
         dummy 256 Cu ───────── TOPD ─┘                       │
                                      │                       │
         comparator  pre1 ─ C1 ─ pre2 ─ C2 ─ StrongARM ─ SR ── DOUT
-                    AZ, STROBE_EN, CLK
- CLK RST_N EN ── sar_ctrl ── TRACK AZ STROBE_EN SEL[3:0] BIT[8:0]
+                    AZ, EQ, STROBE_EN, CLK
+ CLK RST_N EN ── sar_ctrl ── TRACK AZ EQ STROBE_EN SEL[3:0] BIT[8:0]
                          └── D[9:0] VALID
 ```
 
@@ -86,22 +86,25 @@ The ports of the top level are listed below.
 
 ## 4. Conversion timing
 
-A conversion takes 16 clocks. From clock 14 of the previous conversion to
-the falling edge of clock 15, AZ is high: both top plates are reset to VCM
-with every bottom plate on VSS, and the comparator stores its offsets while
-nothing moves. TRACK then connects every bottom plate to VIN for clocks 0 to
-3 with the top plates still reset, and falls on the falling edge of clock 3,
-which is the sampling instant. Clocks 4 and 5 compare the input with 112 mV
-and then with 224 mV or 56 mV, clocks 6 to 13 find the fine bits MSB first
-on the tap of the chosen range, and clock 14 loads D and asserts VALID.
-The bottom plates fall from the last code to VSS as AZ rises, which
-overloads the preamplifier, so the comparator holds its stage equalizers
-on for the first 30 ns of AZ (a late copy of AZ made in the cell) and
-stores its offsets in the 64 ns that follow.
-STROBE is formed inside the comparator as STROBE_EN and not CLK, so it fires
-once in the low half of every compare clock. A start from reset begins with
-the auto-zero phase, so the first word appears 17 clocks after the first
-clock edge with EN high.
+A conversion takes 16 clocks, and every window of the auto-zero is made
+from the clock by the control. From clock 14 to the falling edge of clock 0,
+AZ is high: both top plates are reset to VCM with every bottom plate on VSS.
+The bottom plates fall from the last code as AZ rises, which overloads the
+preamplifier, so EQ holds both stage outputs equalized for the first half
+of clock 14 while the top plates recover. The comparator then stores its
+offsets for 125 ns with EQ low, and EQ rises again as AZ falls. TRACK
+connects every bottom plate to VIN from clock 1 with the top plates still
+reset, and falls on the falling edge of clock 3, which is the sampling
+instant. EQ stays high until clock 4, so neither the kick of the bottom
+plates nor the sampling instant reaches the stored nodes. Clocks 4 and 5
+compare the input with 112 mV and then with 224 mV or 56 mV, clocks 6 to 13
+find the fine bits MSB first on the tap of the chosen range, and clock 14
+loads D and asserts VALID. STROBE is formed inside the comparator as
+STROBE_EN and not CLK, so it fires once in the low half of every compare
+clock, and the comparator equalizes its stages shortly after each STROBE.
+The reference ladder draws its current only while a tap drives VB, in the
+ten compare clocks. A start from reset begins with the auto-zero phase, so
+the first word appears 17 clocks after the first clock edge with EN high.
 
 ## 5. Results
 
