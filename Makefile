@@ -112,10 +112,16 @@ logic: $(RTL) tests/logic/sar_ctrl_tb.sv
 	bash tests/logic/run.sh
 	bash tests/logic/model.sh
 
+# The configurations run side by side, each into its own log, and the logs
+# are printed in turn once every run has ended.
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
