@@ -13,7 +13,10 @@ The plan was reviewed before design work by reviewers who had only the
 specification, the plan and the locked limits. A later reading of the plan
 and the specification added cases C1 to C4, and a review of the first
 built converter, which ran inputs and supply phases that its testbenches
-did not use, added R10 and R11. The table gives each failing
+did not use, added R10 and R11. A review of the second landing, which ran
+the extracted comparator with an imposed offset and the auto-zero timing of
+a conversion, added R12 to R14, and a review of the plan's change that
+followed added R15 to R19. The table gives each failing
 case, its severity, the fix, and the test or run that covers it. A run named
 below is a bench of ``signoff/embranger.toml`` at the corners that its rows
 name, unless it says otherwise.
@@ -185,3 +188,93 @@ name, unless it says otherwise.
      - psr at every corner at 64 ns, the worst of eight phases swept at tt
        and five at ss_cold (doc/psr_phase.rst); psr_phase20 at every corner
        keeps the phase of C3 (row psr_ripple_at_20ns).
+   * - R12
+     - Auto-zero stored only about 84% of the stage-1 offset. The
+       equalizers were released by an RC-delayed copy of AZ inside the
+       comparator, 49 ns after AZ rose at tt and 55 ns at ss_cold, which
+       left 40 to 45 ns of store against a stage-1 time constant of 25 to
+       29 ns. With 3 mV imposed, 0.48 mV reached the next compare.
+     - Serious
+     - The control makes every window of the auto-zero from the clock and
+       drives a new comparator input EQ. EQ is high for the first half of
+       clock 14, low for the 125 ns store window that ends with AZ on the
+       falling edge of clock 0, and high again until clock 4. The cell's
+       late AZ, its RC delay and its idle equalizing are gone. Gate delays
+       inside the cell only hold the equalizers off until the storage
+       switches have opened.
+     - az_residue at every corner (row az_residue: 3 mV imposed on the
+       stage-1 pair, the residue after one auto-zero that follows a
+       full-scale compare, at most 3% either sign); offset at tt (30
+       samples), offset_ss_cold and offset_ff_hot (10 samples each);
+       control (tests/logic/sar_ctrl_tb.sv checks every EQ window).
+   * - R13
+     - The offset testbench and the model's sampling testbench held AZ
+       high from the operating point, so the store window was in effect
+       infinite, and the offset row, the model's offset parameter and
+       recovery missed the residue of R12.
+     - Serious
+     - Both testbenches start with AZ low in the state that a full-scale
+       code leaves and run AZ, EQ, track and the compares on the control's
+       schedule, written in clocks. The offset testbench finds the trip
+       point by a binary search of the reference in seven compares. Own
+       rows take the offset at ss_cold and ff_hot, and recovery runs with
+       mismatch.
+     - offset, offset_ss_cold, offset_ff_hot; recovery_mismatch (three
+       samples at ss_cold); the model's parameters in agreement,
+       model_ramp and sine.
+   * - R14
+     - At 32 MHz stage 1 was not auto-zeroed at all, because AZ ended
+       while the RC-delayed equalizers were still on, so about 86% of the
+       stage-1 offset passed.
+     - Serious
+     - As R12. Every window is a number of clocks, so each scales with the
+       clock.
+     - offset_2MSps (stretch, 30 samples at ss_cold and 32 MHz), which now
+       prints a figure; az_residue at ss_cold and 32 MHz, run once outside
+       CI and recorded in the datasheet.
+   * - R15
+     - An EQ of half a clock could end while TOP was still overloaded.
+       After code 252, TOP - TOPD was -69 mV at 15.6 ns and -0.63 mV at
+       31.25 ns through the old top-plate resets at ss_cold.
+     - Serious
+     - The TOP and TOPD resets and their drivers are three times wider,
+       drawn identical, so TOP is back within 1 mV of VCM well inside the
+       31 ns of EQ at every corner.
+     - cell_sampler (TOP's recovery after code 252); az_residue and
+       recovery at every corner.
+   * - R16
+     - A 32 MHz mode counted the compare half clock twice, for VB and for
+       the preamplifier.
+     - Serious
+     - No 32 MHz mode is planned with this schedule. The 2 MS/s stretch
+       rows stay printed as misses where they miss.
+     - Every stretch row, on every run.
+   * - R17
+     - Switching blocks off could not pay for a 32 MHz mode within
+       500 uW, and switching the preamplifier off in track lifts its
+       floating stored nodes near VDD.
+     - Serious
+     - The preamplifier stays on. The power target is 420 uW at tt, and the
+       ladder draws its current only while a tap drives VB: its enable is
+       the OR of SEL inside the cell, through a pMOS switch at the top of
+       the string, which scales every tap alike.
+     - power at tt; ladder_taps_after_switch_on at every corner
+       (cell_ladder), which also
+       catches the planted fault ladder_tap_on_wrong_strip.
+   * - R18
+     - Nothing equalized the stages before the first compare, so the kick
+       of the bottom plates at the start of track and the jump of VB at the
+       sampling instant could reach the stored nodes.
+     - Serious
+     - The control holds EQ high from the end of AZ until clock 4.
+     - convert, the boundary rows and recovery at every corner;
+       tests/logic/sar_ctrl_tb.sv.
+   * - R19
+     - The noise split could not reach 85 uV at cap low, where the sampled
+       kT/C alone is 53 uV at 85 C.
+     - Minor
+     - The split is 53 uV of kT/C, 57 uV of decision noise and 30 uV frozen
+       on the storage capacitors. gamma is taken from the corner's own
+       simulation.
+     - noise at 85 C at every corner; the noise testbench at the corner
+       crossings (doc/crossings.rst).
