@@ -768,7 +768,7 @@ parameters and how each is taken are listed below.
      - VB - VIN less (TOP - TOPD) over the attenuation, after the sampling instant
    * - vos
      - sample.sp
-     - the offset testbench's reference ramp, 0.05 mV a clock near zero
+     - trip point by a binary search of the reference in seven compares, after a full-scale code and one auto-zero
    * - vn
      - noise.sp
      - decision noise, .noise estimate
@@ -1051,7 +1051,5 @@ The following were not run:
   parasitics are estimated wire loads;
 - the model against the transistors with mismatch, and the sine on
   transistors;
-- the offset at 2 MS/s, whose testbench's reach of +-5 mV one sample
-  exceeded;
 - a routed layout of the control merged with the analog cells, and LVS of
   the control (the flow's own LVS does not run as installed).

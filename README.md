@@ -231,11 +231,14 @@ The power bench runs `spice/embranger_gates.spice`, in which the control is
 the netlist of `rtl/sar_ctrl.sv` routed by the kit's stock OpenROAD flow, on
 sky130_fd_sc_hd cells at transistor level on VDD, over one whole cycle of
 16 clocks at tt. The offset
-bench runs the converter core with its control levels from bench sources:
-after auto-zero and track of a 1.024 V input, the VREF tap carries a
-reference that climbs from -5 mV to +5 mV about the input, by 0.5 mV a
-clock outside +-1.5 mV and 0.1 mV a clock inside, and the first decision
-that flips gives the offset. The noise bench runs `.noise` on the
+bench runs the converter core with its control levels from bench sources
+on the control's schedule, written in clocks. It starts with AZ low after
+a compare of code 252 on the VREF tap, runs one auto-zero and the track of
+a 1.024 V input, and then finds the comparator's trip point by a binary
+search of the VREF tap's level in seven compares, over +-6.4 mV to
+0.1 mV. The search is a bench-only module in Icarus
+(`benches/offset_search.sv`), tested with pytest around an ideal
+comparator. The noise bench runs `.noise` on the
 comparator's extracted netlist in a compare clock's high half, integrates
 the output noise to 1 GHz, refers it to the input with the gain reached at
 STROBE, and adds the noise frozen on the storage capacitors and the sampled
