@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} -800 -490 0 1 {name=l32 lab=r5}
 C {devices/lab_pin.sym} -820 -520 0 0 {name=l33 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -800 -440 0 0 {name=R5 W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -800 -470 0 1 {name=l34 lab=r5}
-C {devices/lab_pin.sym} -800 -410 0 1 {name=l35 lab=T256}
+C {devices/lab_pin.sym} -800 -410 0 1 {name=l35 lab=u5}
 C {devices/lab_pin.sym} -820 -440 0 0 {name=l36 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -800 -360 0 0 {name=R4A[2:0] W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -800 -390 0 1 {name=l37 lab=T256}
@@ -247,3 +247,78 @@ C {devices/lab_pin.sym} 920 -420 0 1 {name=l162 lab=VSS}
 C {devices/lab_pin.sym} 880 -450 0 0 {name=l163 lab=sel3_on}
 C {devices/lab_pin.sym} 920 -450 0 1 {name=l164 lab=VSS}
 T {drives pMOS switch gate} 970 -460 0 0 0.2 0.2 {}
+T {Ladder switch} -560 -530 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -440 0 0 {name=MSW W=300 L=0.15 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -480 -470 0 1 {name=l165 lab=u5}
+C {devices/lab_pin.sym} -480 -410 0 1 {name=l166 lab=T256}
+C {devices/lab_pin.sym} -520 -440 0 0 {name=l167 lab=enable_on}
+C {devices/lab_pin.sym} -480 -440 0 1 {name=l168 lab=VSS}
+T {Above the 256 mV tap: Ron only scales
+the three low taps together (Ron/16Ru), and
+its source near 0.26 V leaves 0.8 V of drive.
+W=300: Ron under 4 ohm, 0.12 LSB} -430 -470 0 0 0.2 0.2 {}
+T {Ladder enable} 1200 -1420 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -1300 0 0 {name=MEP0 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -1330 0 1 {name=l169 lab=VDD}
+C {devices/lab_pin.sym} 1320 -1270 0 1 {name=l170 lab=enable}
+C {devices/lab_pin.sym} 1280 -1300 0 0 {name=l171 lab=sel0_n}
+C {devices/lab_pin.sym} 1320 -1300 0 1 {name=l172 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 -1300 0 0 {name=MEP1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1470 -1330 0 1 {name=l173 lab=VDD}
+C {devices/lab_pin.sym} 1470 -1270 0 1 {name=l174 lab=enable}
+C {devices/lab_pin.sym} 1430 -1300 0 0 {name=l175 lab=sel1_n}
+C {devices/lab_pin.sym} 1470 -1300 0 1 {name=l176 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -1300 0 0 {name=MEP2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -1330 0 1 {name=l177 lab=VDD}
+C {devices/lab_pin.sym} 1620 -1270 0 1 {name=l178 lab=enable}
+C {devices/lab_pin.sym} 1580 -1300 0 0 {name=l179 lab=sel2_n}
+C {devices/lab_pin.sym} 1620 -1300 0 1 {name=l180 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 -1300 0 0 {name=MEP3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1770 -1330 0 1 {name=l181 lab=VDD}
+C {devices/lab_pin.sym} 1770 -1270 0 1 {name=l182 lab=enable}
+C {devices/lab_pin.sym} 1730 -1300 0 0 {name=l183 lab=sel3_n}
+C {devices/lab_pin.sym} 1770 -1300 0 1 {name=l184 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -1180 0 0 {name=MEN0 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -1210 0 1 {name=l185 lab=en_s1}
+C {devices/lab_pin.sym} 1320 -1150 0 1 {name=l186 lab=VSS}
+C {devices/lab_pin.sym} 1280 -1180 0 0 {name=l187 lab=sel0_n}
+C {devices/lab_pin.sym} 1320 -1180 0 1 {name=l188 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 -1180 0 0 {name=MEN1 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1470 -1210 0 1 {name=l189 lab=en_s2}
+C {devices/lab_pin.sym} 1470 -1150 0 1 {name=l190 lab=en_s1}
+C {devices/lab_pin.sym} 1430 -1180 0 0 {name=l191 lab=sel1_n}
+C {devices/lab_pin.sym} 1470 -1180 0 1 {name=l192 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -1180 0 0 {name=MEN2 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -1210 0 1 {name=l193 lab=en_s3}
+C {devices/lab_pin.sym} 1620 -1150 0 1 {name=l194 lab=en_s2}
+C {devices/lab_pin.sym} 1580 -1180 0 0 {name=l195 lab=sel2_n}
+C {devices/lab_pin.sym} 1620 -1180 0 1 {name=l196 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1750 -1180 0 0 {name=MEN3 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1770 -1210 0 1 {name=l197 lab=enable}
+C {devices/lab_pin.sym} 1770 -1150 0 1 {name=l198 lab=en_s3}
+C {devices/lab_pin.sym} 1730 -1180 0 0 {name=l199 lab=sel3_n}
+C {devices/lab_pin.sym} 1770 -1180 0 1 {name=l200 lab=VSS}
+T {Enable is the OR of SEL. The long series
+pull-down only dents it in the gap while
+one-hot lines swap at clocks 5 and 6.} 1900 -1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -1000 0 0 {name=MEAP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -1030 0 1 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} 1320 -970 0 1 {name=l202 lab=enable_n}
+C {devices/lab_pin.sym} 1280 -1000 0 0 {name=l203 lab=enable}
+C {devices/lab_pin.sym} 1320 -1000 0 1 {name=l204 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -900 0 0 {name=MEAN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -930 0 1 {name=l205 lab=enable_n}
+C {devices/lab_pin.sym} 1320 -870 0 1 {name=l206 lab=VSS}
+C {devices/lab_pin.sym} 1280 -900 0 0 {name=l207 lab=enable}
+C {devices/lab_pin.sym} 1320 -900 0 1 {name=l208 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 -1000 0 0 {name=MEBP W=16 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1570 -1030 0 1 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} 1570 -970 0 1 {name=l210 lab=enable_on}
+C {devices/lab_pin.sym} 1530 -1000 0 0 {name=l211 lab=enable_n}
+C {devices/lab_pin.sym} 1570 -1000 0 1 {name=l212 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 -900 0 0 {name=MEBN W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1570 -930 0 1 {name=l213 lab=enable_on}
+C {devices/lab_pin.sym} 1570 -870 0 1 {name=l214 lab=VSS}
+C {devices/lab_pin.sym} 1530 -900 0 0 {name=l215 lab=enable_n}
+C {devices/lab_pin.sym} 1570 -900 0 1 {name=l216 lab=VSS}
+T {drives the switch gate, 0.6 pF} 1620 -960 0 0 0.2 0.2 {}
