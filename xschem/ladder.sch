@@ -19,8 +19,11 @@ T {Ladder, sixteen equal units} -900 -1420 0 0 0.4 0.4 {}
 T {Every unit uses one strip,
 W=5.73 L=7.53 (500 ohm), so head
 and body shares track over corners} -640 -1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -800 -1320 0 0 {name=R16 W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -800 -1350 0 1 {name=l1 lab=VREF}
+T {R16 is shorter by the switch's Ron,
+2.7 % of a unit, the middle of Ron/Ru
+over the corners} -1180 -1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -800 -1320 0 0 {name=R16 W=5.73 L=7.29 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -800 -1350 0 1 {name=l1 lab=r16}
 C {devices/lab_pin.sym} -800 -1290 0 1 {name=l2 lab=r15}
 C {devices/lab_pin.sym} -820 -1320 0 0 {name=l3 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -800 -1240 0 0 {name=R15 W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
@@ -65,7 +68,7 @@ C {devices/lab_pin.sym} -800 -490 0 1 {name=l32 lab=r5}
 C {devices/lab_pin.sym} -820 -520 0 0 {name=l33 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -800 -440 0 0 {name=R5 W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -800 -470 0 1 {name=l34 lab=r5}
-C {devices/lab_pin.sym} -800 -410 0 1 {name=l35 lab=u5}
+C {devices/lab_pin.sym} -800 -410 0 1 {name=l35 lab=T256}
 C {devices/lab_pin.sym} -820 -440 0 0 {name=l36 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -800 -360 0 0 {name=R4A[2:0] W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -800 -390 0 1 {name=l37 lab=T256}
@@ -247,16 +250,6 @@ C {devices/lab_pin.sym} 920 -420 0 1 {name=l162 lab=VSS}
 C {devices/lab_pin.sym} 880 -450 0 0 {name=l163 lab=sel3_on}
 C {devices/lab_pin.sym} 920 -450 0 1 {name=l164 lab=VSS}
 T {drives pMOS switch gate} 970 -460 0 0 0.2 0.2 {}
-T {Ladder switch} -560 -530 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 -440 0 0 {name=MSW W=300 L=0.15 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -480 -470 0 1 {name=l165 lab=u5}
-C {devices/lab_pin.sym} -480 -410 0 1 {name=l166 lab=T256}
-C {devices/lab_pin.sym} -520 -440 0 0 {name=l167 lab=enable_on}
-C {devices/lab_pin.sym} -480 -440 0 1 {name=l168 lab=VSS}
-T {Above the 256 mV tap: Ron only scales
-the three low taps together (Ron/16Ru), and
-its source near 0.26 V leaves 0.8 V of drive.
-W=300: Ron under 4 ohm, 0.12 LSB} -430 -470 0 0 0.2 0.2 {}
 T {Ladder enable} 1200 -1420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -1300 0 0 {name=MEP0 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -1330 0 1 {name=l169 lab=VDD}
@@ -301,24 +294,45 @@ C {devices/lab_pin.sym} 1770 -1180 0 1 {name=l200 lab=VSS}
 T {Enable is the OR of SEL. The long series
 pull-down only dents it in the gap while
 one-hot lines swap at clocks 5 and 6.} 1900 -1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -1000 0 0 {name=MEAP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -1030 0 1 {name=l201 lab=VDD}
-C {devices/lab_pin.sym} 1320 -970 0 1 {name=l202 lab=enable_n}
-C {devices/lab_pin.sym} 1280 -1000 0 0 {name=l203 lab=enable}
-C {devices/lab_pin.sym} 1320 -1000 0 1 {name=l204 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -900 0 0 {name=MEAN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -930 0 1 {name=l205 lab=enable_n}
-C {devices/lab_pin.sym} 1320 -870 0 1 {name=l206 lab=VSS}
-C {devices/lab_pin.sym} 1280 -900 0 0 {name=l207 lab=enable}
-C {devices/lab_pin.sym} 1320 -900 0 1 {name=l208 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 -1000 0 0 {name=MEBP W=16 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1570 -1030 0 1 {name=l209 lab=VDD}
-C {devices/lab_pin.sym} 1570 -970 0 1 {name=l210 lab=enable_on}
-C {devices/lab_pin.sym} 1530 -1000 0 0 {name=l211 lab=enable_n}
-C {devices/lab_pin.sym} 1570 -1000 0 1 {name=l212 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 -900 0 0 {name=MEBN W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1570 -930 0 1 {name=l213 lab=enable_on}
-C {devices/lab_pin.sym} 1570 -870 0 1 {name=l214 lab=VSS}
-C {devices/lab_pin.sym} 1530 -900 0 0 {name=l215 lab=enable_n}
-C {devices/lab_pin.sym} 1570 -900 0 1 {name=l216 lab=VSS}
-T {drives the switch gate, 0.6 pF} 1620 -960 0 0 0.2 0.2 {}
+T {Ladder switch} -560 -1260 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -1150 0 0 {name=MSW W=700 L=0.35 nf=35 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -480 -1180 0 1 {name=l217 lab=VREF}
+C {devices/lab_pin.sym} -480 -1120 0 1 {name=l218 lab=r16}
+C {devices/lab_pin.sym} -520 -1150 0 0 {name=l219 lab=switch_n}
+C {devices/lab_pin.sym} -480 -1150 0 1 {name=l220 lab=VREF}
+T {At the top its Ron only scales the taps, and
+its capacitance sits on VREF. lvt in a well at
+VREF for drive at 1.024 V. W=700: Ron 12 to
+15 ohm, which R16 takes back} -430 -1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -1000 0 0 {name=MEAP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -1030 0 1 {name=l221 lab=VDD}
+C {devices/lab_pin.sym} 1320 -970 0 1 {name=l222 lab=enable_n}
+C {devices/lab_pin.sym} 1280 -1000 0 0 {name=l223 lab=enable}
+C {devices/lab_pin.sym} 1320 -1000 0 1 {name=l224 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -900 0 0 {name=MEAN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -930 0 1 {name=l225 lab=enable_n}
+C {devices/lab_pin.sym} 1320 -870 0 1 {name=l226 lab=VSS}
+C {devices/lab_pin.sym} 1280 -900 0 0 {name=l227 lab=enable}
+C {devices/lab_pin.sym} 1320 -900 0 1 {name=l228 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 -1000 0 0 {name=MEBP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1570 -1030 0 1 {name=l229 lab=VDD}
+C {devices/lab_pin.sym} 1570 -970 0 1 {name=l230 lab=enable_on}
+C {devices/lab_pin.sym} 1530 -1000 0 0 {name=l231 lab=enable_n}
+C {devices/lab_pin.sym} 1570 -1000 0 1 {name=l232 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 -900 0 0 {name=MEBN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1570 -930 0 1 {name=l233 lab=enable_on}
+C {devices/lab_pin.sym} 1570 -870 0 1 {name=l234 lab=VSS}
+C {devices/lab_pin.sym} 1530 -900 0 0 {name=l235 lab=enable_n}
+C {devices/lab_pin.sym} 1570 -900 0 1 {name=l236 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -1000 0 0 {name=MECP W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -1030 0 1 {name=l237 lab=VREF}
+C {devices/lab_pin.sym} 1820 -970 0 1 {name=l238 lab=switch_n}
+C {devices/lab_pin.sym} 1780 -1000 0 0 {name=l239 lab=enable_on}
+C {devices/lab_pin.sym} 1820 -1000 0 1 {name=l240 lab=VREF}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -900 0 0 {name=MECN W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -930 0 1 {name=l241 lab=switch_n}
+C {devices/lab_pin.sym} 1820 -870 0 1 {name=l242 lab=VSS}
+C {devices/lab_pin.sym} 1780 -900 0 0 {name=l243 lab=enable_on}
+C {devices/lab_pin.sym} 1820 -900 0 1 {name=l244 lab=VSS}
+T {Powered from VREF: the switch gate swings
+to VREF only. 2.3 pF, on within 2 ns} 1870 -960 0 0 0.2 0.2 {}
