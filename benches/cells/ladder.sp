@@ -175,8 +175,9 @@ Cnb    NB 0  20f
 XMm    TAIL NB 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 m=1
 Vtail  TAIL 0 0.35
 
-* Max step 50 ps, a fortieth of the fastest tap settling
-.tran 20p {14.5*tclk} 0 50p
+* Max step 200 ps. Against 50 ps the tap errors and settling times move by
+* less than 0.001 LSB and 0.01 ns, in a quarter of the run time.
+.tran 20p {14.5*tclk} 0 200p
 
 .control
 set num_threads=1
