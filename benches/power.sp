@@ -20,17 +20,25 @@ xadc   vdd  0  vin  vref  clk  rst_n  en
 +      d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid  embranger_gates
 
 * ---------------------------------------------------------------- power
-* One whole cycle of 16 clocks from the first auto-zero phase, which follows
-* the start from reset. The window and the source levels reach the control
-* block through the sources below.
-.param tzero={tstart}
+* One whole conversion of 16 clocks from the start of track, which follows
+* the auto-zero phase of the start from reset. The window then holds every
+* switching event of a conversion once, among them the ladder's switch-on at
+* clock 4 and its switch-off at clock 14. The window and the source levels
+* reach the control block through the sources below.
+.param tzero={tstart + 3 / fclk}
 .param tconv={16/fclk}
-.tran 0.5n {tzero + tconv + 2 / fclk}
+
+* Max step 2 ns. The error control holds the edges, and the limit only
+* stops long strides through quiet clock halves.
+.tran 0.5n {tzero + tconv} 0 2n
 
 vwin0  p_from  0  {tzero}
 vwin1  p_to    0  {tzero + tconv}
 
 .control
+set num_threads=1
+save i(vdd) i(vref) v(vdd) v(vref_src) v(p_from) v(p_to)
+save vin_src xadc.track valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 run
 let from  = v(p_from)[0]
 let to    = v(p_to)[0]
