@@ -177,7 +177,7 @@ Vtail  TAIL 0 0.35
 
 * Max step 200 ps. Against 50 ps the tap errors and settling times move by
 * less than 0.001 LSB and 0.01 ns, in a quarter of the run time.
-.tran 20p {14.5*tclk} 0 200p
+.tran 20p {16*tclk} 0 200p
 
 .control
 set num_threads=1
@@ -188,6 +188,7 @@ run
 
 let tclk = v(per)[0]
 let ok = 1
+let ok_tap = 1
 
 * ---------------------------------------------------------------- tap error
 * VB of each ladder over the last ns before every STROBE from clock 4 to
@@ -212,12 +213,12 @@ foreach copy 0 1
     meas tran vbs avg v(vb$copy) from=$&tw to=$&ts
     meas tran vrs avg v(vref) from=$&tw to=$&ts
     if vbs lt -0.5
-      echo "tap error: no VB at a STROBE of range $copy"
-      let ok = 0
+      echo "tap error: no VB at a STROBE of ladder $copy"
+      let ok_tap = 0
     end
     if vrs lt 0
-      echo "tap error: no VREF at a STROBE of range $copy"
-      let ok = 0
+      echo "tap error: no VREF at a STROBE of ladder $copy"
+      let ok_tap = 0
     end
     let e = 256*abs(vbs/(units*vrs/16) - 1)
     if units = 1
@@ -259,23 +260,20 @@ end
 let tmid = 9.5*tclk
 let tlast = 13.5*tclk
 let tquiet = 3*tclk
-let tend = 14.5*tclk
 meas tran t64  find v(vb0)  at=$&tmid
 meas tran t128 find v(vb0)  at=$&tlast
 meas tran t256 find v(vb1)  at=$&tmid
 meas tran tref find v(vref) at=$&tlast
 meas tran ilad find i(vlad0) at=$&tlast
 meas tran ioff find i(vlad0) at=$&tquiet
-meas tran iend find i(vlad0) at=$&tend
 meas tran iref find i(vbias) at=$&tquiet
 meas tran itail find i(vtail) at=$&tquiet
 meas tran vnb  find v(nb)    at=$&tquiet
 
-* Ladder power over a conversion: the simulated part to half a clock after
-* switch-off, and the rest of the 16 clocks at the current left then
+* Ladder power over one whole conversion
+let tconv = 16*tclk
 let pref = v(vref)*i(vlad0)
-meas tran eon integ pref from=0 to=$&tend
-let pavg = (eon + tref*iend*1.5*tclk)/(16*tclk)
+meas tran pavg avg pref from=0 to=$&tconv
 
 let tap64_mv  = 1e3*t64
 let tap128_mv = 1e3*t128
@@ -293,13 +291,14 @@ let ratio112_lsb = 112*(128/tap128_mv - 256/tap256_mv)/1
 let ratio224_lsb = 224*(256/tap256_mv - 1024/(1e3*tref))/4
 
 * ---------------------------------------------------------------- switch-on
-* The 128 mV tap from SEL1 at clock 4 to a quarter LSB of range 1, and the
-* deepest dent of any enable while it should be high
+* The 128 mV tap node from SEL1 at clock 4 to a quarter LSB of range 1 of
+* its settled value, and the deepest dent of any enable while it should be
+* high
 let t4 = 4*tclk
-let t14 = 14*tclk
-let band128 = t128/1024
+meas tran t128node find v(xc0.xlad.t128) at=$&tlast
+let band128 = t128node/1024
 let t5 = 5*tclk
-let err128 = abs(v(xc0.xlad.t128) - t128)
+let err128 = abs(v(xc0.xlad.t128) - t128node)
 let ton = -1
 meas tran ton when err128=$&band128 cross=last from=$&t4 to=$&t5
 if ton lt t4
@@ -410,10 +409,15 @@ foreach k 6 7 8
 end
 
 * ---------------------------------------------------------------- results
-echo "tap64_err_lsb = $&err1"
-echo "tap128_err_lsb = $&err2"
-echo "tap256_err_lsb = $&err4"
-echo "tapref_err_lsb = $&err16"
+if ok_tap = 1
+  echo "tap_err_lsb = $&tap_err_lsb"
+  echo "tap64_err_lsb = $&err1"
+  echo "tap128_err_lsb = $&err2"
+  echo "tap256_err_lsb = $&err4"
+  echo "tapref_err_lsb = $&err16"
+else
+  echo "tap_err_lsb not printed: a tap measure failed"
+end
 echo "tap64_mv = $&tap64_mv"
 echo "tap128_mv = $&tap128_mv"
 echo "tap256_mv = $&tap256_mv"
@@ -429,14 +433,13 @@ echo "ib_ua = $&ib_ua"
 echo "nb_mv = $&nb_mv"
 echo "enable_dip_mv = $&enable_dip_mv"
 if ok = 1
-  echo "tap_err_lsb = $&tap_err_lsb"
   echo "tap_on_ns = $&tap_on_ns"
   echo "first_err_lsb = $&first_err_lsb"
   echo "settle_ns = $&settle_ns"
   echo "settle_dac_ns = $&settle_dac_ns"
   echo "worst settling at clock $&worst_clock"
 else
-  echo "tap_err_lsb not printed: a measure failed"
+  echo "settling figures not printed: a measure failed"
 end
 .endc
 
