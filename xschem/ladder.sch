@@ -19,10 +19,11 @@ T {Ladder, sixteen equal units} -900 -1420 0 0 0.4 0.4 {}
 T {Every unit uses one strip,
 W=5.73 L=7.53 (500 ohm), so head
 and body shares track over corners} -640 -1400 0 0 0.2 0.2 {}
-T {R16 is shorter by the switch's Ron,
-5.5 % of a unit, the middle of Ron/Ru
-over the corners} -1900 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -800 -1320 0 0 {name=R16 W=5.73 L=7.05 model=res_high_po spiceprefix=X mult=1}
+T {R16 is shorter by about the switch's
+Ron, 3.4 % of a unit, which centres the
+tap error over the corners and their
+crossings} -1900 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -800 -1320 0 0 {name=R16 W=5.73 L=7.23 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -800 -1350 0 1 {name=l1 lab=r16}
 C {devices/lab_pin.sym} -800 -1290 0 1 {name=l2 lab=r15}
 C {devices/lab_pin.sym} -820 -1320 0 0 {name=l3 lab=VSS}
@@ -295,15 +296,15 @@ T {Enable is the OR of SEL. The long series
 pull-down only dents it in the gap while
 one-hot lines swap at clocks 5 and 6.} 1900 -1250 0 0 0.2 0.2 {}
 T {Ladder switch} -1760 -1260 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1700 -1150 0 0 {name=MSW W=350 L=0.35 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1700 -1150 0 0 {name=MSW W=600 L=0.35 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -1680 -1180 0 1 {name=l217 lab=VREF}
 C {devices/lab_pin.sym} -1680 -1120 0 1 {name=l218 lab=r16}
 C {devices/lab_pin.sym} -1720 -1150 0 0 {name=l219 lab=switch_n}
 C {devices/lab_pin.sym} -1680 -1150 0 1 {name=l220 lab=VREF}
 T {At the top its Ron only scales the taps, and
 its capacitance sits on VREF. lvt in a well at
-VREF for drive at 1.024 V. W=350: Ron 25 to
-31 ohm, which R16 takes back, and 1 pF of gate} -1900 -1080 0 0 0.2 0.2 {}
+VREF for drive at 1.024 V. W=600: Ron 15 to
+18 ohm, which R16 takes back, and 1.7 pF of gate} -1900 -1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -1000 0 0 {name=MEAP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -1030 0 1 {name=l221 lab=VDD}
 C {devices/lab_pin.sym} 1320 -970 0 1 {name=l222 lab=enable_n}
