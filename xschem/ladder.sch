@@ -19,8 +19,12 @@ T {Ladder, sixteen equal units} -900 -1420 0 0 0.4 0.4 {}
 T {Every unit uses one strip,
 W=5.73 L=7.53 (500 ohm), so head
 and body shares track over corners} -640 -1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -800 -1320 0 0 {name=R16 W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -800 -1350 0 1 {name=l1 lab=VREF}
+T {R16 is shorter by about the switch's
+Ron, 3.4 % of a unit, which centres the
+tap error over the corners and their
+crossings} -1900 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -800 -1320 0 0 {name=R16 W=5.73 L=7.23 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -800 -1350 0 1 {name=l1 lab=r16}
 C {devices/lab_pin.sym} -800 -1290 0 1 {name=l2 lab=r15}
 C {devices/lab_pin.sym} -820 -1320 0 0 {name=l3 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -800 -1240 0 0 {name=R15 W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=1}
@@ -247,3 +251,90 @@ C {devices/lab_pin.sym} 920 -420 0 1 {name=l162 lab=VSS}
 C {devices/lab_pin.sym} 880 -450 0 0 {name=l163 lab=sel3_on}
 C {devices/lab_pin.sym} 920 -450 0 1 {name=l164 lab=VSS}
 T {drives pMOS switch gate} 970 -460 0 0 0.2 0.2 {}
+T {Ladder enable} 1200 -1420 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -1300 0 0 {name=MEP0 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -1330 0 1 {name=l169 lab=VDD}
+C {devices/lab_pin.sym} 1320 -1270 0 1 {name=l170 lab=enable}
+C {devices/lab_pin.sym} 1280 -1300 0 0 {name=l171 lab=sel0_n}
+C {devices/lab_pin.sym} 1320 -1300 0 1 {name=l172 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 -1300 0 0 {name=MEP1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1470 -1330 0 1 {name=l173 lab=VDD}
+C {devices/lab_pin.sym} 1470 -1270 0 1 {name=l174 lab=enable}
+C {devices/lab_pin.sym} 1430 -1300 0 0 {name=l175 lab=sel1_n}
+C {devices/lab_pin.sym} 1470 -1300 0 1 {name=l176 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -1300 0 0 {name=MEP2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -1330 0 1 {name=l177 lab=VDD}
+C {devices/lab_pin.sym} 1620 -1270 0 1 {name=l178 lab=enable}
+C {devices/lab_pin.sym} 1580 -1300 0 0 {name=l179 lab=sel2_n}
+C {devices/lab_pin.sym} 1620 -1300 0 1 {name=l180 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 -1300 0 0 {name=MEP3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1770 -1330 0 1 {name=l181 lab=VDD}
+C {devices/lab_pin.sym} 1770 -1270 0 1 {name=l182 lab=enable}
+C {devices/lab_pin.sym} 1730 -1300 0 0 {name=l183 lab=sel3_n}
+C {devices/lab_pin.sym} 1770 -1300 0 1 {name=l184 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -1180 0 0 {name=MEN0 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -1210 0 1 {name=l185 lab=en_s1}
+C {devices/lab_pin.sym} 1320 -1150 0 1 {name=l186 lab=VSS}
+C {devices/lab_pin.sym} 1280 -1180 0 0 {name=l187 lab=sel0_n}
+C {devices/lab_pin.sym} 1320 -1180 0 1 {name=l188 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 -1180 0 0 {name=MEN1 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1470 -1210 0 1 {name=l189 lab=en_s2}
+C {devices/lab_pin.sym} 1470 -1150 0 1 {name=l190 lab=en_s1}
+C {devices/lab_pin.sym} 1430 -1180 0 0 {name=l191 lab=sel1_n}
+C {devices/lab_pin.sym} 1470 -1180 0 1 {name=l192 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -1180 0 0 {name=MEN2 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -1210 0 1 {name=l193 lab=en_s3}
+C {devices/lab_pin.sym} 1620 -1150 0 1 {name=l194 lab=en_s2}
+C {devices/lab_pin.sym} 1580 -1180 0 0 {name=l195 lab=sel2_n}
+C {devices/lab_pin.sym} 1620 -1180 0 1 {name=l196 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1750 -1180 0 0 {name=MEN3 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1770 -1210 0 1 {name=l197 lab=enable}
+C {devices/lab_pin.sym} 1770 -1150 0 1 {name=l198 lab=en_s3}
+C {devices/lab_pin.sym} 1730 -1180 0 0 {name=l199 lab=sel3_n}
+C {devices/lab_pin.sym} 1770 -1180 0 1 {name=l200 lab=VSS}
+T {Enable is the OR of SEL. The long series
+pull-down only dents it in the gap while
+one-hot lines swap at clocks 5 and 6.} 1900 -1250 0 0 0.2 0.2 {}
+T {Ladder switch} -1760 -1260 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1700 -1150 0 0 {name=MSW W=600 L=0.35 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -1680 -1180 0 1 {name=l217 lab=VREF}
+C {devices/lab_pin.sym} -1680 -1120 0 1 {name=l218 lab=r16}
+C {devices/lab_pin.sym} -1720 -1150 0 0 {name=l219 lab=switch_n}
+C {devices/lab_pin.sym} -1680 -1150 0 1 {name=l220 lab=VREF}
+T {At the top its Ron only scales the taps, and
+its capacitance sits on VREF. lvt in a well at
+VREF for drive at 1.024 V. W=600: Ron 15 to
+18 ohm, which R16 takes back, and 1.7 pF of gate} -1900 -1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -1000 0 0 {name=MEAP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -1030 0 1 {name=l221 lab=VDD}
+C {devices/lab_pin.sym} 1320 -970 0 1 {name=l222 lab=enable_n}
+C {devices/lab_pin.sym} 1280 -1000 0 0 {name=l223 lab=enable}
+C {devices/lab_pin.sym} 1320 -1000 0 1 {name=l224 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -900 0 0 {name=MEAN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -930 0 1 {name=l225 lab=enable_n}
+C {devices/lab_pin.sym} 1320 -870 0 1 {name=l226 lab=VSS}
+C {devices/lab_pin.sym} 1280 -900 0 0 {name=l227 lab=enable}
+C {devices/lab_pin.sym} 1320 -900 0 1 {name=l228 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 -1000 0 0 {name=MEBP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1570 -1030 0 1 {name=l229 lab=VDD}
+C {devices/lab_pin.sym} 1570 -970 0 1 {name=l230 lab=enable_on}
+C {devices/lab_pin.sym} 1530 -1000 0 0 {name=l231 lab=enable_n}
+C {devices/lab_pin.sym} 1570 -1000 0 1 {name=l232 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 -900 0 0 {name=MEBN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1570 -930 0 1 {name=l233 lab=enable_on}
+C {devices/lab_pin.sym} 1570 -870 0 1 {name=l234 lab=VSS}
+C {devices/lab_pin.sym} 1530 -900 0 0 {name=l235 lab=enable_n}
+C {devices/lab_pin.sym} 1570 -900 0 1 {name=l236 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -1000 0 0 {name=MECP W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -1030 0 1 {name=l237 lab=VDD}
+C {devices/lab_pin.sym} 1820 -970 0 1 {name=l238 lab=switch_n}
+C {devices/lab_pin.sym} 1780 -1000 0 0 {name=l239 lab=enable_on}
+C {devices/lab_pin.sym} 1820 -1000 0 1 {name=l240 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -900 0 0 {name=MECN W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -930 0 1 {name=l241 lab=switch_n}
+C {devices/lab_pin.sym} 1820 -870 0 1 {name=l242 lab=VSS}
+C {devices/lab_pin.sym} 1780 -900 0 0 {name=l243 lab=enable_on}
+C {devices/lab_pin.sym} 1820 -900 0 1 {name=l244 lab=VSS}
+T {From VDD: off, the switch gate sits 0.8 V
+above VREF, where an lvt gate at VREF
+leaks 80 nA/um at ff, 85 C} 1950 -1060 0 0 0.2 0.2 {}
