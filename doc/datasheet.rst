@@ -1027,7 +1027,7 @@ listed below.
      - Caught by
    * - ladder_tap_on_wrong_strip
      - the 128 mV tap switch wired one third of a unit above its tap
-     - function_tt, on transistors
+     - ladder_taps_after_switch_on, the ladder's block testbench on transistors (about 43 LSB at every corner)
    * - ladder_unit_long
      - the ladder unit above the 256 mV tap drawn at L = 9.53 um in place of 7.53 um, so the three low taps sit 1.4 % low
      - model_ramp_error, the model fed by that corner's block testbenches (3 LSB at tt)

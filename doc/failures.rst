@@ -212,6 +212,45 @@ fix. The notes are grouped by block.
    junction areas wrongly and gave settling about 25% slower. Fix: every
    run goes through signoff, which sets it.
 
+3.5 Ladder switch capacitance on a tap
+   The first ladder switch, a W = 300 um nMOS above the 256 mV tap, kept
+   the tap error at 0.11 LSB, but its capacitance sat on the tap. The
+   48 Cu settling went from 11.3 to 16.9 ns at tt, and the settling with
+   the DAC load from 14.1 to 19.0 ns. At W = 30 um it still took 12.1 ns,
+   with a tap error of 1.17 LSB. Fix: the switch stands at the top of the
+   string, between VREF and R16, where its capacitance sits on VREF and
+   its on-resistance only scales the taps.
+
+3.6 Leaky LVT switch with its gate swung to VREF
+   With the top pfet_01v8_lvt's gate driven between VSS and VREF, the
+   ladder drew 55 uA while off at ff_hot, because an LVT gate at VGS = 0
+   leaks about 80 nA per um there. Fix: the last inverter of the enable is
+   powered from VDD, so the off gate sits 0.8 V above VREF, and the off
+   current is 0.045 nA at ff_hot.
+
+3.7 Ladder trim centred on the corners only
+   R16 is shortened by the switch's on-resistance. At W = 350 um with R16
+   at 7.05 um, the tap error was 0.32 LSB at the ss, low-R-and-C crossing
+   and 0.19 LSB at the ff, high-R-and-C crossing, because the switch and
+   the resistors move apart there. Fix: W = 600 um and R16 at 7.23 um, for
+   at most 0.15 LSB at the crossings and 0.05 LSB at the corners.
+
+3.8 Tap figure moved by the step limit
+   The ladder testbench's tap error moved from 0.111 to 0.129 LSB between
+   50 and 100 ps of largest step, because it was read at one time point.
+   Fix: VB is averaged over the last nanosecond before each STROBE, and the
+   figure then moves by less than 0.001 LSB between 50 and 200 ps.
+
+3.9 Power target of 420 uW missed by 2.5 uW
+   Gating the ladder brought the power at tt from 468.3 to 422.5 uW
+   (326.3 uW from VDD, 96.1 uW from VREF), on the power testbench with its
+   corrected window. Three attempts at the switch are 3.5 to 3.7 above;
+   the narrowest switch that holds the tap error at the crossings leaves
+   the figure 2.5 uW above the target. Switching the ladder off also while
+   the VREF tap drives VB would save about 67 uW for inputs in range 3
+   only, so it does not move the figure at its worst input and was not
+   built. The limit of 500 uW is met with 77.5 uW of margin.
+
 4. Converter testbenches
 ========================
 
@@ -258,6 +297,13 @@ fix. The notes are grouped by block.
    reading of the second run failed and the count came out as zero. Fix:
    they are set again after the second run, and the errors are counted as
    decisions checked minus decisions right.
+
+4.7 Power window that missed the end of a conversion
+   The power testbench averaged from the auto-zero that follows reset to
+   the edge of clock 14, so the ladder's switch-off, the word load and a
+   whole auto-zero phase fell outside it. It read 8.5 uW low for the
+   ungated ladder and 9.8 uW low for the gated one. Fix: the window is one
+   whole conversion of 16 clocks from the start of track.
 
 5. Comparator layout
 ====================

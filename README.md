@@ -294,7 +294,8 @@ blocks.
 Four faults are planted by signoff in copies of the project. In
 `signoff/embranger.toml` the 128 mV tap switch is wired one third of a unit
 above its tap (`tests/faults/ladder_tap_on_wrong_strip.patch`), which the
-row function_tt must catch; the ladder unit above the 256 mV tap is drawn
+row ladder_taps_after_switch_on must catch on the ladder's block
+testbench; the ladder unit above the 256 mV tap is drawn
 2 um too long (`tests/faults/ladder_unit_long.patch`), which moves the
 model's taps so that the row model_ramp_error must catch it; and the
 control's fine-code floor of ranges 1 and 2 is written as 111
