@@ -97,6 +97,7 @@ convert: build
 crossings: build
 	signoff sim signoff/sweeps/crossings.toml cell_comparator cell_sampler cell_ladder \
 	  --out build/crossings
+	signoff sim signoff/sweeps/crossings.toml noise --at temp=85 --out build/crossings_noise
 
 # Supply rejection over eight ripple phases; doc/psr_phase.rst records it
 PHASES := 20n,39n,58n,64n,77n,96n,115n,153n
