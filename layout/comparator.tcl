@@ -49,16 +49,14 @@ set devices {
     MAZ4N   n   0.42  0.15  1  az2        az1_b      VSS
     MAZ5P   p   0.84  0.15  1  az2_b      az2        VDD
     MAZ5N   n   0.42  0.15  1  az2_b      az2        VSS
-    MEQ1P   p   0.84  0.15  1  eq_p       strobe     VDD
+    MEQ0P   p   0.84  0.15  1  eq_in_n    EQ         VDD
+    MEQ0N   n   0.42  0.15  1  eq_in_n    EQ         VSS
+    MEQ1P   p   0.84  0.15  1  eq_a       strobe     VDD
     MEQ1N   n   0.42  0.15  1  eq_a       strobe     VSS
-    MEQ4P   p   0.84  0.15  1  eq_a       en_n       eq_p
-    MEQ5P   p   0.84  0.15  1  eq_a       az_late_n  eq_p
-    MEQ4N   n   0.42  0.15  1  eq_a       en_n       eq_s
-    MEQ5N   n   0.42  0.15  1  eq_s       az_late_n  VSS
-    MAZ6P   p   0.84  0.15  1  az_late_n  az_rc      VDD
-    MAZ6N   n   0.42  0.15  1  az_late_n  az_rc      VSS
     MEQ2P   p   0.84  0.15  1  eq_d       eq_rc      VDD
-    MEQ2N   n   0.42  0.15  1  eq_d       eq_rc      VSS
+    MEQ2N   n   0.42  0.15  1  eq_d       eq_rc      eq_s
+    MEQ4P   p   0.84  0.15  1  eq_d       eq_in_n    VDD
+    MEQ4N   n   0.42  0.15  1  eq_s       eq_in_n    VSS
     MEQ3P   p   0.84  0.15  1  eq_n       eq_d       VDD
     MEQ3N   n   0.42  0.15  1  eq_n       eq_d       VSS
     M1P     n   8     0.5   8  o1n        INP        s1
@@ -126,7 +124,6 @@ set resistors {
     RV1   0.35  6   25    vr     VDD
     RV2   0.35  10  28    VSS    vr
     REQ   0.35  2   27.5  eq_rc  eq_a
-    RAZ   0.35  4   25    az_rc  AZ
 }
 
 # ---------------------------------------------------------------- capacitors
@@ -148,7 +145,6 @@ set capacitors {
     CB2   2     o2p    o2n
     CVR   16    vr     VSS
     CEQ   7     eq_rc  VSS
-    CAZ   14    az_rc  VSS
 }
 
 # ---------------------------------------------------------------- row order
@@ -180,9 +176,9 @@ set groups {
         MAZ1N:0 MAZ2N:0 MAZ3N:0 MAZ4N:0 MAZ5N:0}
     p  {MCK1P:0 MCK2P:0 MCK3P:0 MEN1P:0 MEN2P:0 MSTPA:0 MSTPB:0 MST3P:0
         MAZ1P:0 MAZ2P:0 MAZ3P:0 MAZ4P:0 MAZ5P:0}
-    n  {MEQ1N:0 MEQ4N:0 MEQ5N:0 MEQ2N:0 MEQ3N:0 MAZ6N:0}
-    p  {MEQ1P:0 MEQ4P:0 MEQ5P:0 MEQ2P:0 MEQ3P:0 MAZ6P:0}
-    r  {REQ RAZ RV1 RV2}
+    n  {MEQ0N:0 MEQ1N:0 MEQ2N:0 MEQ4N:0 MEQ3N:0}
+    p  {MEQ0P:0 MEQ1P:0 MEQ2P:0 MEQ4P:0 MEQ3P:0}
+    r  {REQ RV1 RV2}
 }
 
 # ---------------------------------------------------------------- geometry
@@ -586,7 +582,7 @@ foreach ty $shield {
 }
 
 # ---------------------------------------------------------------- ports
-foreach net {INP INN NB AZ STROBE_EN CLK DOUT VDD VSS} {
+foreach net {INP INN NB AZ EQ STROBE_EN CLK DOUT VDD VSS} {
     lassign [dict get $span $net] xmin ty
     box values [um $xmin] [um [expr {$ty-0.2}]] [um [expr {$xmin+0.4}]] [um [expr {$ty+0.2}]]
     label $net c metal3
