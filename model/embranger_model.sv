@@ -35,6 +35,7 @@ module embranger_model (
   // ---------------------------------------------------------------- conversion control
   logic       track;
   logic       az;
+  logic       eq;
   logic       strobe_en;
   logic [3:0] sel;
   logic [8:0] bit_on;
@@ -47,6 +48,7 @@ module embranger_model (
       .dout     (dout),
       .track    (track),
       .az       (az),
+      .eq       (eq),
       .strobe_en(strobe_en),
       .sel      (sel),
       .bit_on   (bit_on),

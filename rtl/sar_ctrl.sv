@@ -11,6 +11,7 @@ module sar_ctrl (
     input  logic       dout,
     output logic       track,
     output logic       az,
+    output logic       eq,
     output logic       strobe_en,
     output logic [3:0] sel,
     output logic [8:0] bit_on,
@@ -19,6 +20,8 @@ module sar_ctrl (
 );
 
   // ---------------------------------------------------------------- schedule
+  localparam logic [3:0] LAST_ZERO    = 4'd0;
+  localparam logic [3:0] FIRST_TRACK  = 4'd1;
   localparam logic [3:0] LAST_TRACK   = 4'd3;
   localparam logic [3:0] RANGE_HIGH   = 4'd4;
   localparam logic [3:0] RANGE_LOW    = 4'd5;
@@ -45,8 +48,10 @@ module sar_ctrl (
   logic [7:0] trial;
   logic       phase_track;
   logic       phase_zero;
+  logic       phase_equalize;
   logic       sampled;
   logic       zeroed;
+  logic       storing;
 
   // ---------------------------------------------------------------- clock count
   // A start from idle enters at clock 14, so that every conversion follows
@@ -74,18 +79,24 @@ module sar_ctrl (
     end
   end
 
-  // ---------------------------------------------------------------- auto-zero and track
-  // Auto-zero holds both top plates at VCM with every bottom plate on VSS
-  // from clock 14, and ends on the falling edge of clock 15, half a clock
-  // before the input is connected. Track ends on the falling edge of
-  // clock 3, which is the sampling instant.
+  // ---------------------------------------------------------------- auto-zero, equalize and track
+  // Auto-zero runs from clock 14 to the falling edge of clock 0 with every
+  // bottom plate on VSS. EQ holds both stages equal for the first half of
+  // clock 14, while the top plates recover from the last code, and again
+  // from the end of auto-zero to the first compare, so the offsets are
+  // stored in the window between. Track ends on the falling edge of clock 3,
+  // which is the sampling instant. Each of these outputs is a rising-edge
+  // phase cut short by a falling-edge flop, and the two never change on the
+  // same edge, so none of them glitches.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase_track <= 1'b0;
-      phase_zero  <= 1'b1;
+      phase_track    <= 1'b0;
+      phase_zero     <= 1'b1;
+      phase_equalize <= 1'b1;
     end else begin
-      phase_track <= next_running && next_count <= LAST_TRACK;
-      phase_zero  <= !next_running || next_count >= LOAD_WORD;
+      phase_track    <= next_running && next_count >= FIRST_TRACK && next_count <= LAST_TRACK;
+      phase_zero     <= !next_running || next_count >= LOAD_WORD || next_count == LAST_ZERO;
+      phase_equalize <= !next_running || next_count >= LOAD_WORD || next_count <= LAST_TRACK;
     end
   end
 
@@ -93,14 +104,17 @@ module sar_ctrl (
     if (!rst_n) begin
       sampled <= 1'b0;
       zeroed  <= 1'b0;
+      storing <= 1'b0;
     end else begin
       sampled <= running && count == LAST_TRACK;
-      zeroed  <= running && count == LAST_CLOCK;
+      zeroed  <= running && count == LAST_ZERO;
+      storing <= running && count >= LOAD_WORD;
     end
   end
 
   assign track = phase_track && !sampled;
   assign az    = phase_zero && !zeroed;
+  assign eq    = phase_equalize && !storing;
 
   // ---------------------------------------------------------------- range search
   always_ff @(posedge clk or negedge rst_n) begin
@@ -159,7 +173,7 @@ module sar_ctrl (
       bit_on    <= 9'h000;
       sel       <= 4'b0000;
       strobe_en <= 1'b0;
-    end else if (!next_running || next_count >= LOAD_WORD) begin
+    end else if (!next_running || next_count >= LOAD_WORD || next_count == LAST_ZERO) begin
       bit_on    <= 9'h000;
       sel       <= 4'b0000;
       strobe_en <= 1'b0;

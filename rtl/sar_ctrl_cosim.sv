@@ -7,10 +7,10 @@
 // d_cosim maps the first node of each bracket list to the vector's MSB.
 module sar_ctrl_cosim (
     input  logic [3:0]  inputs,
-    output logic [26:0] outputs
+    output logic [27:0] outputs
 );
 
-  logic       track, az, strobe_en, valid;
+  logic       track, az, eq, strobe_en, valid;
   logic [3:0] sel;
   logic [8:0] bit_on;
   logic [9:0] d;
@@ -22,6 +22,7 @@ module sar_ctrl_cosim (
       .dout     (inputs[0]),
       .track    (track),
       .az       (az),
+      .eq       (eq),
       .strobe_en(strobe_en),
       .sel      (sel),
       .bit_on   (bit_on),
@@ -29,6 +30,6 @@ module sar_ctrl_cosim (
       .valid    (valid)
   );
 
-  assign outputs = {track, az, strobe_en, sel, bit_on, d, valid};
+  assign outputs = {track, az, eq, strobe_en, sel, bit_on, d, valid};
 
 endmodule

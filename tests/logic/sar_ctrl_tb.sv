@@ -14,7 +14,7 @@ module sar_ctrl_tb;
   logic       rst_n = 1'b0;
   logic       en = 1'b0;
   logic       dout = 1'b0;
-  logic       track, az, strobe_en, valid;
+  logic       track, az, eq, strobe_en, valid;
   logic [3:0] sel;
   logic [8:0] bit_on;
   logic [9:0] d;
@@ -52,8 +52,8 @@ module sar_ctrl_tb;
   // Strobe in the low half of each compare clock
   always @(negedge clk) begin
     if (strobe_en) begin
-      if (track || az) begin
-        $display("FAIL strobe while tracking or auto-zeroing at %0t", $time);
+      if (track || az || eq) begin
+        $display("FAIL strobe while tracking, auto-zeroing or equalizing at %0t", $time);
         failures++;
       end
       #2 dout = vin_held_mv > dac_mv();
@@ -75,6 +75,41 @@ module sar_ctrl_tb;
       failures++;
     end
   end
+
+  // ---------------------------------------------------------------- windows of each clock
+  // The clock number is taken from VALID, which marks clock 14, and each
+  // half clock is checked in its middle against the schedule.
+  int clock_number = -1;
+  int windows = 0;
+
+  always @(posedge clk) begin
+    #1;
+    if (valid) clock_number = 14;
+    else if (clock_number >= 0) clock_number = (clock_number + 1) % 16;
+  end
+
+  task automatic expect_level(input string name, input logic level, input logic expected, input bit low_half);
+    if (level !== expected) begin
+      $display("FAIL %s is %b in the %s half of clock %0d at %0t", name, level,
+               low_half ? "low" : "high", clock_number, $time);
+      failures++;
+    end
+  endtask
+
+  task automatic check_windows(input bit low_half);
+    logic az_expected, eq_expected, track_expected;
+    az_expected    = clock_number >= 14 || (clock_number == 0 && !low_half);
+    eq_expected    = (clock_number == 14 && !low_half) || (clock_number == 0 && low_half) ||
+                     (clock_number >= 1 && clock_number <= 3);
+    track_expected = (clock_number >= 1 && clock_number <= 2) || (clock_number == 3 && !low_half);
+    expect_level("az", az, az_expected, low_half);
+    expect_level("eq", eq, eq_expected, low_half);
+    expect_level("track", track, track_expected, low_half);
+    windows++;
+  endtask
+
+  always @(posedge clk) #(PERIOD_NS / 4.0) if (rst_n && en && clock_number >= 0) check_windows(1'b0);
+  always @(negedge clk) #(PERIOD_NS / 4.0) if (rst_n && en && clock_number >= 0) check_windows(1'b1);
 
   // ---------------------------------------------------------------- reference
   function automatic real top_mv(input int range_of);
@@ -163,6 +198,11 @@ module sar_ctrl_tb;
     expect_rising(110.0, 114.0, 0.1);
     tap_error_mv[1] = 0.0;
     tap_error_mv[2] = 0.0;
+
+    if (windows < 1000) begin
+      $display("FAIL only %0d half clocks checked against the schedule", windows);
+      failures++;
+    end
 
     $display("%0d passed, %0d failed", checks - failures, failures);
     $display("failures = %0d", failures);
