@@ -35,7 +35,7 @@ xbias  vref  nb  vdd  0  bias
 cwnb   nb    0  20f
 
 * ---------------------------------------------------------------- comparator
-xcmp   inp  inn  nb  az  strobe_en  clk  dout  vdd  0  comparator
+xcmp   inp  inn  nb  az  eq  strobe_en  clk  dout  vdd  0  comparator
 cwout  dout  0  5f
 
 * CDAC stand-in and top-plate reset, as in the block testbench
@@ -76,14 +76,17 @@ vgamma  par_gamma  0  {gamma}
 * ---------------------------------------------------------------- timing
 * The DC values put .noise in a compare clock's high half: STROBE_EN and
 * CLK high, so that STROBE, AZ and the equalizer are off. Everything is low
-* at t = 0 of the transient. AZ and
-* TRACK are high from the start to the sampling instant, clock 4 compares
-* zero, clock 5 a positive and clock 6 a negative step, each settled from
-* the equalized state as in a conversion.
+* at t = 0 of the transient. AZ and TRACK are high from the start to the
+* sampling instant, and EQ for the first half clock and again from the end
+* of AZ to clock 4, as the control drives them. Clock 4 compares zero,
+* clock 5 a positive and clock 6 a negative step, each settled from the
+* equalized state as in a conversion.
 vclk     clk        0  dc {vdd} pulse(0 {vdd} 0 {tr} {tr} {tc/2-tr} {tc})
 vaz      az         0  pulse(0 {vdd} 0.1n {tr} {tr} {3.5*tc+td-0.1n-tr} {16*tc})
 vtrack   track      0  pulse(0 {vdd} 0.1n {tr} {tr} {3.5*tc+td-0.1n-tr} {16*tc})
 vtrackn  track_n    0  pulse({vdd} 0 0.1n {tr} {tr} {3.5*tc+td-0.1n-tr} {16*tc})
+veq      eq         0  pwl(0 0 0.1n 0 {0.1n+tr} {vdd} {tc/2+td} {vdd} {tc/2+td+tr} 0
++                          {3.5*tc+td} 0 {3.5*tc+td+tr} {vdd} {4*tc+td} {vdd} {4*tc+td+tr} 0)
 vsen     strobe_en  0  dc {vdd} pulse(0 {vdd} {4*tc+td} {tr} {tr} {10*tc-tr} {16*tc})
 vbn      bnsrc      0  dc 0.5 ac 1 pwl(
 + 0              0.5

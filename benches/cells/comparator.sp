@@ -24,7 +24,7 @@ xbias  vref  nb  vdd  0  bias
 cwnb   nb    0  20f
 
 * ---------------------------------------------------------------- comparator
-xcmp   inp  inn  nb  az  strobe_en  clk  dout  vdd  0  comparator
+xcmp   inp  inn  nb  az  eq  strobe_en  clk  dout  vdd  0  comparator
 cwout  dout  0  5f
 
 * CDAC stand-in: TOPD (INP) has its bottom plates on VSS, TOP (INN) on the
@@ -36,19 +36,25 @@ cwinn  inn  0   100f
 rbn    bn   bnsrc  500
 
 * Top-plate reset stand-in
-xtpn   inp  track    vref  0    sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtpp   inp  track_n  vref  vdd  sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtnn   inn  track    vref  0    sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtnp   inn  track_n  vref  vdd  sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtpn   inp  rst      vref  0    sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtpp   inp  rst_n    vref  vdd  sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtnn   inn  rst      vref  0    sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtnp   inn  rst_n    vref  vdd  sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- conversion timing
-* Logic outputs change td after the clock edge. AZ and TRACK start high so
-* that the operating point holds the stored nodes at their reset level.
-vclk     clk        0  pulse(0 {vdd} 0 {tr} {tr} {tc/2-tr} {tc})
-vaz      az         0  pulse({vdd} 0 {3.5*tc+td} {tr} {tr} {12.5*tc-tr} {16*tc})
-vtrack   track      0  pulse({vdd} 0 {3.5*tc+td} {tr} {tr} {12.5*tc-tr} {16*tc})
-vtrackn  track_n    0  pulse(0 {vdd} {3.5*tc+td} {tr} {tr} {12.5*tc-tr} {16*tc})
-vsen     strobe_en  0  pulse(0 {vdd} {4*tc+td} {tr} {tr} {10*tc-tr} {16*tc})
+* The run begins at clock 14, as a start from reset does, so clock k of
+* the first conversion starts at t0 + k*tc. Logic outputs change td after
+* their clock edge. EQ is the sum of its two windows: the high half of
+* clock 14, and the falling edge of clock 0 to clock 4. The top-plate
+* reset stand-in is closed while AZ or TRACK is high.
+.param t0 = {2*tc}
+vclk     clk        0    pulse(0 {vdd} 0 {tr} {tr} {tc/2-tr} {tc})
+vaz      az         0    pulse({vdd} 0 {t0+0.5*tc+td} {tr} {tr} {13.5*tc-tr} {16*tc})
+veqa     eq         eqb  pulse({vdd} 0 {0.5*tc+td} {tr} {tr} {15.5*tc-tr} {16*tc})
+veqb     eqb        0    pulse(0 {vdd} {t0+0.5*tc+td} {tr} {tr} {3.5*tc-tr} {16*tc})
+vrst     rst        0    pulse({vdd} 0 {t0+3.5*tc+td} {tr} {tr} {10.5*tc-tr} {16*tc})
+vrstn    rst_n      0    pulse(0 {vdd} {t0+3.5*tc+td} {tr} {tr} {10.5*tc-tr} {16*tc})
+vsen     strobe_en  0    pulse(0 {vdd} {t0+4*tc+td} {tr} {tr} {10*tc-tr} {16*tc})
 
 * ---------------------------------------------------------------- compare sequence
 * Input INP - INN of each compare clock, clocks 4 to 13 of each conversion.
@@ -63,32 +69,32 @@ vsen     strobe_en  0  pulse(0 {vdd} {4*tc+td} {tr} {tr} {10*tc-tr} {16*tc})
 .param te  = 1n
 vbn  bnsrc  0  pwl(
 + 0              {bn0}
-+ {4*tc+td}      {bn0}                {4*tc+td+te}     {bn0-gain_in*v1}
-+ {5*tc+td}      {bn0-gain_in*v1}     {5*tc+td+te}     {bn0-gain_in*v2}
-+ {6*tc+td}      {bn0-gain_in*v2}     {6*tc+td+te}     {bn0-gain_in*v3}
-+ {7*tc+td}      {bn0-gain_in*v3}     {7*tc+td+te}     {bn0-gain_in*v4}
-+ {8*tc+td}      {bn0-gain_in*v4}     {8*tc+td+te}     {bn0-gain_in*v5}
-+ {9*tc+td}      {bn0-gain_in*v5}     {9*tc+td+te}     {bn0-gain_in*v6}
-+ {10*tc+td}     {bn0-gain_in*v6}     {10*tc+td+te}    {bn0-gain_in*v7}
-+ {11*tc+td}     {bn0-gain_in*v7}     {11*tc+td+te}    {bn0-gain_in*v8}
-+ {12*tc+td}     {bn0-gain_in*v8}     {12*tc+td+te}    {bn0-gain_in*v9}
-+ {13*tc+td}     {bn0-gain_in*v9}     {13*tc+td+te}    {bn0-gain_in*v10}
-+ {15*tc+td}     {bn0-gain_in*v10}    {15*tc+td+te}    {bn0}
-+ {20*tc+td}     {bn0}                {20*tc+td+te}    {bn0-gain_in*v11}
-+ {21*tc+td}     {bn0-gain_in*v11}    {21*tc+td+te}    {bn0-gain_in*v12}
-+ {22*tc+td}     {bn0-gain_in*v12}    {22*tc+td+te}    {bn0-gain_in*v13}
-+ {23*tc+td}     {bn0-gain_in*v13}    {23*tc+td+te}    {bn0-gain_in*v14}
-+ {24*tc+td}     {bn0-gain_in*v14}    {24*tc+td+te}    {bn0-gain_in*v15}
-+ {25*tc+td}     {bn0-gain_in*v15}    {25*tc+td+te}    {bn0-gain_in*v16}
-+ {26*tc+td}     {bn0-gain_in*v16}    {26*tc+td+te}    {bn0-gain_in*v17}
-+ {27*tc+td}     {bn0-gain_in*v17}    {27*tc+td+te}    {bn0-gain_in*v18}
-+ {28*tc+td}     {bn0-gain_in*v18}    {28*tc+td+te}    {bn0-gain_in*v19}
-+ {29*tc+td}     {bn0-gain_in*v19}    {29*tc+td+te}    {bn0-gain_in*v20}
-+ {31*tc+td}     {bn0-gain_in*v20}    {31*tc+td+te}    {bn0} )
++ {t0+4*tc+td}      {bn0}                {t0+4*tc+td+te}      {bn0-gain_in*v1}
++ {t0+5*tc+td}      {bn0-gain_in*v1}     {t0+5*tc+td+te}      {bn0-gain_in*v2}
++ {t0+6*tc+td}      {bn0-gain_in*v2}     {t0+6*tc+td+te}      {bn0-gain_in*v3}
++ {t0+7*tc+td}      {bn0-gain_in*v3}     {t0+7*tc+td+te}      {bn0-gain_in*v4}
++ {t0+8*tc+td}      {bn0-gain_in*v4}     {t0+8*tc+td+te}      {bn0-gain_in*v5}
++ {t0+9*tc+td}      {bn0-gain_in*v5}     {t0+9*tc+td+te}      {bn0-gain_in*v6}
++ {t0+10*tc+td}     {bn0-gain_in*v6}     {t0+10*tc+td+te}     {bn0-gain_in*v7}
++ {t0+11*tc+td}     {bn0-gain_in*v7}     {t0+11*tc+td+te}     {bn0-gain_in*v8}
++ {t0+12*tc+td}     {bn0-gain_in*v8}     {t0+12*tc+td+te}     {bn0-gain_in*v9}
++ {t0+13*tc+td}     {bn0-gain_in*v9}     {t0+13*tc+td+te}     {bn0-gain_in*v10}
++ {t0+14*tc+td}     {bn0-gain_in*v10}    {t0+14*tc+td+te}     {bn0}
++ {t0+20*tc+td}     {bn0}                {t0+20*tc+td+te}     {bn0-gain_in*v11}
++ {t0+21*tc+td}     {bn0-gain_in*v11}    {t0+21*tc+td+te}     {bn0-gain_in*v12}
++ {t0+22*tc+td}     {bn0-gain_in*v12}    {t0+22*tc+td+te}     {bn0-gain_in*v13}
++ {t0+23*tc+td}     {bn0-gain_in*v13}    {t0+23*tc+td+te}     {bn0-gain_in*v14}
++ {t0+24*tc+td}     {bn0-gain_in*v14}    {t0+24*tc+td+te}     {bn0-gain_in*v15}
++ {t0+25*tc+td}     {bn0-gain_in*v15}    {t0+25*tc+td+te}     {bn0-gain_in*v16}
++ {t0+26*tc+td}     {bn0-gain_in*v16}    {t0+26*tc+td+te}     {bn0-gain_in*v17}
++ {t0+27*tc+td}     {bn0-gain_in*v17}    {t0+27*tc+td+te}     {bn0-gain_in*v18}
++ {t0+28*tc+td}     {bn0-gain_in*v18}    {t0+28*tc+td+te}     {bn0-gain_in*v19}
++ {t0+29*tc+td}     {bn0-gain_in*v19}    {t0+29*tc+td+te}     {bn0-gain_in*v20}
++ {t0+31*tc+td}     {bn0-gain_in*v20}    {t0+31*tc+td+te}     {bn0} )
 
 * A step of 20 ps or less lets two pulse breakpoints land 1e-23 s apart,
 * which stops ngspice with "timestep too small".
-.tran 50p {30.5*tc}
+.tran 50p {t0+30.5*tc}
 
 .control
 set num_threads=1
@@ -102,6 +108,7 @@ linearize
 * Waveforms are read at sample indices on the 50 ps grid of linearize.
 let step = 50p
 let tclk = 1/v(fclk)[0]
+let t0 = 2*tclk
 let half = v(vdd)[0]/2
 let vd_in = v(inp) - v(inn)
 let vd_o1 = v(xcmp.o1p) - v(xcmp.o1n)
@@ -124,8 +131,8 @@ let vsmall = 1
 let index = 0
 let previous = -1
 while index lt 20
-  let ibefore = floor(((clock[index] + 0.5)*tclk - 0.3n)/step + 0.5)
-  let icapture = floor((clock[index] + 1)*tclk/step + 0.5)
+  let ibefore = floor(((clock[index] + 0.5)*tclk + t0 - 0.3n)/step + 0.5)
+  let icapture = floor(((clock[index] + 1)*tclk + t0)/step + 0.5)
   let ilatch = icapture - floor(1n/step)
   let decision = v(dout)[icapture] gt half
   let latched = (v(xcmp.lp)[ilatch] lt half) & (v(xcmp.ln)[ilatch] gt half)
@@ -166,15 +173,15 @@ let strobes = mean(starts)*length(starts)
 let strobes_high = mean(starts*clock_on[1,points-1])*length(starts)
 
 * ---------------------------------------------------------------- stage gains
-let iplus = floor((4.5*tclk - 0.3n)/step + 0.5)
-let iminus = floor((5.5*tclk - 0.3n)/step + 0.5)
+let iplus = floor((4.5*tclk + t0 - 0.3n)/step + 0.5)
+let iminus = floor((5.5*tclk + t0 - 0.3n)/step + 0.5)
 let a1 = (vd_o1[iplus] - vd_o1[iminus])/(vd_in[iplus] - vd_in[iminus])
 let a2 = (vd_o2[iplus] - vd_o2[iminus])/(vd_x2[iplus] - vd_x2[iminus])
 
 * ---------------------------------------------------------------- preamplifier current
 * Mean VDD current in the high half of clock 2, with the latch in reset
-let ifrom = floor((2*tclk + 5n)/step)
-let ito = floor((2.5*tclk - 2n)/step)
+let ifrom = floor((2*tclk + t0 + 5n)/step)
+let ito = floor((2.5*tclk + t0 - 2n)/step)
 let ivdd = mean(i(vvdd)[$&ifrom,$&ito])
 
 * ---------------------------------------------------------------- figures

@@ -23,7 +23,7 @@ xbias  vref  nb  vdd  0  bias
 cwnb   nb    0  20f
 
 * ---------------------------------------------------------------- comparator
-xcmp   inp  inn  nb  az  strobe_en  clk  dout  vdd  0  comparator
+xcmp   inp  inn  nb  az  eq  strobe_en  clk  dout  vdd  0  comparator
 cwout  dout  0  5f
 
 * CDAC stand-in: each input has its bottom plates on a driven bus
@@ -35,19 +35,25 @@ rbp    bp   bpsrc  500
 rbn    bn   bnsrc  500
 
 * Top-plate reset stand-in
-xtpn   inp  track    vref  0    sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtpp   inp  track_n  vref  vdd  sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtnn   inn  track    vref  0    sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtnp   inn  track_n  vref  vdd  sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtpn   inp  rst      vref  0    sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtpp   inp  rst_n    vref  vdd  sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtnn   inn  rst      vref  0    sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtnp   inn  rst_n    vref  vdd  sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- conversion timing
-* AZ and TRACK start high so that the operating point holds the stored
-* nodes at their reset level. Compare clocks 4 to 13 of every 16 decide.
-vclk     clk        0  pulse(0 {vdd} 0 {tr} {tr} {tc/2-tr} {tc})
-vaz      az         0  pulse({vdd} 0 {3.5*tc+td} {tr} {tr} {12.5*tc-tr} {16*tc})
-vtrack   track      0  pulse({vdd} 0 {3.5*tc+td} {tr} {tr} {12.5*tc-tr} {16*tc})
-vtrackn  track_n    0  pulse(0 {vdd} {3.5*tc+td} {tr} {tr} {12.5*tc-tr} {16*tc})
-vsen     strobe_en  0  pulse(0 {vdd} {4*tc+td} {tr} {tr} {10*tc-tr} {16*tc})
+* The run begins at clock 14, as a start from reset does, so clock k of
+* the first conversion starts at t0 + k*tc. Logic outputs change td after
+* their clock edge. EQ is the sum of its two windows: the high half of
+* clock 14, and the falling edge of clock 0 to clock 4. The top-plate
+* reset stand-in is closed while AZ or TRACK is high.
+.param t0 = {2*tc}
+vclk     clk        0    pulse(0 {vdd} 0 {tr} {tr} {tc/2-tr} {tc})
+vaz      az         0    pulse({vdd} 0 {t0+0.5*tc+td} {tr} {tr} {13.5*tc-tr} {16*tc})
+veqa     eq         eqb  pulse({vdd} 0 {0.5*tc+td} {tr} {tr} {15.5*tc-tr} {16*tc})
+veqb     eqb        0    pulse(0 {vdd} {t0+0.5*tc+td} {tr} {tr} {3.5*tc-tr} {16*tc})
+vrst     rst        0    pulse({vdd} 0 {t0+3.5*tc+td} {tr} {tr} {10.5*tc-tr} {16*tc})
+vrstn    rst_n      0    pulse(0 {vdd} {t0+3.5*tc+td} {tr} {tr} {10.5*tc-tr} {16*tc})
+vsen     strobe_en  0    pulse(0 {vdd} {t0+4*tc+td} {tr} {tr} {10*tc-tr} {16*tc})
 
 * ---------------------------------------------------------------- input bus
 * INP - INN is set by the bottom plates, which move by the input times
@@ -72,29 +78,29 @@ vsen     strobe_en  0  pulse(0 {vdd} {4*tc+td} {tr} {tr} {10*tc-tr} {16*tc})
 .param v1 = 0.9          v2 = {trip-vlsb}   v3 = -0.9         v4  = {trip+vlsb}
 .param v5 = 0.9          v6 = {trip-vlsb}   v7 = -0.9         v8  = {trip+vlsb}
 .param v9 = 0.9          v10 = {trip-vlsb}
-.param tstop = {search > 0.5 ? (16*nconv-1.5)*tc : 14.5*tc}
+.param tstop = {t0 + (search > 0.5 ? (16*nconv-1.5)*tc : 14.5*tc)}
 
 vramp    ramp    0  pwl(
-+ {4*tc}         {vstart}             {14*tc}          {vstart+10*dv}
-+ {20*tc}        {vstart+10*dv}       {30*tc}          {vstart+20*dv}
-+ {36*tc}        {vstart+20*dv}       {46*tc}          {vstart+30*dv}
-+ {52*tc}        {vstart+30*dv}       {62*tc}          {vstart+40*dv}
-+ {68*tc}        {vstart+40*dv}       {78*tc}          {vstart+50*dv}
-+ {84*tc}        {vstart+50*dv}       {94*tc}          {vstart+60*dv} )
-vwindow  window  0  pulse(0 1 {4*tc+td} {te} {te} {11*tc-te} {16*tc})
++ {t0+4*tc}         {vstart}             {t0+14*tc}           {vstart+10*dv}
++ {t0+20*tc}        {vstart+10*dv}       {t0+30*tc}           {vstart+20*dv}
++ {t0+36*tc}        {vstart+20*dv}       {t0+46*tc}           {vstart+30*dv}
++ {t0+52*tc}        {vstart+30*dv}       {t0+62*tc}           {vstart+40*dv}
++ {t0+68*tc}        {vstart+40*dv}       {t0+78*tc}           {vstart+50*dv}
++ {t0+84*tc}        {vstart+50*dv}       {t0+94*tc}           {vstart+60*dv} )
+vwindow  window  0  pulse(0 1 {t0+4*tc+td} {te} {te} {10*tc-te} {16*tc})
 vsteps   steps   0  pwl(
 + 0              0
-+ {4*tc+td}      0       {4*tc+td+te}     {v1}
-+ {5*tc+td}      {v1}    {5*tc+td+te}     {v2}
-+ {6*tc+td}      {v2}    {6*tc+td+te}     {v3}
-+ {7*tc+td}      {v3}    {7*tc+td+te}     {v4}
-+ {8*tc+td}      {v4}    {8*tc+td+te}     {v5}
-+ {9*tc+td}      {v5}    {9*tc+td+te}     {v6}
-+ {10*tc+td}     {v6}    {10*tc+td+te}    {v7}
-+ {11*tc+td}     {v7}    {11*tc+td+te}    {v8}
-+ {12*tc+td}     {v8}    {12*tc+td+te}    {v9}
-+ {13*tc+td}     {v9}    {13*tc+td+te}    {v10}
-+ {15*tc+td}     {v10}   {15*tc+td+te}    0 )
++ {t0+4*tc+td}      0                    {t0+4*tc+td+te}      {v1}
++ {t0+5*tc+td}      {v1}                 {t0+5*tc+td+te}      {v2}
++ {t0+6*tc+td}      {v2}                 {t0+6*tc+td+te}      {v3}
++ {t0+7*tc+td}      {v3}                 {t0+7*tc+td+te}      {v4}
++ {t0+8*tc+td}      {v4}                 {t0+8*tc+td+te}      {v5}
++ {t0+9*tc+td}      {v5}                 {t0+9*tc+td+te}      {v6}
++ {t0+10*tc+td}     {v6}                 {t0+10*tc+td+te}     {v7}
++ {t0+11*tc+td}     {v7}                 {t0+11*tc+td+te}     {v8}
++ {t0+12*tc+td}     {v8}                 {t0+12*tc+td+te}     {v9}
++ {t0+13*tc+td}     {v9}                 {t0+13*tc+td+te}     {v10}
++ {t0+14*tc+td}     {v10}                {t0+14*tc+td+te}     0 )
 bbn  bnsrc  0  v = bn0 - gain_in*max(search*v(ramp)*v(window) + (1 - search)*v(steps), 0)
 bbp  bpsrc  0  v = bn0 + gain_in*min(search*v(ramp)*v(window) + (1 - search)*v(steps), 0)
 
@@ -114,6 +120,7 @@ save v(clk) v(dout) v(vdd)
 * step only. The ramp starts half a step off the grid of dv, so a measured
 * trip point is never exactly zero.
 let tclk = 62.5n
+let t0 = 2*tclk
 let nconv = 6
 let vstart = -488u
 let dv = 16u
@@ -127,7 +134,7 @@ let conversion = 0
 while conversion lt nconv
   let clock = 4
   while clock lt 14
-    let icapture = floor((16*conversion + clock + 1)*tclk/step + 0.5)
+    let icapture = floor(((16*conversion + clock + 1)*tclk + t0)/step + 0.5)
     if v(dout)[icapture] lt half
       let zeros = zeros + 1
     end
@@ -153,6 +160,7 @@ if (zeros gt 0) & (zeros lt ndecision)
   run
   linearize
   let tclk = 62.5n
+  let t0 = 2*tclk
   let step = 50p
   compose expected values 1 0 0 1 1 0 0 1 1 0
   compose counted  values 0 1 0 1 0 1 0 1 0 1
@@ -161,7 +169,7 @@ if (zeros gt 0) & (zeros lt ndecision)
   let right = 0
   let index = 0
   while index lt 10
-    let icapture = floor((index + 5)*tclk/step + 0.5)
+    let icapture = floor(((index + 5)*tclk + t0)/step + 0.5)
     let decision = v(dout)[icapture] gt half
     let checked = checked + counted[index]
     let right = right + counted[index]*(decision eq expected[index])

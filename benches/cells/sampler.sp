@@ -67,12 +67,12 @@ vb0  b0  0  pwl(0 {vdd} {tcode1} {vdd} {tcode1+tr} 0)
 * taken as 20 fF of gate.
 .model tapmux sw vt=0.6 vh=0 ron=1 roff=1e12
 
-.subckt frontend src tap sel track b8 b7 b6 b5 b4 b3 b2 b1 b0 vcm vdd rtap=1k
+.subckt frontend src tap sel track az b8 b7 b6 b5 b4 b3 b2 b1 b0 vcm vdd rtap=1k
 rsrc    src    vin    1k
 rtap    tap    tapsw  {rtap}
 stap    tapsw  vb     sel  0  tapmux
 
-xsmp    vin  vb  top  topd  vcm  track  0  vdd  0  sampler
+xsmp    vin  vb  top  topd  vcm  track  az  vdd  0  sampler
 xsw8    vb  bp8  b8  vdd  0  dacsw  m=16
 xsw7    vb  bp7  b7  vdd  0  dacsw  m=8
 xsw6    vb  bp6  b6  vdd  0  dacsw  m=4
@@ -106,7 +106,10 @@ cwbp0   bp0   0  5f
 * and e sample the over-range inputs. The second code of copies a to e gives
 * the charge-sharing gain. Copy f switches BP8 alone from VSS onto the
 * 256 mV tap. Copy g runs a range 2 conversion from the threshold code: the
-* bit 7 trial, then the bit 6 trial after bit 7 was decided low.
+* bit 7 trial, then the bit 6 trial after bit 7 was decided low. Copy h
+* holds code 252 on the VREF tap after a full-scale sample, and at its
+* second code edge every bit falls and AZ closes the top-plate reset, as
+* at clock 14.
 .param vina = 0.05   coda1 = 200  coda2 = 0
 .param vinb = 0.5    codb1 = 125  codb2 = 0
 .param vinc = 1.0    codc1 = 250  codc2 = 0
@@ -114,6 +117,7 @@ cwbp0   bp0   0  5f
 .param vine = 1.10   code1 = 255  code2 = 0
 .param vinf = 0.2    codf1 = 0    codf2 = 128
 .param ving = 0.12   codg1 = 224  codg2 = 128  codg3 = 64
+.param vinh = 1.024  codh1 = 252  codh2 = 0
 
 vsa  sa  0  pwl(0 0 1n {vina})
 vsb  sb  0  pwl(0 0 1n {vinb})
@@ -122,6 +126,8 @@ vsd  sd  0  pwl(0 0 1n {vind})
 vse  se  0  pwl(0 0 1n {vine})
 vsf  sf  0  pwl(0 0 1n {vinf})
 vsg  sg  0  pwl(0 0 1n {ving})
+vsh  sh  0  pwl(0 0 1n {vinh})
+vazh azh 0  pwl(0 0 {tcode2} 0 {tcode2+tr} {vdd})
 
 xca  a8 a7 a6 a5 a4 a3 a2 a1 a0  code  c1={coda1}  c2={coda2}  c3={coda2}
 xcb  b8 b7 b6 b5 b4 b3 b2 b1 b0  code  c1={codb1}  c2={codb2}  c3={codb2}
@@ -130,14 +136,16 @@ xcd  d8 d7 d6 d5 d4 d3 d2 d1 d0  code  c1={codd1}  c2={codd2}  c3={codd2}
 xce  e8 e7 e6 e5 e4 e3 e2 e1 e0  code  c1={code1}  c2={code2}  c3={code2}
 xcf  f8 f7 f6 f5 f4 f3 f2 f1 f0  code  c1={codf1}  c2={codf2}  c3={codf2}
 xcg  g8 g7 g6 g5 g4 g3 g2 g1 g0  code  c1={codg1}  c2={codg2}  c3={codg3}
+xch  h8 h7 h6 h5 h4 h3 h2 h1 h0  code  c1={codh1}  c2={codh2}  c3={codh2}
 
-xa  sa  t64   sel  track  a8 a7 a6 a5 a4 a3 a2 a1 a0  vref  vdd  frontend  rtap=600
-xb  sb  vref  sel  track  b8 b7 b6 b5 b4 b3 b2 b1 b0  vref  vdd  frontend  rtap=200
-xc  sc  vref  sel  track  c8 c7 c6 c5 c4 c3 c2 c1 c0  vref  vdd  frontend  rtap=200
-xd  sd  t64   sel  track  d8 d7 d6 d5 d4 d3 d2 d1 d0  vref  vdd  frontend  rtap=600
-xe  se  vref  sel  track  e8 e7 e6 e5 e4 e3 e2 e1 e0  vref  vdd  frontend  rtap=200
-xf  sf  t256  sel  track  f8 f7 f6 f5 f4 f3 f2 f1 f0  vref  vdd  frontend  rtap=2k
-xg  sg  t256  sel  track  g8 g7 g6 g5 g4 g3 g2 g1 g0  vref  vdd  frontend  rtap=2k
+xa  sa  t64   sel  track  0    a8 a7 a6 a5 a4 a3 a2 a1 a0  vref  vdd  frontend  rtap=600
+xb  sb  vref  sel  track  0    b8 b7 b6 b5 b4 b3 b2 b1 b0  vref  vdd  frontend  rtap=200
+xc  sc  vref  sel  track  0    c8 c7 c6 c5 c4 c3 c2 c1 c0  vref  vdd  frontend  rtap=200
+xd  sd  t64   sel  track  0    d8 d7 d6 d5 d4 d3 d2 d1 d0  vref  vdd  frontend  rtap=600
+xe  se  vref  sel  track  0    e8 e7 e6 e5 e4 e3 e2 e1 e0  vref  vdd  frontend  rtap=200
+xf  sf  t256  sel  track  0    f8 f7 f6 f5 f4 f3 f2 f1 f0  vref  vdd  frontend  rtap=2k
+xg  sg  t256  sel  track  0    g8 g7 g6 g5 g4 g3 g2 g1 g0  vref  vdd  frontend  rtap=2k
+xh  sh  vref  sel  track  azh  h8 h7 h6 h5 h4 h3 h2 h1 h0  vref  vdd  frontend  rtap=200
 
 * ---------------------------------------------------------------- track error
 * VB - VIN just before TRACK starts to fall, worst copy
@@ -190,6 +198,16 @@ xg  sg  t256  sel  track  g8 g7 g6 g5 g4 g3 g2 g1 g0  vref  vdd  frontend  rtap=
 .meas tran ee_q  param='qe1*(de1 - de2)/(qe1 - qe2) - de1'
 .meas tran sample_err_mv     param='1e3*max(max(abs(ea_q), abs(eb_q)), abs(ec_q))'
 .meas tran overrange_err_mv  param='1e3*max(abs(ed_q), abs(ee_q))'
+
+* ---------------------------------------------------------------- top-plate recovery
+* TOP and TOPD of copy h against VCM when EQ would end, half a clock after
+* the bits fall, and the last time that either is 1 mV off
+.meas tran eh_top   find par('abs(v(xh.top)-vref)') at={tcode2+tc/2}
+.meas tran eh_topd  find par('abs(v(xh.topd)-vref)') at={tcode2+tc/2}
+.meas tran th_top   when par('abs(v(xh.top)-vref)')=1m cross=last from={tcode2} to={tcode3}
+.meas tran th_topd  when par('abs(v(xh.topd)-vref)')=1m cross=last from={tcode2} to={tcode3}
+.meas tran reset_err_mv  param='1e3*max(eh_top, eh_topd)'
+.meas tran reset_ns      param='1e9*(max(th_top, th_topd) - tcode2)'
 
 * ---------------------------------------------------------------- bit settling
 * Band: a quarter LSB of the 256 mV range (tap / 1024). BP8 of copy f is
