@@ -57,7 +57,7 @@ $(COSIM): rtl/sar_ctrl_cosim.sv $(RTL)
 # and its final netlist becomes the control of the power bench.
 FLOW_RESULTS := build/flow/orfs/results/sky130hd/sar_ctrl/base
 ROUTED       := build/flow/sar_ctrl.spice
-ROUTED_PORTS := clk rst_n en dout track az strobe_en sel bit_on d valid
+ROUTED_PORTS := clk rst_n en dout track az eq strobe_en sel bit_on d valid
 
 flow: $(ROUTED)
 
