@@ -1,10 +1,11 @@
 Comparator offset after auto-zero, converter core as load
 * ============================================================================
-* offset.sp  Input-referred offset from one slow reference ramp
+* offset.sp  Input-referred offset from a binary search of the reference
 * ============================================================================
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include common/cells.sp
+.include offset_search.inc
 
 * ---------------------------------------------------------------- settings
 .param vdd=1.8
@@ -13,11 +14,18 @@ Comparator offset after auto-zero, converter core as load
 .param tstart=10n
 .param tedge=0.5n
 .param tlogic=0.2n
-.param fine=3m
-.param fine_clocks=30
-.param coarse=3.5m
-.param coarse_clocks=7
-.param clocks={fine_clocks + 2 * coarse_clocks}
+.param tdelay=0.3n
+
+* Rising edge of each clock, counted from the last compare of the
+* conversion before
+.param t13={tstart}
+.param t14={tstart + 1 / fclk}
+.param t0={tstart + 3 / fclk}
+.param t1={tstart + 4 / fclk}
+.param t3={tstart + 6 / fclk}
+.param t4={tstart + 7 / fclk}
+.param t11={tstart + 14 / fclk}
+.param half={0.5 / fclk}
 
 * ---------------------------------------------------------------- supply, clock and input
 vdd    vdd      0  {vdd}
@@ -26,45 +34,88 @@ rclk   clk_src  clk    50
 vsrc   vin_src  0  {vref}
 rsrc   vin_src  vin    1k
 
-* ---------------------------------------------------------------- reference ramp
-* Auto-zero ends on the falling edge of clock 1, track runs from clock 2 to
-* the falling edge of clock 5, and from clock 6 the VREF tap carries the
-* reference onto every bottom plate. The reference climbs from -5 mV to
-* +5 mV about VREF: 0.5 mV a clock outside +-1.5 mV and 0.1 mV a clock
-* inside it, so any offset within +-5 mV gives a figure and those near the
-* limit are resolved to 0.1 mV.
-.param tzero={tstart + 1.5 / fclk}
-.param ttrack={tstart + 2 / fclk}
-.param tsample={tstart + 5.5 / fclk}
-.param tfirst={tstart + 6 / fclk}
-.param tfine={tfirst + coarse_clocks / fclk}
-.param tcoarse={tfine + fine_clocks / fclk}
-.param coarse_step={coarse / coarse_clocks}
-.param fine_step={fine / fine_clocks}
-vref   vref_src 0  pwl(0 {vref - fine / 2 - coarse} {tfirst} {vref - fine / 2 - coarse}
-+                      {tfine} {vref - fine / 2} {tcoarse} {vref + fine / 2}
-+                      {tcoarse + coarse_clocks / fclk} {vref + fine / 2 + coarse})
-rref   vref_src vref   1
-
 * ---------------------------------------------------------------- control levels
-vaz    az    0  pwl(0 {vdd} {tzero} {vdd} {tzero + tlogic} 0)
-vtrack track 0  pwl(0 0 {ttrack} 0 {ttrack + tlogic} {vdd} {tsample} {vdd} {tsample + tlogic} 0)
-vbit   bits  0  pwl(0 0 {ttrack} 0 {ttrack + tlogic} {vdd})
-vsel   sel3  0  pwl(0 0 {tfirst + 0.3n} 0 {tfirst + 0.3n + tlogic} {vdd})
-vstb   stb   0  pwl(0 0 {tfirst + 0.3n} 0 {tfirst + 0.3n + tlogic} {vdd})
+* Clock 13 compares code 252 on the VREF tap, as after a full-scale input.
+* Clock 14 starts the auto-zero with every plate on VSS and EQ high for its
+* first half, the offsets are stored until the falling edge of clock 0, EQ
+* is high again until clock 4, and track runs from clock 1 to the falling
+* edge of clock 3. Every plate then sits on the VREF tap.
+.param a13={t13 + tdelay}
+.param a14={t14 + tdelay}
+.param f14={t14 + half + tdelay}
+.param f0={t0 + half + tdelay}
+.param a1={t1 + tdelay}
+.param f3={t3 + half + tdelay}
+.param a4={t4 + tdelay}
+vaz    az    0  pwl(0 0 {a14} 0 {a14 + tlogic} {vdd} {f0} {vdd} {f0 + tlogic} 0)
+veq    eq    0  pwl(0 0 {a14} 0 {a14 + tlogic} {vdd} {f14} {vdd} {f14 + tlogic} 0
++                   {f0} 0 {f0 + tlogic} {vdd} {a4} {vdd} {a4 + tlogic} 0)
+vtrack track 0  pwl(0 0 {a1} 0 {a1 + tlogic} {vdd} {f3} {vdd} {f3 + tlogic} 0)
+vcode  code  0  pwl(0 {vdd} {a14} {vdd} {a14 + tlogic} 0 {a1} 0 {a1 + tlogic} {vdd})
+vbits  bits  0  pwl(0 0 {a1} 0 {a1 + tlogic} {vdd})
+vsel   sel3  0  pwl(0 {vdd} {a14} {vdd} {a14 + tlogic} 0 {a4} 0 {a4 + tlogic} {vdd})
+vstb   stb   0  pwl(0 0 {a13} 0 {a13 + tlogic} {vdd} {a14} {vdd} {a14 + tlogic} 0
++                   {a4} 0 {a4 + tlogic} {vdd})
 vlow   low   0  0
 
-xcore  vdd 0 vin vref clk track az stb sel3 low low low
-+      bits bits bits bits bits bits bits bits bits dout embranger_core
+* Code 252 is BIT8 to BIT3
+xcore  vdd 0 vin vref clk track az eq stb sel3 low low low
++      code code code code code code bits bits bits dout embranger_core
+
+* The top plates and stored nodes float while AZ is low, so each is held at
+* its reset level for the operating point only, through 1 Gohm (under 1 nA
+* in the run).
+rhtop  xcore.top          vref           1G
+rhtopd xcore.topd         vref           1G
+rhx2p  xcore.xcmp.x2p     xcore.xcmp.vr  1G
+rhx2n  xcore.xcmp.x2n     xcore.xcmp.vr  1G
+rhx3p  xcore.xcmp.x3p     xcore.xcmp.vr  1G
+rhx3n  xcore.xcmp.x3n     xcore.xcmp.vr  1G
+
+* ---------------------------------------------------------------- reference search
+* From clock 4 each compare moves the reference about VREF, and after seven
+* the source sits at the trip to 0.05 mV, anywhere within +-6.4 mV.
+vsearch search 0  pwl(0 0 {a4} 0 {a4 + tlogic} {vdd})
+xsearch clk search dout vref_src done error offset_search vcenter={vref}
+rref    vref_src vref  1
+
+* Bench values carried into the control block
+vpvref par_vref 0  {vref}
+vpvdd  par_vdd  0  {vdd}
+vpend  par_end  0  {t11 + half}
 
 * ---------------------------------------------------------------- offset
-.tran 0.5n {tfirst + clocks / fclk + 1 / fclk}
+* 0.5 ns steps at most, as the former ramp testbench
+.tran 0.5n {t11 + half} 0 0.5n
 
-.meas tran tflip  when v(dout)='vdd / 2' fall=1 from={tfirst}
+.control
+set num_threads=1
+shell iverilog -g2012 -o offset_search.vvp $ROOT/benches/offset_search.sv
+save v(vref_src) v(done) v(error) v(par_vref) v(par_vdd) v(par_end)
+run
 
-* The strobe before the flip compared the input with the reference of its
-* clock; the trip lies half a step below that.
-.meas tran strobe param='floor((tflip - tfirst) * fclk - 0.5)'
-.meas tran vos_mv param='1e3 * (strobe < coarse_clocks ? strobe * coarse_step - fine / 2 - coarse : (strobe < coarse_clocks + fine_clocks ? (strobe - coarse_clocks) * fine_step - fine / 2 : (strobe - coarse_clocks - fine_clocks) * coarse_step + fine / 2))'
+let vcenter = v(par_vref)[0]
+let level   = v(par_vdd)[0] / 2
+let tend    = v(par_end)[0]
+meas tran reference find v(vref_src) at=$&tend
+meas tran searched  find v(done) at=$&tend
+meas tran garbled   find v(error) at=$&tend
+* A search that did not finish, read an unknown DOUT or ran into the end
+* of its reach gives no figure.
+let vos_mv = 1e3 * (reference - vcenter)
+if searched lt level
+  echo "error: the search did not finish its seven compares"
+else
+  if garbled gt level
+    echo "error: the search read DOUT as unknown"
+  else
+    if abs(vos_mv) gt 6.3
+      echo "error: the trip lies outside the reach of the search"
+    else
+      print vos_mv
+    end
+  end
+end
+.endc
 
 .end

@@ -12,11 +12,12 @@ nominal set model/ideal.params in SI units.
 ladder.sp gives the settled taps and the resistance seen from VB through
 the mux. dac.sp gives the share of each plate in the TOP swing and the
 total TOP and VB capacitance at 1 MHz. sample.sp runs the offset
-testbench's ramp on the converter core at VREF and gives the plate
-settling during track, the sampled state of TOP, TOPD and VB, and the
-first flip. sampling.sp gives the sampled state at 32 mV. The noise
-testbench gives the comparator's decision noise and the noise frozen on its
-storage capacitors, an estimate as in that testbench.
+testbench's auto-zero, track and trip search on the converter core at
+VREF, after a full-scale code, and gives the plate settling during track,
+the sampled state of TOP, TOPD and VB, and VB at the trip. sampling.sp
+gives the sampled state at 32 mV. The noise testbench gives the
+comparator's decision noise and the noise frozen on its storage
+capacitors, an estimate as in that testbench.
 
 The bottom-plate switch moves VB by about 20 mV as it opens, upward at
 VREF and downward at 32 mV, and TOP follows with the attenuation of the
@@ -50,15 +51,12 @@ DEFAULT_FCLK = 16e6
 PLATES = tuple(range(8, -1, -1))
 UNITS = 256
 
-# Compare clocks of the ramp in sample.sp, from coarse to fine and back
-RAMP_STROBES = 7 + 10 + 20 + 10 + 7
-
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 NOISE_NAMES = ("vn", "ktc")
 LADDER_NAMES = ("vref", "tap0", "tap1", "tap2", "tap3", "rtap0", "rtap1", "rtap2", "rtap3")
 DAC_NAMES = tuple(f"share{plate}" for plate in PLATES) + ("ctotal", "cvb")
-SAMPLE_NAMES = ("fclk", "vin", "t50", "t90", "top_diff", "vb_diff", "strobe", "tap_flip_diff", "tap_before_diff")
+SAMPLE_NAMES = ("fclk", "vin", "t50", "t90", "top_diff", "vb_diff", "trip_diff")
 SAMPLING_NAMES = ("vin", "top_diff", "vb_diff")
 
 
@@ -128,8 +126,12 @@ def top_level(folder):
 
 
 def compose(template_text, corner, top):
-    """A runnable deck: title, corner, cells, top level, clock, then the body."""
-    title, _, body = template_text.partition("\n")
+    """A runnable deck: title, corner, cells, top level, clock, then the body.
+
+    The project root is filled in for the body's own includes and d_cosim
+    modules.
+    """
+    title, _, body = template_text.replace("$ROOT", str(ROOT)).partition("\n")
     head = [
         title,
         f".include {corner.header}",
@@ -273,17 +275,6 @@ def sample_offset(vb_diff, top_diff, share):
     return vb_diff - top_diff / share
 
 
-def ramp_trip(strobe, tap_flip_diff, tap_before_diff, strobes):
-    """Trip of the reference ramp, relative to VIN, between two strobes."""
-    if strobe != int(strobe):
-        raise ParamsError(f"strobe {strobe:g} is not a whole clock")
-    if not 1 <= strobe < strobes:
-        raise ParamsError(f"DOUT flipped at strobe {strobe:g}, outside the ramp's reach of 1 to {strobes - 1}")
-    if not tap_before_diff < tap_flip_diff:
-        raise ParamsError("the reference did not rise between the two strobes")
-    return (tap_flip_diff + tap_before_diff) / 2
-
-
 def residual_offset(trip, offset, share):
     """Comparator offset at its inputs.
 
@@ -337,8 +328,7 @@ def extract(folder, corner):
 
     params["track_tau"] = track_tau(sample["t50"], sample["t90"])
     params["sample_offset"] = sample_offset(sample["vb_diff"], sample["top_diff"], share)
-    trip = ramp_trip(sample["strobe"], sample["tap_flip_diff"], sample["tap_before_diff"], RAMP_STROBES)
-    params["vos"] = residual_offset(trip, params["sample_offset"], share)
+    params["vos"] = residual_offset(sample["trip_diff"], params["sample_offset"], share)
     sampled = params["cunit"] * UNITS + params["ctop"]
     try:
         params.update(noise_params(folder, corner.temp, sampled))

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -63,3 +64,29 @@ def test_open_input_fails():
     cells = {"u1": {"type": "inv", "connections": {"Y": [3]}}}
     with pytest.raises(gates.NetlistError, match="pin A of u1"):
         gates.spice(netlist(cells), "top", PINS)
+
+
+# ---------------------------------------------------------------- routed control
+ROOT = Path(__file__).parents[1]
+
+
+def rtl_ports():
+    text = (ROOT / "rtl" / "sar_ctrl.sv").read_text()
+    header = text[text.index("module sar_ctrl"):text.index(");")]
+    return re.findall(r"(?:input|output)\s+logic\s+(?:\[(\d+):0\]\s+)?(\w+)", header)
+
+
+def test_routed_ports_follow_the_rtl():
+    makefile = (ROOT / "Makefile").read_text()
+    order = re.search(r"^ROUTED_PORTS\s*:=\s*(.*)$", makefile, re.MULTILINE)[1].split()
+    assert order == [name for _, name in rtl_ports()]
+
+
+def test_gate_level_instance_follows_the_rtl():
+    text = (ROOT / "spice" / "embranger_gates.spice").read_text().replace("\n+", " ")
+    instance = re.search(r"^xctl\s+(.*)\bsar_ctrl_gates$", text, re.MULTILINE)[1].split()
+    expected = []
+    for high, name in rtl_ports():
+        expected += [name.upper()] if not high else [f"{name.upper()}{bit}" for bit in range(int(high), -1, -1)]
+    expected = [node.replace("BIT_ON", "BIT") for node in expected] + ["VDD", "VSS"]
+    assert instance == expected

@@ -92,6 +92,12 @@ def test_deck_carries_corner_cells_and_clock(tmp_path):
     assert ".include /x/top.spice" in deck and ".param fclk=32000000" in deck
 
 
+def test_deck_gets_the_project_root(tmp_path):
+    corner = params.corner_from_environment(corner_environment(tmp_path))
+    deck = params.compose("Title line\n.include $ROOT/benches/x.inc\n", corner, Path("/x/top.spice"))
+    assert f".include {params.ROOT}/benches/x.inc" in deck.splitlines()
+
+
 def test_noise_deck_loses_only_its_own_corner():
     body = params.noise_body(params.NOISE_DECK.read_text())
     assert ".lib" not in body and ".include" not in body
@@ -187,7 +193,7 @@ def test_hold_attenuation_of_the_tt_runs():
     sampling = params.read_values(CASES / "params_sampling_tt.values", params.SAMPLING_NAMES)
     share = params.hold_attenuation((sample["vb_diff"], sample["top_diff"]),
                                     (sampling["vb_diff"], sampling["top_diff"]))
-    assert share == pytest.approx((20.858 + 20.132) / (22.664 + 21.68824))
+    assert share == pytest.approx((33.313 + 19.792) / (36.615 + 20.86391))
     offset = params.sample_offset(sample["vb_diff"], sample["top_diff"], share)
     assert offset == pytest.approx(params.sample_offset(sampling["vb_diff"], sampling["top_diff"], share))
 
@@ -222,19 +228,16 @@ def test_sample_offset_outside_attenuation_fails():
 
 
 # ---------------------------------------------------------------- comparator
-def test_trip_lies_between_two_strobes():
-    assert params.ramp_trip(25, 0.208e-3, 0.108e-3, 44) == pytest.approx(0.158e-3)
+def test_trip_of_the_tt_run_lies_inside_the_search():
+    sample = params.read_values(CASES / "params_sample_tt.values", params.SAMPLE_NAMES)
+    assert abs(sample["trip_diff"]) < 6.4e-3
 
 
-@pytest.mark.parametrize("strobe", [0, 44, 12.5])
-def test_trip_outside_the_ramp_fails(strobe):
-    with pytest.raises(params.ParamsError):
-        params.ramp_trip(strobe, 0.208e-3, 0.108e-3, 44)
-
-
-def test_trip_on_a_falling_reference_fails():
-    with pytest.raises(params.ParamsError, match="did not rise"):
-        params.ramp_trip(25, 0.108e-3, 0.208e-3, 44)
+def test_sample_run_without_a_trip_fails(tmp_path):
+    text = "".join(line + "\n" for line in (CASES / "params_sample_tt.values").read_text().splitlines()
+                   if not line.startswith("trip_diff"))
+    with pytest.raises(params.ParamsError, match="no value for trip_diff"):
+        params.read_values(write(tmp_path / "sample.values", text), params.SAMPLE_NAMES)
 
 
 def test_residual_offset_sign():

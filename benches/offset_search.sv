@@ -1,0 +1,54 @@
+// ============================================================================
+// offset_search.sv  Binary search of the comparator trip point
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+// d_cosim maps the first node of each bracket list to the vector's MSB.
+// The level is a signed step of the reference in units of 0.05 mV.
+module offset_search (
+    input  logic [2:0] inputs,
+    output logic [9:0] outputs
+);
+
+  localparam int COMPARES = 7;
+
+  logic              clk, search, dout;
+  logic signed [7:0] level;
+  logic        [6:0] size;
+  logic        [2:0] count;
+  logic              done;
+  logic              error;
+
+  assign {clk, search, dout} = inputs;
+  assign outputs = {done, error, level};
+
+  // ---------------------------------------------------------------- search
+  // The compare of each clock is read on the next rising edge. Seven
+  // compares halve +-6.4 mV down to 0.1 mV, and the last decision moves the
+  // reference to the middle of the interval that is left.
+  always_ff @(posedge clk) begin
+    if (search !== 1'b1) begin
+      level <= '0;
+      size  <= 7'd64;
+      count <= '0;
+      done  <= 1'b0;
+      error <= search !== 1'b0;
+    end else if (!done) begin
+      if (dout !== 1'b0 && dout !== 1'b1) error <= 1'b1;
+      level <= dout ? level + $signed({1'b0, size}) : level - $signed({1'b0, size});
+      size  <= size >> 1;
+      count <= count + 3'd1;
+      done  <= count == COMPARES - 1;
+    end
+  end
+
+  initial begin
+    level = '0;
+    size  = 7'd64;
+    count = '0;
+    done  = 1'b0;
+    error = 1'b0;
+  end
+
+endmodule

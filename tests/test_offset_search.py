@@ -1,0 +1,109 @@
+# ============================================================================
+# test_offset_search.py  Trip search of the offset testbench
+# ============================================================================
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parents[1]
+DECK = ROOT / "benches" / "offset.sp"
+
+pytestmark = pytest.mark.skipif(
+    shutil.which("ngspice") is None or shutil.which("iverilog") is None,
+    reason="needs ngspice with its Icarus bridge")
+
+# The offset testbench's search timing around an ideal comparator, which is
+# latched on each falling edge and trips where the reference is the input
+# plus the offset. The control block is the testbench's own.
+CIRCUIT = """offset search around an ideal comparator
+.param vdd=1.8 vref=1.024 fclk=16e6 tstart=10n tedge=0.5n tlogic=0.2n
+.param tsearch={{tstart + 7 / fclk + 0.3n}}
+.param tend={{tstart + 14.5 / fclk}}
+.include {root}/benches/offset_search.inc
+
+vdd    vdd      0  {{vdd}}
+vclk   clk_src  0  pulse(0 {{vdd}} {{tstart}} {{tedge}} {{tedge}} {{0.5 / fclk - tedge}} {{1 / fclk}})
+rclk   clk_src  clk  50
+vsrc   vin      0  {{vref}}
+vsearch search  0  pwl(0 0 {{tsearch}} 0 {{tsearch + tlogic}} {{{search}}})
+xsearch clk search dout vref_src done error offset_search vcenter={{vref}}
+rref   vref_src vref  1
+
+{comparator}
+
+vpvref par_vref 0  {{vref}}
+vpvdd  par_vdd  0  {{vdd}}
+vpend  par_end  0  {{tend}}
+.tran 0.5n {{tend}} 0 0.5n
+"""
+
+IDEAL = """bdiff  diff 0  v = v(vin) + {offset} - v(vref)
+adiff  [diff clk] [d_diff d_clk] ideal_sense
+ainv   d_clk d_clk_n ideal_invert
+alatch d_diff d_clk_n d_low d_low d_dout d_dout_n ideal_latch
+alow   d_low ideal_low
+aout   [d_dout] [dout] ideal_drive
+.model ideal_sense  adc_bridge in_low=0 in_high=0
+.model ideal_invert d_inverter
+.model ideal_latch  d_dff
+.model ideal_low    d_pulldown
+.model ideal_drive  dac_bridge out_low=0 out_high={{vdd}} t_rise=200p t_fall=200p"""
+
+
+def control_block():
+    text = DECK.read_text()
+    match = re.search(r"^\.control\n.*?^\.endc\n", text, re.MULTILINE | re.DOTALL)
+    assert match, f"{DECK} has no control block"
+    return match[0].replace("$ROOT", str(ROOT))
+
+
+def run(tmp_path, comparator, search="vdd"):
+    deck = CIRCUIT.format(root=ROOT, comparator=comparator, search=search)
+    (tmp_path / "search.sp").write_text(deck + control_block() + "\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    figures = re.findall(r"^vos_mv = (\S+)$", log, re.MULTILINE)
+    errors = re.findall(r"^error: .*$", log, re.MULTILINE)
+    return [float(figure) for figure in figures], errors, log
+
+
+# ---------------------------------------------------------------- known answers
+# Each trip lies inside a 0.1 mV interval of the search, so an error of a
+# factor of 2, a swapped sign or a lost half step misses by far more than
+# the 0.05 mV allowed.
+@pytest.mark.parametrize("offset_mv", [2.37, -4.12, 0.63, -0.08, 6.22])
+def test_trip_found_within_half_a_step(tmp_path, offset_mv):
+    figures, errors, log = run(tmp_path, IDEAL.format(offset=f"{offset_mv}m"))
+    assert not errors, log
+    assert len(figures) == 1, log
+    assert abs(figures[0] - offset_mv) <= 0.05 + 1e-6
+
+
+# ---------------------------------------------------------------- failures
+def test_beyond_reach_gives_no_figure(tmp_path):
+    figures, errors, log = run(tmp_path, IDEAL.format(offset="8m"))
+    assert not figures, log
+    assert any("reach" in error for error in errors), log
+
+
+def test_mid_level_dout_gives_no_figure(tmp_path):
+    figures, errors, log = run(tmp_path, "vdout dout 0 {vdd / 2}")
+    assert not figures, log
+    assert any("unknown" in error for error in errors), log
+
+
+def test_undriven_dout_gives_no_figure(tmp_path):
+    figures, errors, log = run(tmp_path, "rdout dout 0 1G")
+    assert not figures, log
+    assert errors, log
+
+
+def test_search_never_started_gives_no_figure(tmp_path):
+    figures, errors, log = run(tmp_path, IDEAL.format(offset="1m"), search="0")
+    assert not figures, log
+    assert any("finish" in error for error in errors), log
