@@ -16,14 +16,12 @@ Comparator noise testbench
 .param tr    = 0.2n
 .param vstep = 0.5m
 
-* Values for the noise sums: the wire load on each input, the sides of the
-* cell's C1 and C2, and the stage-1 excess noise factor that the kit's
-* model shows in .noise at 85 C. The sampled capacitance is the CDAC's own
-* at the corner plus the wire.
+* Values for the noise sums: the wire load on each input and the sides of
+* the cell's C1 and C2. The sampled capacitance is the CDAC's own at the
+* corner plus the wire.
 .param cwire   = 100f
 .param c1_side = 31.5
 .param c2_side = 12.1
-.param gamma   = 1.65
 
 * ---------------------------------------------------------------- supplies
 vvdd   vdd   0  {vdd}
@@ -71,7 +69,18 @@ xc2ref  c2ref  0  sky130_fd_pr__cap_mim_m3_1 w={c2_side} l={c2_side}
 vc1ref  c1ref  0  dc 0 ac 1
 vc2ref  c2ref  0  dc 0 ac 1
 vcwire  par_cwire  0  {cwire*1e12}
-vgamma  par_gamma  0  {gamma}
+
+* ---------------------------------------------------------------- stage-1 pair replica
+* One unit of the stage-1 pair held at the pair's own gate, source and
+* drain voltages. Its channel noise against the thermal noise of the
+* 100 ohm drain resistor gives gamma = Sid/(4kT gm) at the corner without
+* the temperature, because both currents see the same impedance.
+ereg    repg   0  inp      0  1
+eres    reps   0  xcmp.s1  0  1
+ered    repr   0  xcmp.o1n 0  1
+vrepg   repgi  repg  dc 0 ac 0
+xrep    repd  repgi  reps  0  sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+rrep    repd  repr  100
 
 * ---------------------------------------------------------------- timing
 * The DC values put .noise in a compare clock's high half: STROBE_EN and
@@ -103,11 +112,16 @@ set wr_singlescale
 set wr_vecnames
 wrdata noise_density.txt onoise_spectrum
 
+* ---------------------------------------------------------------- stage-1 excess noise factor
+noise v(repd) vrepg lin 1 1meg 1meg 1
+setplot noise3
+let ratio = v(onoise.m.xrep.msky130_fd_pr__nfet_01v8.id)^2/v(onoise_rrep_thermal)^2
+
 * ---------------------------------------------------------------- values
 op
 let stop = 7/v(fclk)
 set stop = "$&stop"
-let gamma = v(par_gamma)
+let gamma = noise3.ratio/(100*@m.xrep.msky130_fd_pr__nfet_01v8[gm])
 let cwire = v(par_cwire)*1e-12
 set cwire = "$&cwire"
 echo "gamma $&gamma" > noise_values.txt

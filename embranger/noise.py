@@ -10,7 +10,8 @@ Hz, density in V/sqrt(Hz)). noise_values.txt holds one "name value" pair a
 line: the gain from the comparator input to the latch input reached at
 STROBE for a positive and a negative step (gain_plus, gain_minus), the stage
 gains a1 and a2, the storage capacitors c1 and c2, each input's sampled
-capacitance ctop (all in F) and the stage-1 excess noise factor gamma.
+capacitance ctop (all in F) and the stage-1 excess noise factor gamma,
+which the bench takes from one unit of the pair at the pair's own bias.
 
 Three parts add in power. The decision noise is the output noise integrated
 to 1 GHz and divided by the smaller of the two gains. The stored noise is
@@ -119,8 +120,10 @@ def worst_gain(first, second):
 
 def stored_rms(temperature_k, a1, a2, c1, c2, gamma):
     """Noise frozen on C1 and C2 at AZ release, referred to the input."""
-    if min(a1, a2, c1, c2) <= 0 or gamma < 0:
+    if min(a1, a2, c1, c2) <= 0:
         raise NoiseError("stage gains and capacitors must be positive")
+    if gamma <= 0:
+        raise NoiseError(f"gamma {gamma:g} is not positive, so the pair's channel noise was not measured")
     kt = BOLTZMANN * temperature_k
     first = 2 * kt * (1 + gamma * a1) / (a1 ** 2 * c1)
     second = 2 * kt * (1 + gamma * a2) / ((a1 * a2) ** 2 * c2)

@@ -90,6 +90,12 @@ def test_stored_noise_falls_with_first_stage_gain():
     assert high < low
 
 
+def test_gamma_that_is_not_positive_fails():
+    for gamma in (0.0, -0.4):
+        with pytest.raises(noise.NoiseError, match="gamma"):
+            noise.stored_rms(300.0, 9.0, 8.0, 2e-12, 0.3e-12, gamma)
+
+
 def test_ktc_of_both_inputs():
     assert noise.ktc_rms(300.0, 4e-12) == pytest.approx(math.sqrt(2 * KT_300 / 4e-12), rel=1e-12)
     assert noise.ktc_rms(300.0, 4e-12) * 1e6 == pytest.approx(45.5, abs=0.1)
