@@ -76,7 +76,7 @@ rhx3n  xcore.xcmp.x3n     xcore.xcmp.vr  1G
 * From clock 4 each compare moves the reference about VREF, and after seven
 * the source sits at the trip to 0.05 mV, anywhere within +-6.4 mV.
 vsearch search 0  pwl(0 0 {a4} 0 {a4 + tlogic} {vdd})
-xsearch clk search dout vref_src done error offset_search vcenter={vref}
+xsearch clk search dout vref_src search_done search_unknown offset_search vcenter={vref}
 rref    vref_src vref  1
 
 * Bench values carried into the control block
@@ -91,15 +91,15 @@ vpend  par_end  0  {t11 + half}
 .control
 set num_threads=1
 shell iverilog -g2012 -o offset_search.vvp $ROOT/benches/offset_search.sv
-save v(vref_src) v(done) v(error) v(par_vref) v(par_vdd) v(par_end)
+save v(vref_src) v(search_done) v(search_unknown) v(par_vref) v(par_vdd) v(par_end)
 run
 
 let vcenter = v(par_vref)[0]
 let level   = v(par_vdd)[0] / 2
 let tend    = v(par_end)[0]
 meas tran reference find v(vref_src) at=$&tend
-meas tran searched  find v(done) at=$&tend
-meas tran garbled   find v(error) at=$&tend
+meas tran searched  find v(search_done) at=$&tend
+meas tran garbled   find v(search_unknown) at=$&tend
 * A search that did not finish, read an unknown DOUT or ran into the end
 * of its reach gives no figure.
 let vos_mv = 1e3 * (reference - vcenter)

@@ -5,13 +5,13 @@
 * benches/offset_search.sv in Icarus reads DOUT on each rising edge while
 * SEARCH is high and steps REF about vcenter by 0.05 mV units. It must be
 * compiled to offset_search.vvp in the run folder before the transient.
-.subckt offset_search CLK SEARCH DOUT REF DONE ERROR vcenter=1.024 unit=50u
+.subckt offset_search CLK SEARCH DOUT REF DONE UNKNOWN vcenter=1.024 unit=50u
 
 aread   [CLK SEARCH] [s_clk s_search] offset_search_sense
 adout   [DOUT] [s_dout] offset_search_level
 alogic  [s_clk s_search s_dout]
 +       [s_done s_error s_l7 s_l6 s_l5 s_l4 s_l3 s_l2 s_l1 s_l0] offset_search_logic
-adone   [s_done s_error] [DONE ERROR] offset_search_flag
+adone   [s_done s_error] [DONE UNKNOWN] offset_search_flag
 alevel  [s_l7 s_l6 s_l5 s_l4 s_l3 s_l2 s_l1 s_l0] [l7 l6 l5 l4 l3 l2 l1 l0] offset_search_bit
 
 * ---------------------------------------------------------------- reference

@@ -18,10 +18,10 @@ module offset_search (
   logic        [6:0] size;
   logic        [2:0] count;
   logic              done;
-  logic              error;
+  logic              unknown;
 
   assign {clk, search, dout} = inputs;
-  assign outputs = {done, error, level};
+  assign outputs = {done, unknown, level};
 
   // ---------------------------------------------------------------- search
   // The compare of each clock is read on the next rising edge. Seven
@@ -33,9 +33,9 @@ module offset_search (
       size  <= 7'd64;
       count <= '0;
       done  <= 1'b0;
-      error <= search !== 1'b0;
+      unknown <= search !== 1'b0;
     end else if (!done) begin
-      if (dout !== 1'b0 && dout !== 1'b1) error <= 1'b1;
+      if (dout !== 1'b0 && dout !== 1'b1) unknown <= 1'b1;
       level <= dout ? level + $signed({1'b0, size}) : level - $signed({1'b0, size});
       size  <= size >> 1;
       count <= count + 3'd1;
@@ -48,7 +48,7 @@ module offset_search (
     size  = 7'd64;
     count = '0;
     done  = 1'b0;
-    error = 1'b0;
+    unknown = 1'b0;
   end
 
 endmodule

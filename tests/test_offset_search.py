@@ -30,7 +30,7 @@ vclk   clk_src  0  pulse(0 {{vdd}} {{tstart}} {{tedge}} {{tedge}} {{0.5 / fclk -
 rclk   clk_src  clk  50
 vsrc   vin      0  {{vref}}
 vsearch search  0  pwl(0 0 {{tsearch}} 0 {{tsearch + tlogic}} {{{search}}})
-xsearch clk search dout vref_src done error offset_search vcenter={{vref}}
+xsearch clk search dout vref_src search_done search_unknown offset_search vcenter={{vref}}
 rref   vref_src vref  1
 
 {comparator}

@@ -69,7 +69,7 @@ rhx3n  xcore.xcmp.x3n     xcore.xcmp.vr  1G
 * ---------------------------------------------------------------- reference search
 * Seven compares from clock 4 leave the reference at the trip to 0.05 mV
 vsearch search 0  pwl(0 0 {a4} 0 {a4 + tlogic} {vdd})
-xsearch clk search dout vref_src done error offset_search vcenter={vref}
+xsearch clk search dout vref_src search_done search_unknown offset_search vcenter={vref}
 rref    vref_src vref  1
 
 * Bench values carried into the control block
@@ -87,7 +87,7 @@ vpend  par_end   0  {t11 + half}
 set num_threads=1
 set numdgt=12
 shell iverilog -g2012 -o offset_search.vvp $ROOT/benches/offset_search.sv
-save v(xcore.vb) v(xcore.bp8) v(xcore.top) v(xcore.topd) v(vref_src) v(done) v(error)
+save v(xcore.vb) v(xcore.bp8) v(xcore.top) v(xcore.topd) v(vref_src) v(search_done) v(search_unknown)
 +    v(par_fclk) v(par_vin) v(par_vdd) v(par_track) v(par_first) v(par_end)
 run
 
@@ -126,8 +126,8 @@ print vb_diff >> sample.values
 * reach leaves trip_diff out.
 meas tran vb_trip find v(xcore.vb) at=$&tend
 meas tran reference find v(vref_src) at=$&tend
-meas tran searched find v(done) at=$&tend
-meas tran garbled find v(error) at=$&tend
+meas tran searched find v(search_done) at=$&tend
+meas tran garbled find v(search_unknown) at=$&tend
 let trip_diff = vb_trip - vin
 let step = reference - vin
 if searched lt half
