@@ -44,6 +44,8 @@ ibp0   0  xcore.bp0  dc 0 ac 0
 .control
 set num_threads=1
 set numdgt=12
+save v(xcore.top) v(xcore.vb) v(xcore.bp8) v(xcore.bp7) v(xcore.bp6) v(xcore.bp5) v(xcore.bp4)
++    v(xcore.bp3) v(xcore.bp2) v(xcore.bp1) v(xcore.bp0)
 let omega = 2 * pi * 1e6
 
 * ---------------------------------------------------------------- plate shares
