@@ -147,8 +147,8 @@ set capacitors {
     CD2C  12.1  VSS    VSS
     CB1   4.5   o1p    o1n
     CB2   2     o2p    o2n
-    CNP   3.9   INP    o1p
-    CNN   3.9   INN    o1n
+    CNP   4.8   INP    o1p
+    CNN   4.8   INN    o1n
     CVR   16    vr     VSS
     CEQ   7     eq_rc  VSS
 }
