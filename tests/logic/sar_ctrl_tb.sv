@@ -77,8 +77,9 @@ module sar_ctrl_tb;
   end
 
   // ---------------------------------------------------------------- windows of each clock
-  // The clock number is taken from VALID, which marks clock 14, and each
-  // half clock is checked in its middle against the schedule.
+  // The first edge with EN high starts clock 14, VALID marks clock 14 of
+  // every conversion after, and each half clock is checked in its middle
+  // against the schedule.
   int clock_number = -1;
   int windows = 0;
 
@@ -86,12 +87,15 @@ module sar_ctrl_tb;
     #1;
     if (valid) clock_number = 14;
     else if (clock_number >= 0) clock_number = (clock_number + 1) % 16;
+    else if (rst_n && en) clock_number = 14;
   end
 
   task automatic expect_level(input string name, input logic level, input logic expected, input bit low_half);
+    string half;
+    half = "high";
+    if (low_half) half = "low";
     if (level !== expected) begin
-      $display("FAIL %s is %b in the %s half of clock %0d at %0t", name, level,
-               low_half ? "low" : "high", clock_number, $time);
+      $display("FAIL %s is %b in the %s half of clock %0d at %0t", name, level, half, clock_number, $time);
       failures++;
     end
   endtask
