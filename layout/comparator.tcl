@@ -55,8 +55,10 @@ set devices {
     MEQ1N   n   0.42  0.15  1  eq_a       strobe     VSS
     MEQ2P   p   0.84  0.15  1  eq_d       eq_rc      VDD
     MEQ2N   n   0.42  0.15  1  eq_d       eq_rc      eq_s
-    MEQ4P   p   0.84  0.15  1  eq_d       eq_late_n  VDD
+    MEQ4P   p   0.84  0.15  1  eq_d       eq_late_n  eq_m
+    MEQ7P   p   0.84  0.15  1  eq_m       eq_in_n    VDD
     MEQ4N   n   0.42  0.15  1  eq_s       eq_late_n  VSS
+    MEQ7N   n   0.42  0.15  1  eq_s       eq_in_n    VSS
     MEQ5P   p   1     1     1  eq_slow    eq_in_n    VDD
     MEQ5N   n   0.5   1     1  eq_slow    eq_in_n    VSS
     MEQ6P   p   1     1     1  eq_late_n  eq_slow    VDD
@@ -147,8 +149,8 @@ set capacitors {
     CD2C  12.1  VSS    VSS
     CB1   4.5   o1p    o1n
     CB2   2     o2p    o2n
-    CNP   4.8   INP    o1p
-    CNN   4.8   INN    o1n
+    CNP   3.9   INP    o1p
+    CNN   3.9   INN    o1n
     CVR   16    vr     VSS
     CEQ   7     eq_rc  VSS
 }
@@ -182,8 +184,8 @@ set groups {
         MAZ1N:0 MAZ2N:0 MAZ3N:0 MAZ4N:0 MAZ5N:0}
     p  {MCK1P:0 MCK2P:0 MCK3P:0 MEN1P:0 MEN2P:0 MSTPA:0 MSTPB:0 MST3P:0
         MAZ1P:0 MAZ2P:0 MAZ3P:0 MAZ4P:0 MAZ5P:0}
-    n  {MEQ0N:0 MEQ5N:0 MEQ6N:0 MEQ1N:0 MEQ2N:0 MEQ4N:0 MEQ3N:0}
-    p  {MEQ0P:0 MEQ5P:0 MEQ6P:0 MEQ1P:0 MEQ2P:0 MEQ4P:0 MEQ3P:0}
+    n  {MEQ0N:0 MEQ5N:0 MEQ6N:0 MEQ1N:0 MEQ2N:0 MEQ4N:0 MEQ7N:0 MEQ3N:0}
+    p  {MEQ0P:0 MEQ5P:0 MEQ6P:0 MEQ1P:0 MEQ2P:0 MEQ4P:0 MEQ7P:0 MEQ3P:0}
     r  {REQ RV1 RV2}
 }
 

@@ -147,11 +147,11 @@ while index lt 20
     let ilast = ibefore + window
     let strobe_part = v(xcmp.strobe)[$&ibefore,$&ilast]
     let dout_part = v(dout)[$&ibefore,$&ilast]
-    let istr = ibefore + mean(strobe_part lt half)*length(strobe_part) - 1
+    let istr = floor(ibefore + mean(strobe_part lt half)*length(strobe_part) - 0.5)
     if expected[index] gt 0.5
-      let iout = ibefore + mean(dout_part lt half)*length(dout_part) - 1
+      let iout = floor(ibefore + mean(dout_part lt half)*length(dout_part) - 0.5)
     else
-      let iout = ibefore + mean(dout_part gt half)*length(dout_part) - 1
+      let iout = floor(ibefore + mean(dout_part gt half)*length(dout_part) - 0.5)
     end
     let tstr = (istr + (half - v(xcmp.strobe)[istr])/(v(xcmp.strobe)[istr+1] - v(xcmp.strobe)[istr]))*step
     let tout = (iout + (half - v(dout)[iout])/(v(dout)[iout+1] - v(dout)[iout]))*step
