@@ -11,10 +11,11 @@ vsrc   vin_src  0  {vref / 2}
 rsrc   vin_src  vin   1k
 
 * ---------------------------------------------------------------- hold state
-* A compare clock with the VREF tap selected and every plate on VSS
+* A compare clock with the VREF tap selected, every plate on VSS and the
+* equalizers open
 vlow   low   0  0
 vhigh  high  0  {vdd}
-xcore  vdd 0 vin vref low low low low high low low low
+xcore  vdd 0 vin vref low low low low low high low low low
 +      low low low low low low low low low dout embranger_core
 
 * 1 Gohm resistors set the floating top plates and stored nodes at their
@@ -43,6 +44,8 @@ ibp0   0  xcore.bp0  dc 0 ac 0
 .control
 set num_threads=1
 set numdgt=12
+save v(xcore.top) v(xcore.vb) v(xcore.bp8) v(xcore.bp7) v(xcore.bp6) v(xcore.bp5) v(xcore.bp4)
++    v(xcore.bp3) v(xcore.bp2) v(xcore.bp1) v(xcore.bp0)
 let omega = 2 * pi * 1e6
 
 * ---------------------------------------------------------------- plate shares
