@@ -17,10 +17,10 @@ C {devices/ipin.sym} -40 -1100 0 0 {name=p9 lab=AZ}
 C {devices/iopin.sym} -40 -820 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -40 -780 0 0 {name=p8 lab=VSS}
 T {TRACK input buffer} 200 -1140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 -1040 0 0 {name=MP1 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 -1040 0 0 {name=MP1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -1070 0 1 {name=l1 sig_type=std_logic lab=VDD}
 N 280 -1040 280 -1070 {lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 -930 0 0 {name=MN1 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 -930 0 0 {name=MN1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -900 0 1 {name=l2 sig_type=std_logic lab=VSS}
 N 280 -930 280 -900 {lab=VSS}
 N 240 -1040 240 -930 {lab=TRACK}
@@ -29,10 +29,10 @@ C {devices/lab_pin.sym} 200 -985 0 0 {name=l3 sig_type=std_logic lab=TRACK}
 N 280 -1010 280 -960 {lab=trackb}
 N 280 -985 330 -985 {lab=trackb}
 C {devices/lab_pin.sym} 330 -985 0 1 {name=l4 sig_type=std_logic lab=trackb}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -1040 0 0 {name=MP2 W=18 L=0.15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -1040 0 0 {name=MP2 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -1070 0 1 {name=l5 sig_type=std_logic lab=VDD}
 N 580 -1040 580 -1070 {lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -930 0 0 {name=MN2 W=9 L=0.15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -930 0 0 {name=MN2 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -900 0 1 {name=l6 sig_type=std_logic lab=VSS}
 N 580 -930 580 -900 {lab=VSS}
 N 540 -1040 540 -930 {lab=trackb}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 630 -985 0 1 {name=l8 sig_type=std_logic lab=track_buf}
 T {Top-plate reset driver, on in track and auto-zero} 900 -1140 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 980 -1070 0 1 {name=l9 sig_type=std_logic lab=VDD}
 N 980 -1040 980 -1070 {lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -930 0 0 {name=MN3 W=36 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -930 0 0 {name=MN3 W=12 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -900 0 1 {name=l10 sig_type=std_logic lab=VSS}
 N 980 -930 980 -900 {lab=VSS}
 N 940 -1040 940 -930 {lab=track_buf}
@@ -56,16 +56,16 @@ C {devices/lab_pin.sym} 1030 -985 0 1 {name=l12 sig_type=std_logic lab=rstg}
 T {NOR of TRACK and AZ, sharp edge} 1050 -1020 0 0 0.2 0.2 {}
 T {Top-plate reset} 1400 -1140 0 0 0.25 0.25 {}
 T {pfet_01v8 is near threshold at VCM with VDD at 1.7 V, so the
-reset is lvt. A switch with a sharp gate edge splits its
+reset is lvt. A small switch with a sharp gate edge splits its
 charge evenly, although TOP sees a floating bottom plate and
 TOPD a grounded one.} 1400 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 -1040 0 0 {name=MRT W=72 L=0.35 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 -1040 0 0 {name=MRT W=24 L=0.35 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -1010 0 1 {name=l13 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 1480 -1070 0 1 {name=l14 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 1440 -1040 0 0 {name=l15 sig_type=std_logic lab=rstg}
 C {devices/lab_pin.sym} 1480 -1040 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {lvt W=72, TOP back within 1 mV in 31 ns at ss} 1610 -1052 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 -860 0 0 {name=MRD W=72 L=0.35 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt W=24, top follows the input in track} 1610 -1052 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 -860 0 0 {name=MRD W=24 L=0.35 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -830 0 1 {name=l17 sig_type=std_logic lab=TOPD}
 C {devices/lab_pin.sym} 1480 -890 0 1 {name=l18 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 1440 -860 0 0 {name=l19 sig_type=std_logic lab=rstg}
@@ -137,43 +137,43 @@ C {devices/lab_pin.sym} 780 -160 0 1 {name=l44 sig_type=std_logic lab=vsw}
 T {lvt, carries 0.7 to 1.1 V, well on vsw} 910 -172 0 0 0.2 0.2 {}
 
 T {AZ input buffer and reset NOR} 2340 -1700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -1600 0 0 {name=MPA1 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -1600 0 0 {name=MPA1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -1600 0 0 {name=laz1 sig_type=std_logic lab=AZ}
 C {devices/lab_pin.sym} 2420 -1570 0 0 {name=laz2 sig_type=std_logic lab=az_n}
 C {devices/lab_pin.sym} 2420 -1630 0 0 {name=laz3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 -1600 0 0 {name=laz4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -1600 0 0 {name=MNA1 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -1600 0 0 {name=MNA1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 -1600 0 0 {name=laz5 sig_type=std_logic lab=AZ}
 C {devices/lab_pin.sym} 2620 -1630 0 0 {name=laz6 sig_type=std_logic lab=az_n}
 C {devices/lab_pin.sym} 2620 -1570 0 0 {name=laz7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2620 -1600 0 0 {name=laz8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -1500 0 0 {name=MPA2 W=18 L=0.15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -1500 0 0 {name=MPA2 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -1500 0 0 {name=laz9 sig_type=std_logic lab=az_n}
 C {devices/lab_pin.sym} 2420 -1470 0 0 {name=laz10 sig_type=std_logic lab=az_buf}
 C {devices/lab_pin.sym} 2420 -1530 0 0 {name=laz11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 -1500 0 0 {name=laz12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -1500 0 0 {name=MNA2 W=9 L=0.15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -1500 0 0 {name=MNA2 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 -1500 0 0 {name=laz13 sig_type=std_logic lab=az_n}
 C {devices/lab_pin.sym} 2620 -1530 0 0 {name=laz14 sig_type=std_logic lab=az_buf}
 C {devices/lab_pin.sym} 2620 -1470 0 0 {name=laz15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2620 -1500 0 0 {name=laz16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -1400 0 0 {name=MP3 W=144 L=0.15 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -1400 0 0 {name=MP3 W=48 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -1400 0 0 {name=laz17 sig_type=std_logic lab=track_buf}
 C {devices/lab_pin.sym} 2420 -1370 0 0 {name=laz18 sig_type=std_logic lab=rsts}
 C {devices/lab_pin.sym} 2420 -1430 0 0 {name=laz19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 -1400 0 0 {name=laz20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -1300 0 0 {name=MP7 W=144 L=0.15 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -1300 0 0 {name=MP7 W=48 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -1300 0 0 {name=laz21 sig_type=std_logic lab=az_buf}
 C {devices/lab_pin.sym} 2420 -1270 0 0 {name=laz22 sig_type=std_logic lab=rstg}
 C {devices/lab_pin.sym} 2420 -1330 0 0 {name=laz23 sig_type=std_logic lab=rsts}
 C {devices/lab_pin.sym} 2420 -1300 0 0 {name=laz24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -1300 0 0 {name=MN7 W=36 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -1300 0 0 {name=MN7 W=12 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 -1300 0 0 {name=laz25 sig_type=std_logic lab=az_buf}
 C {devices/lab_pin.sym} 2620 -1330 0 0 {name=laz26 sig_type=std_logic lab=rstg}
 C {devices/lab_pin.sym} 2620 -1270 0 0 {name=laz27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2620 -1300 0 0 {name=laz28 sig_type=std_logic lab=VSS}
-T {series pair doubled for the same edge} 2460 -1350 0 0 0.2 0.2 {}T {AZ buffer, 3/1.5 input like TRACK} 2340 -1660 0 0 0.2 0.2 {}
-T {18/9 drives the NOR inputs} 2460 -1530 0 0 0.2 0.2 {}
+T {series pair doubled for the same edge} 2460 -1350 0 0 0.2 0.2 {}T {AZ buffer, 1/0.5 input like TRACK} 2340 -1660 0 0 0.2 0.2 {}
+T {6/3 drives the NOR inputs} 2460 -1530 0 0 0.2 0.2 {}
 T {TRACK leg of the NOR} 2460 -1430 0 0 0.2 0.2 {}
 T {AZ pull-down, as MN3} 2660 -1330 0 0 0.2 0.2 {}
 T {Switch rail, filtered VDD} 2340 -700 0 0 0.25 0.25 {}
