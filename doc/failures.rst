@@ -126,6 +126,35 @@ fix. The notes are grouped by block.
    at ss, the noise 87.8, 95.5 and 87.8 uV at tt, ss and ff (85 C), and
    the offset 0.95 mV at tt.
 
+1.16 Equalizers that raced the storage switches
+   EQ rises on the same clock edge that ends AZ. The equalizers turned on
+   three gate delays later, before stage 2's storage switches had fully
+   opened (four to five delays), so C2 stored about 40 % of stage 1's
+   collapse. By chance this cancelled the kickback of 1.17 (residues of
+   -0.01, 0.26 and 1.13 %). With the edges ordered, the residue at tt
+   became -5.4 %. Fix: two L = 1 inverters delay the equalizers' turn-on,
+   which only orders the two edges.
+
+1.17 Kickback of the input pair onto the floating inputs
+   In each compare the stage-1 output swing couples back onto the floating
+   top plates through the pair's gate-drain capacitance and about 22 fF
+   of coupling between the drawn input and stage-1 output tracks. With
+   3 mV imposed, the inputs carried 2.81 mV in the compare where the
+   resets had held 3.00 mV in auto-zero. Fix: 30 fF MIM capacitors from
+   each input to the opposite stage-1 output cancel most of it.
+
+1.18 Equalizer release delayed at clock 4
+   A symmetric delay on EQ also delayed the equalizers' release at
+   clock 4, and the preamplifier had less time before STROBE. The residues
+   were -2.3, -2.9 and -2.5 % at tt, ss_cold and ff_hot. Fix: only the
+   turn-on is delayed, and EQ falling releases the equalizers at once
+   (-1.2, -0.8 and -2.0 %).
+
+1.19 Neutralization that broke the noise row
+   46 fF of neutralization held the residue within +-0.6 % but raised the
+   noise estimate at ss_cold and 85 C to 101.7 uV, over its limit, because
+   the capacitors load the stage-1 outputs. Fix: 30 fF, with 98.6 uV.
+
 2. Sampler, bit switches and DAC
 ================================
 
@@ -185,6 +214,18 @@ fix. The notes are grouped by block.
    became 0, 1 and 0 LSB at tt, ss_cold and ff_hot. The track error grew
    from 0.1 to 10 uV, because a step on VB pushes charge into the rail
    through the wells, which is far below an LSB.
+
+2.10 Wider top-plate resets that offset the sampled state
+   Top-plate resets three times wider (72 um) brought TOP within 1 mV of
+   VCM 10.6 ns after code 252 at ss_cold, where the 24 um resets take
+   29.3 ns, inside the 31 ns of EQ by a small margin. They also raised the
+   sampling error about tenfold, to 0.61 mV at tt and 1.52 mV at ff_hot,
+   because the larger channel charge splits unevenly between TOP, whose
+   bottom plates still hang on VB, and TOPD, whose plates sit on VSS. The
+   error comes after auto-zero, so auto-zero cannot remove it, and convert
+   at tt read 1.9 to 2.3 LSB. Resets twice as wide gave 0.22 mV at tt and
+   0.59 mV at ff_hot. Fix: the 24 um resets are kept. az_residue and
+   recovery at every corner hold the half-clock EQ with them.
 
 3. Ladder and bias
 ==================
