@@ -346,6 +346,18 @@ fix. The notes are grouped by block.
    ungated ladder and 9.8 uW low for the gated one. Fix: the window is one
    whole conversion of 16 clocks from the start of track.
 
+4.8 Offset testbench that could not see the auto-zero
+   The ramp testbench held AZ high from the operating point, so the store
+   window was in effect infinite. It also decided its ramp in one
+   direction for up to 44 compares, and the comparator's trip moves with
+   its decision history: on the same five seeds at tt, the ramp read
+   +0.05 to +0.55 mV above a binary search run with the same AZ held from
+   the operating point. Fix: the testbench starts after a compare of code
+   252, runs one auto-zero on the control's schedule and finds the trip by
+   a binary search in seven compares, which follows a conversion's own
+   decision pattern. On those seeds it reads 0.55 to 0.95 mV where the
+   ramp read 0.80 to 1.10 mV.
+
 5. Comparator layout
 ====================
 
