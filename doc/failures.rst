@@ -155,6 +155,25 @@ fix. The notes are grouped by block.
    noise estimate at ss_cold and 85 C to 101.7 uV, over its limit, because
    the capacitors load the stage-1 outputs. Fix: 30 fF, with 98.6 uV.
 
+1.20 Noise target of 85 uV not reached
+   The noise estimate at 85 C is 98.6 uV at ss_cold and about 90 uV at tt
+   and ff_hot on the extracted comparator (81.8 uV of decision noise at
+   ss_cold), against a design target of 85 uV at every corner. Three
+   attempts were made. First, gamma taken from the corner's simulation (a
+   replica unit of the stage-1 pair at its own bias, 1.62 to 1.66) in
+   place of the typed 1.65: the sum moved from 98.7 to 98.6 uV. Second,
+   the neutralization capacitors left out: 93.5 uV at ss_cold, but the
+   residue after auto-zero rose to 7.3, 5.8 and 8.5 % at tt, ss_cold and
+   ff_hot, over the az_residue limit of 3 %. Third, a third more stage-1
+   current with R1 shortened to keep A1 (twelve tail units, R1 at
+   18.75 um), on the schematic at ss_cold: 95.1 uV of decision noise
+   against 94.7 uV with nine units. The decision noise is set by the
+   capacitance that limits each stage's band, not by gm, so a lower figure
+   needs larger band-limiting capacitors and a current raised in
+   proportion to keep the gain reached at STROBE. By the same scaling,
+   65 uV of decision noise would need about 1.6 times the stage-1 current
+   (an estimate, about 90 uW more), which the power limit does not leave.
+
 2. Sampler, bit switches and DAC
 ================================
 
