@@ -66,7 +66,9 @@ $(COSIM): rtl/sar_ctrl_cosim.sv $(RTL)
 
 # ---------------------------------------------------------------- flow
 # The stock OpenROAD flow places and routes the control in a few minutes,
-# and its final netlist becomes the control of the power bench.
+# and its final netlist becomes the control of the power bench. The flow's
+# own make must not inherit this one's job server, since its steps are
+# written to run in order.
 FLOW_RESULTS := build/flow/orfs/results/sky130hd/sar_ctrl/base
 ROUTED       := build/flow/sar_ctrl.spice
 ROUTED_PORTS := clk rst_n en dout track az eq strobe_en sel bit_on d valid
@@ -76,7 +78,7 @@ flow: $(ROUTED)
 $(FLOW_RESULTS)/6_final.v: $(RTL) flow/config.mk flow/sar_ctrl.sdc flow/run.sh \
                            flow/corner_sta.tcl flow/routing.tcl
 	@mkdir -p build/flow
-	bash flow/run.sh > build/flow/run.log || { cat build/flow/run.log; exit 1; }
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL bash flow/run.sh > build/flow/run.log || { cat build/flow/run.log; exit 1; }
 	@grep -E "^(violations|setup_slack|hold_slack)" build/flow/run.log
 
 build/flow/sar_ctrl.json: $(FLOW_RESULTS)/6_final.v
