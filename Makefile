@@ -36,6 +36,10 @@ $(VENV)/bin/pytest:
 # ---------------------------------------------------------------- netlists
 # xschem comments out the top cell's .subckt lines; they are restored so
 # that plain ngspice decks can instantiate the cell.
+# The cells are netlisted one at a time, because xschem instances started
+# together contend for one TCP port.
+.NOTPARALLEL: netlist
+
 netlist: $(NETLISTS) | venv
 	$(PYTHON) tools/check_net_names.py $(NETLISTS)
 
