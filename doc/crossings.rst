@@ -129,7 +129,96 @@ cell_sampler at the four crossings, and one of cell_sampler at tt, ss_cold
 and ff_hot for comparison. The sampler's testbench holds the sampler, the
 bit switches and the CDAC.
 
-3. Not run
+3. After the auto-zero made from the clock
+==========================================
+
+The block testbenches ran again at the four crossings after the
+comparator took EQ from the control and the ladder was switched off
+outside the compares (``make crossings`` on commit 6b91695). The
+comparator's testbench now runs its extracted layout. The figures are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 42 28
+
+   * - Testbench
+     - Crossing
+     - Figures
+     - Done
+   * - cell_comparator
+     - every crossing
+     - 0 wrong decisions of 20, 20 strobes and none in a high half; A1 9.2
+       to 9.7, A2 8.5 to 9.0
+     - Nothing needed.
+   * - cell_sampler
+     - ss_cold_hv
+     - TOP back within 1 mV of VCM 31.8 ns after code 252 (1.18 mV off
+       when EQ ends at 31.25 ns); sampling order 0.94 ns; settling 20.9,
+       18.1 and 14.2 ns
+     - The slowest recovery of all. The residue that auto-zero leaves
+       there (az_residue at ss_cold with VDD at 1.9 V, run once) is
+       0.29 % of the imposed 3 mV, against 0.53 % at ss_cold, because
+       TOP's last 0.2 mV decays within a few nanoseconds of the 125 ns
+       store window.
+   * - cell_sampler
+     - ff_hot_lv, ss_rc_low, ff_rc_high
+     - TOP back within 1 mV after 12.4, 20.8 and 17.7 ns; sampling order
+       1.20, 1.27 and 0.98 ns
+     - Nothing needed.
+   * - cell_ladder
+     - every crossing
+     - worst tap 0.026, 0.016, 0.148 and 0.150 LSB at ss_cold_hv,
+       ff_hot_lv, ss_rc_low and ff_rc_high; VB at the first STROBE within
+       0.02 LSB of range 0; settling with the DAC load at most 19.0 ns
+       (ff_rc_high)
+     - Nothing needed. The largest tap errors are at the crossings where
+       the resistors and the ladder switch move apart (failure note 3.7).
+
+The noise testbench ran at 85 C at the same crossings, on the extracted
+comparator. Its figures are estimates from ``.noise``, listed below with
+the three corners of sign-off at 85 C for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing at 85 C
+     - decision (uV)
+     - frozen (uV)
+     - kT/C (uV)
+     - sum (uV rms, estimate)
+   * - ss_cold_hv (ss, 1.9 V, R and C high)
+     - 78.6
+     - 31.6
+     - 44.5
+     - 95.7
+   * - ff_hot_lv (ff, 1.7 V, R and C low)
+     - 64.5
+     - 34.3
+     - 53.1
+     - 90.3
+   * - ss_rc_low (ss, 1.7 V, R and C low)
+     - 68.6
+     - 36.4
+     - 53.1
+     - 94.1
+   * - ff_rc_high (ff, 1.9 V, R and C high)
+     - 72.4
+     - 29.6
+     - 44.5
+     - 90.0
+   * - ss_cold at 85 C, for comparison
+     - 81.8
+     - 32.2
+     - 44.5
+     - 98.6
+
+The ss devices with cap-low MIM (ss_rc_low) read 94.1 uV, below the ss
+corner with high R and C, where the decision noise is highest. Every
+crossing is under the limit of 100 uV and none reaches the design target
+of 85 uV (failure note 1.20).
+
+4. Not run
 ==========
 
 The whole converter was not run at the crossings, and mismatch was not
