@@ -591,7 +591,9 @@ input with the preamplifier gain reached at STROBE, half a clock after a
 DAC step. It adds in power the noise frozen on the storage capacitors when
 AZ opens, 2kT(1 + gamma A1)/(A1^2 C1) and the C2 term over A1 A2, and the
 sampled kT/C of TOP and TOPD with the DAC's own capacitance at the corner
-plus its wire. The parts at 85 C are listed below.
+plus its wire. gamma is taken in the same run from one unit of the
+stage-1 pair at the pair's own bias, as its drain noise over 4kT gm. The
+parts at 85 C are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -695,7 +697,8 @@ The drawn comparator is signed off alone by ``signoff/comparator.toml``
      - -24, -8 and -24 uV at tt, ss_cold and ff_hot, extracted
 
 The plot below is made by ``tools/plot_layout.py`` from the built GDS. The
-MIM row (C1, C2 and their dummies, the band-limiting and delay capacitors)
+MIM row (C1, C2 and their dummies, the band-limiting, neutralization and
+equalizer-delay capacitors)
 stands above the routing channel and the device rows below it.
 
 .. image:: comparator_layout.png

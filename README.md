@@ -181,7 +181,8 @@ match, and its row at tt, ss_cold and ff_hot on the extraction, where the
 trip point found by its bench lies at -24 to -8 uV. The cell measures
 66,758 um2, and the planted layout fault is caught by LVS. The layout is
 shown below (made by `tools/plot_layout.py` from the built GDS), with the
-MIM row (C1, C2 and their dummies, the band-limiting and delay capacitors)
+MIM row (C1, C2 and their dummies, the band-limiting, neutralization and
+equalizer-delay capacitors)
 above the routing channel and the device rows below.
 
 ![Comparator layout](doc/comparator_layout.png)
