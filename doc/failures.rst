@@ -301,15 +301,18 @@ fix. The notes are grouped by block.
    Fix: VB is averaged over the last nanosecond before each STROBE, and the
    figure then moves by less than 0.001 LSB between 50 and 200 ps.
 
-3.9 Power target of 420 uW missed by 2.5 uW
+3.9 Power target of 420 uW reached only with the final comparator
    Gating the ladder brought the power at tt from 468.3 to 422.5 uW
-   (326.3 uW from VDD, 96.1 uW from VREF), on the power testbench with its
-   corrected window. Three attempts at the switch are 3.5 to 3.7 above;
-   the narrowest switch that holds the tap error at the crossings leaves
-   the figure 2.5 uW above the target. Switching the ladder off also while
-   the VREF tap drives VB would save about 67 uW for inputs in range 3
-   only, so it does not move the figure at its worst input and was not
-   built. The limit of 500 uW is met with 77.5 uW of margin.
+   (326.3 uW from VDD, 96.1 uW from VREF) on the power testbench with its
+   corrected window, 2.5 uW above the design target, with the comparator
+   and sampler of that time. Three attempts at the switch are 3.5 to 3.7
+   above, and the narrowest switch that holds the tap error at the
+   crossings left that figure. The comparator that takes EQ from the
+   control, with its late-AZ delay gone, brought the whole converter to
+   419.4 uW, and the row power_design_target holds it there. Switching the
+   ladder off also while the VREF tap drives VB would save about 67 uW for
+   inputs in range 3 only, so it does not move the figure at its worst
+   input and was not built.
 
 4. Converter testbenches
 ========================
