@@ -39,30 +39,30 @@ source of each figure.
      - VREF = 1.024 V
    * - Error of eight DC inputs
      - 1.3 LSB at most
-     - ff_hot; 0.6 at tt, 0.4 at ss_cold
+     - ff_hot; 0.4 at tt and ss_cold
    * - Error at the thresholds
      - 0.75 LSB at most
      - ten mismatch samples at tt; 0.25 LSB without mismatch
    * - Comparator offset, mean + 3 sigma
-     - 0.97 mV
-     - 30 mismatch samples at tt, extracted comparator
+     - 0.94 mV
+     - 30 mismatch samples at tt after one auto-zero, extracted comparator
    * - Input noise at 85 C
-     - 95.5 uV rms
+     - 98.6 uV rms
      - ss_cold, .noise estimate
    * - Supply rejection, 50 mV p-p square wave
      - 1 LSB spread at most
      - ss_cold and ff_hot
    * - Power, VDD and VREF
-     - 459.8 uW
+     - 419.4 uW
      - tt, 1 MS/s, routed control included
    * - Model against transistors
-     - 1 LSB at most
+     - 0 LSB
      - eight inputs, every corner
    * - Sine pull width, model
-     - 1.11 at most
+     - 1.12 at most
      - 0.95 full scale, 8192 samples
    * - Comparator area
-     - 66,758 um2
+     - 66,844 um2
      - drawn in Magic
 
 2. Transfer function
@@ -254,12 +254,12 @@ through 50 ohm with 0.5 ns edges.
      - low
 
 The figures of this section, and of sections 6 to 10 unless they say
-otherwise, come from one ``.ci/run`` on a clean clone of commit c877002
+otherwise, come from one ``.ci/run`` on a clean clone of commit 3db5a81
 with an empty HOME on 2026-12-21, whose ``signoff run
-signoff/embranger.toml`` spec check took 55 minutes on 8 cores. The whole
-run took 73 minutes, and both configurations ended SIGNOFF PASS. The
-tables of section 5.2 to 5.4 were printed from that run's
-``spec/values.csv`` by ``tools/datasheet_tables.py``.
+signoff/embranger.toml`` spec check took 2934 s on 8 cores. The whole run
+took 57.3 minutes and 399 minutes of CPU, and both configurations ended
+SIGNOFF PASS. The tables of section 5.2 to 5.4 were printed from that
+run's ``spec/values.csv`` by ``tools/datasheet_tables.py``.
 
 5.2 Figures at each corner
 --------------------------
@@ -281,13 +281,13 @@ that the row does not name.
      - Figure
    * - function_tt
      - at most 2 LSB
-     - 0.6
+     - 0.4
      - -
      - -
      - convert.max_err_lsb
    * - function
      - at most 2 LSB
-     - 0.6
+     - 0.4
      - 0.4
      - 1.3
      - convert.max_err_lsb
@@ -335,21 +335,21 @@ that the row does not name.
      - psr.spread_lsb
    * - noise
      - at most 100 uV rms
-     - 87.83
-     - 95.45
-     - 87.85
+     - 90.53
+     - 98.6
+     - 89.97
      - noise.vn_uv
    * - power
      - at most 500 uW
-     - 459.8
+     - 419.4
      - -
      - -
      - power.total_uw
    * - agreement
      - at most 2 LSB
-     - 1
      - 0
-     - 1
+     - 0
+     - 0
      - agreement.max_dev_lsb
 
 The project's own rows are listed below in the same way. model_ramp_error
@@ -371,12 +371,24 @@ block testbench on its extraction.
      - 0
      - 1
      - psr_phase20.spread_lsb
+   * - power_design_target
+     - at most 420 uW
+     - not measured
+     - -
+     - -
+     - power.total_uw
    * - comparator_decisions_ff_low_supply
      - at most 0
      - -
      - -
      - 0
      - cell_comparator.errors
+   * - ladder_taps_after_switch_on
+     - at most 0.25 LSB
+     - 0.047
+     - 0.02596
+     - 0.0158
+     - cell_ladder.tap_err_lsb
    * - recovery_after_full_scale
      - at most 2 LSB
      - 0
@@ -389,6 +401,12 @@ block testbench on its extraction.
      - 1.5
      - 0.5
      - az_step.max_err_lsb
+   * - az_residue
+     - at most 3 %
+     - 1.172
+     - 0.4734
+     - 2.072
+     - az_residue.residue_pct
    * - strobe_low_half_only
      - at most 0
      - 0
@@ -403,13 +421,13 @@ block testbench on its extraction.
      - wave.strobes_low
    * - sampling_order
      - at least 0.3 ns
-     - 1.154
-     - 1.495
-     - 0.9978
+     - 1.113
+     - 1.341
+     - 0.9829
      - wave.order_ns
    * - model_ramp_error
      - at most 2 LSB
-     - 1
+     - 0
      - 0
      - 1
      - model_ramp.max_err_lsb
@@ -440,7 +458,7 @@ below.
      - Figure
    * - offset
      - -1.5 to 1.5 mV
-     - -0.4676 to 0.9743 (mean -+ 3 sigma of 30)
+     - -0.4941 to 0.9408 (mean -+ 3 sigma of 30)
      - -
      - -
      - offset.vos_mv
@@ -452,19 +470,19 @@ below.
      - boundary_56.err_lsb
    * - monotonic_56mV_mismatch
      - at least 0 mV
-     - 1.875 to 2.375 (10 samples)
+     - 2.125 to 2.375 (10 samples)
      - -
      - -
      - boundary_56.step_mv
    * - boundary_112mV_mismatch
      - at most 2 LSB
-     - 0.25 to 0.75 (10 samples)
+     - 0.25 to 0.25 (10 samples)
      - -
      - -
      - boundary_112.err_lsb
    * - monotonic_112mV_mismatch
      - at least 0 mV
-     - 1.75 to 2.75 (10 samples)
+     - 1.75 to 2.25 (10 samples)
      - -
      - -
      - boundary_112.step_mv
@@ -480,6 +498,24 @@ below.
      - -
      - -
      - boundary_224.step_mv
+   * - offset_ss_cold
+     - -1.5 to 1.5 mV
+     - -
+     - -0.7206 to 0.8806 (mean -+ 3 sigma of 10)
+     - -
+     - offset.vos_mv
+   * - offset_ff_hot
+     - -1.5 to 1.5 mV
+     - -
+     - -
+     - -0.5332 to 1.233 (mean -+ 3 sigma of 10)
+     - offset.vos_mv
+   * - recovery_mismatch
+     - at most 2 LSB
+     - -
+     - 0 to 2 (3 samples)
+     - -
+     - recovery.max_err_lsb
 
 5.4 At 2 MS/s
 -------------
@@ -499,14 +535,14 @@ below.
      - Figure
    * - sine_pull
      - at most 1.3
-     - 1.089
-     - 1.078
-     - 1.111
+     - 1.094
+     - 1.082
+     - 1.115
      - sine.pull_width
    * - function_2MSps
      - at most 2 LSB
      - -
-     - 0.4
+     - 1.075
      - -
      - convert.max_err_lsb
    * - boundary_56mV_2MSps
@@ -518,13 +554,13 @@ below.
    * - boundary_112mV_2MSps
      - at most 2 LSB
      - -
-     - 0.75
+     - 2
      - -
      - boundary_112.err_lsb
    * - boundary_224mV_2MSps
      - at most 2 LSB
      - -
-     - 0.125
+     - 0.375
      - -
      - boundary_224.err_lsb
    * - monotonic_56mV_2MSps
@@ -536,13 +572,13 @@ below.
    * - monotonic_112mV_2MSps
      - at least 0 mV
      - -
-     - 1.25
+     - 0
      - -
      - boundary_112.step_mv
    * - monotonic_224mV_2MSps
      - at least 0 mV
      - -
-     - 2.5
+     - 3.5
      - -
      - boundary_224.step_mv
    * - offset_2MSps
@@ -560,25 +596,31 @@ below.
    * - noise_2MSps
      - at most 100 uV rms
      - -
-     - 9768
+     - 1.811e+04
      - -
      - noise.vn_uv
    * - power_2MSps
      - at most 500 uW
      - -
-     - 444.1
+     - 419.6
      - -
      - power.total_uw
    * - agreement_2MSps
      - at most 2 LSB
      - -
-     - 0
+     - 23
      - -
      - agreement.max_dev_lsb
 
 The noise estimate at 32 MHz is not a noise, as section 6 explains. The
-offset at 32 MHz was not measured, because one of its 30 samples lay
-outside the testbench's reach of +-5 mV. Both stand in ``signoff/pending``.
+offset at 32 MHz has no figure, because 10 of its 30 samples trip outside
+the search's reach of +-6.4 mV. The store window there is 1.77 stage-1
+time constants, and az_residue, run once at ss_cold with a 32 MHz clock
+outside CI, leaves 13.3 % of the imposed offset. The model's agreement at
+32 MHz misses by 23 LSB in range 0, because its sampling testbench's trip
+search reads 4.7 mV there, where the unsettled preamplifier's memory of
+earlier decisions dominates, and the model takes that as a static offset.
+All three stand in ``signoff/pending``.
 
 6. Noise
 ========
@@ -603,23 +645,28 @@ parts at 85 C are listed below.
      - ss_cold
      - ff_hot
    * - decision noise
-     - 65.6
-     - 78.0
-     - 61.3
+     - 69.2
+     - 81.8
+     - 64.2
    * - frozen on C1 and C2
      - 32.5
      - 32.2
-     - 33.9
+     - 34.0
    * - sampled kT/C of TOP and TOPD
      - 48.5
      - 44.5
      - 53.1
    * - noise.vn_uv, the sum in power
-     - 87.8
-     - 95.5
-     - 87.8
+     - 90.5
+     - 98.6
+     - 90.0
 
-At ss_cold with a 32 MHz clock the same testbench reads 9.8 mV, because
+The design target of 85 uV at every corner is not reached, and the
+neutralization capacitors that hold the auto-zero residue cost about
+5 uV at ss_cold (failure notes 1.19 and 1.20). The estimate at the corner
+crossings is recorded in ``doc/crossings.rst``.
+
+At ss_cold with a 32 MHz clock the same testbench reads 18.1 mV, because
 the preamplifier has not settled at STROBE in a 15.6 ns half clock and the
 gain reached there collapses, so that figure is a limit of the method
 rather than a noise.
@@ -639,25 +686,25 @@ quantiser gives 0.99 for this record.
      - ss_cold
      - ff_hot
    * - range 0
-     - 1.557
-     - 1.494
-     - 1.676
+     - 1.565
+     - 1.513
+     - 1.688
    * - range 1
-     - 1.178
-     - 1.164
-     - 1.184
+     - 1.193
+     - 1.171
+     - 1.204
    * - range 2
-     - 1.034
-     - 1.034
-     - 1.042
+     - 1.057
+     - 1.031
+     - 1.048
    * - range 3
      - 0.991
      - 0.991
-     - 0.993
+     - 0.992
    * - sine.pull_width, all samples
-     - 1.089
-     - 1.078
-     - 1.111
+     - 1.094
+     - 1.082
+     - 1.115
 
 The histogram below is the ``sine`` run at tt (made by
 ``tools/plot_sine.py``). Range 0 is widest, because the input noise of
@@ -684,17 +731,17 @@ The drawn comparator is signed off alone by ``signoff/comparator.toml``
    * - Check
      - Result
    * - area
-     - 66,758 um2
+     - 66,844 um2
    * - DRC, kit's KLayout deck
      - no violation
    * - LVS
-     - 104 devices and 9 ports match
+     - 108 devices and 10 ports match
    * - C-only extraction
-     - 2,508 fF of wiring
+     - 2,569 fF of wiring
    * - half_lsb_after_overload (trip point +-125 uV right after 0.9 V overloads)
      - 0 wrong at tt, ss_cold and ff_hot, extracted
    * - trip point (stretch)
-     - -24, -8 and -24 uV at tt, ss_cold and ff_hot, extracted
+     - between -40 and -24 uV at tt, ss_cold and ff_hot, extracted
 
 The plot below is made by ``tools/plot_layout.py`` from the built GDS. The
 MIM row (C1, C2 and their dummies, the band-limiting, neutralization and
@@ -991,19 +1038,19 @@ that corner's library loaded. The results are listed below.
      - Figure
    * - flow_routed (routing DRC markers, antenna nets, unrouted nets)
      - 0
-     - 0 (0, 0, 0 of 280 signal nets)
+     - 0 (0, 0, 0 of 292 signal nets)
    * - flow_setup_slow, ss_n40C_1v60
      - at least 0 ns
-     - 15.642 ns
+     - 15.639 ns
    * - flow_hold_slow, ss_n40C_1v60
      - at least 0 ns
-     - 0.285 ns
+     - 0.222 ns
    * - flow_setup_fast, ff_n40C_1v95
      - at least 0 ns
-     - 17.784 ns
+     - 17.809 ns
    * - flow_hold_fast, ff_n40C_1v95
      - at least 0 ns
-     - 0.122 ns
+     - 0.110 ns
 
 The SDC gives DOUT 70 % of the period as input delay, because the
 comparator decides in the low half of a compare clock, and EN, RST_N and
@@ -1048,11 +1095,97 @@ The following were not run:
 
 - the whole converter at the corner crossings (the block testbenches were,
   as ``doc/crossings.rst`` records);
-- mismatch at any corner other than tt;
-- the ripple phase sweep at ff_hot beyond 20 and 64 ns;
+- mismatch at any corner other than tt, except the offset rows (10 samples
+  at ss_cold and ff_hot) and recovery (3 samples at ss_cold);
+- the ripple phase sweep at ff_hot beyond 20 and 64 ns, and the sweep
+  again after the auto-zero was made from the clock;
 - layout of the sampler, bit switches, DAC, ladder and bias, so their
   parasitics are estimated wire loads;
 - the model against the transistors with mismatch, and the sine on
   transistors;
 - a routed layout of the control merged with the analog cells, and LVS of
   the control (the flow's own LVS does not run as installed).
+
+12. Testbench run times
+=======================
+
+The run of section 5.1 spent its time as listed below, from the file
+times of each run folder in ``build/signoff/embranger/spec``. Every run is
+one ngspice or Icarus process on one thread, timed while eight ran side
+by side, which is slower than one run on an idle machine. The total is
+the sum over the runs of a testbench, corners, samples and the 32 MHz
+runs of the stretch rows included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Total (min)
+     - Longest run (min)
+   * - offset
+     - 80
+     - 67.9
+     - 1.5
+   * - agreement
+     - 4
+     - 40.8
+     - 11.2
+   * - recovery
+     - 6
+     - 36.3
+     - 6.4
+   * - convert
+     - 4
+     - 36.1
+     - 10.2
+   * - boundary_224
+     - 14
+     - 33.5
+     - 3.5
+   * - boundary_112
+     - 14
+     - 31.6
+     - 3.5
+   * - boundary_56
+     - 14
+     - 30.2
+     - 3.6
+   * - psr
+     - 4
+     - 29.1
+     - 7.9
+   * - power
+     - 2
+     - 22.4
+     - 11.3
+   * - psr_phase20
+     - 3
+     - 19.0
+     - 6.6
+   * - az_residue
+     - 3
+     - 10.4
+     - 3.7
+   * - sine
+     - 3
+     - 7.1
+     - 2.5
+   * - model_ramp
+     - 3
+     - 5.5
+     - 1.9
+   * - flow
+     - 1
+     - 5.0
+     - 5.0
+   * - wave, az_step, cell_ladder, noise, cell_comparator, logic, control
+     - 18
+     - 12.0
+     - 1.3
+
+The spec check took 2934 s of wall time for these 387 minutes. The planted
+faults took 220 s more, and ``signoff/comparator.toml`` ran beside it in
+about 8 minutes. The whole ``.ci/run`` took 57.3 minutes and 399 minutes
+of CPU, against an aim of 30 minutes and 200 minutes, which
+``signoff/pending`` lists as ci_cost.

@@ -111,75 +111,89 @@ the first word appears 17 clocks after the first clock edge with EN high.
 Each figure below names the testbench and the corners that made it, and
 whether it comes from the schematic, an extracted layout or the model. The
 comparator is drawn, and every converter testbench simulates its C-only
-extraction; the other cells are schematics with estimated wire loads, so
-signoff labels these rows "met on the schematic". The agreement, model_ramp
+extraction; the other cells are schematics with estimated wire loads, but
+signoff labels every row of this configuration "met on the schematic"
+(listed in `signoff/pending` under row_sources). The agreement, model_ramp
 and sine rows are judged on the real-number model, with its parameters from
-block testbenches at the same corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C,
-resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and
-capacitors low). The figures come from one `.ci/run` in a clean clone of
-commit c877002 with an empty HOME on 2026-12-21, whose `signoff run
-signoff/embranger.toml` spec check took 55 minutes on 8 cores. The whole
-run took 73 minutes, and both configurations ended SIGNOFF PASS. The
-datasheet gives every corner. The rows of the specification are listed
-below with the worst figure over the corners that each row names, and the
-margin to the limit.
+block testbenches at the same corner. The corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff,
+1.9 V, 85 C, resistors and capacitors low). The figures come from one
+`.ci/run` in a clean clone of commit 3db5a81 with an empty HOME on
+2026-12-21. It took 57.3 minutes on 8 cores and 399 minutes of CPU, its
+`signoff run signoff/embranger.toml` spec check took 2934 s, and both
+configurations ended SIGNOFF PASS. The datasheet gives every corner. The
+rows of the specification are listed below with the worst figure over the
+corners that each row names, and the margin to the limit.
 
 | Row | Limit | Figure | Margin | Worst at | Testbench | Source |
 |-----|-------|--------|--------|----------|-----------|--------|
-| function_tt (eight DC inputs) | at most 2 LSB | 0.6 LSB | 1.4 LSB | tt | convert | schematic, extracted comparator |
-| function (the same, every corner) | at most 2 LSB | 1.3 LSB | 0.7 LSB | ff_hot (tt 0.6, ss_cold 0.4) | convert | schematic, extracted comparator |
+| function_tt (eight DC inputs) | at most 2 LSB | 0.4 LSB | 1.6 LSB | tt | convert | schematic, extracted comparator |
+| function (the same, every corner) | at most 2 LSB | 1.3 LSB | 0.7 LSB | ff_hot (tt 0.4, ss_cold 0.4) | convert | schematic, extracted comparator |
 | boundary_56mV | at most 2 LSB | 0.25 LSB | 1.75 LSB | every corner | boundary_56 | schematic, extracted comparator |
 | boundary_112mV | at most 2 LSB | 0.25 LSB | 1.75 LSB | every corner | boundary_112 | schematic, extracted comparator |
 | boundary_224mV | at most 2 LSB | 0.125 LSB | 1.875 LSB | every corner | boundary_224 | schematic, extracted comparator |
 | monotonic_56mV | at least 0 mV | 2.125 mV | 2.125 mV | every corner | boundary_56 | schematic, extracted comparator |
 | monotonic_112mV | at least 0 mV | 2.25 mV | 2.25 mV | every corner | boundary_112 | schematic, extracted comparator |
 | monotonic_224mV | at least 0 mV | 2.5 mV | 2.5 mV | every corner | boundary_224 | schematic, extracted comparator |
-| offset, mean plus 3 sigma | within 1.5 mV | 0.97 mV (mean minus 3 sigma -0.47 mV) | 0.53 mV | tt, 30 samples | offset | extracted comparator, schematic core |
+| offset, mean plus 3 sigma | within 1.5 mV | 0.94 mV (mean minus 3 sigma -0.49 mV) | 0.56 mV | tt, 30 samples | offset | extracted comparator, schematic core |
 | psr, ripple at 64 ns | at most 2 LSB | 1 LSB | 1 LSB | ss_cold, ff_hot (tt 0) | psr | schematic, extracted comparator |
-| noise at 85 C | below 100 uV rms | 95.5 uV rms | 4.5 uV | ss_cold (tt 87.8, ff_hot 87.8) | noise | extracted comparator, .noise estimate |
-| power, VDD and VREF | below 500 uW | 459.8 uW | 40.2 uW | tt | power | schematic, extracted comparator, routed control |
-| agreement, model against transistors | at most 2 LSB | 1 LSB | 1 LSB | tt, ff_hot (ss_cold 0) | agreement | model against schematic with extracted comparator |
+| noise at 85 C | below 100 uV rms | 98.6 uV rms | 1.4 uV | ss_cold (tt 90.5, ff_hot 90.0) | noise | extracted comparator, .noise estimate |
+| power, VDD and VREF | below 500 uW | 419.4 uW | 80.6 uW | tt | power | schematic, extracted comparator, routed control |
+| agreement, model against transistors | at most 2 LSB | 0 LSB | 2 LSB | every corner | agreement | model against schematic with extracted comparator |
 | logic_bench | 0 | 0 | 0 | no corner | logic | RTL and model in Icarus |
 | logic_reset | 0 | 0 | 0 | no corner | logic | RTL and model in Icarus |
 | flow_routed | 0 | 0 | 0 | no corner | flow | routed control, sky130hd |
-| flow_setup_slow, ss_n40C_1v60 | at least 0 ns | 15.642 ns | 15.642 ns | no corner | flow | routed control with parasitics, 5% derate |
-| flow_hold_slow, ss_n40C_1v60 | at least 0 ns | 0.285 ns | 0.285 ns | no corner | flow | routed control with parasitics, 5% derate |
-| flow_setup_fast, ff_n40C_1v95 | at least 0 ns | 17.784 ns | 17.784 ns | no corner | flow | routed control with parasitics, 5% derate |
-| flow_hold_fast, ff_n40C_1v95 | at least 0 ns | 0.122 ns | 0.122 ns | no corner | flow | routed control with parasitics, 5% derate |
+| flow_setup_slow, ss_n40C_1v60 | at least 0 ns | 15.639 ns | 15.639 ns | no corner | flow | routed control with parasitics, 5% derate |
+| flow_hold_slow, ss_n40C_1v60 | at least 0 ns | 0.222 ns | 0.222 ns | no corner | flow | routed control with parasitics, 5% derate |
+| flow_setup_fast, ff_n40C_1v95 | at least 0 ns | 17.809 ns | 17.809 ns | no corner | flow | routed control with parasitics, 5% derate |
+| flow_hold_fast, ff_n40C_1v95 | at least 0 ns | 0.110 ns | 0.110 ns | no corner | flow | routed control with parasitics, 5% derate |
+
+The noise row has the least margin. Its design target of 85 uV was not
+reached (`doc/failures.rst` 1.20, and `signoff/pending`).
 
 The project's own rows are listed below in the same way.
 
 | Row | Limit | Figure | Worst at | Testbench | Source |
 |-----|-------|--------|----------|-----------|--------|
+| az_residue | at most 3 % | 2.07 % | ff_hot (tt 1.17, ss_cold 0.47) | az_residue | extracted comparator, schematic core |
+| offset_ss_cold, mean plus 3 sigma | within 1.5 mV | 0.88 mV (mean minus 3 sigma -0.72 mV) | ss_cold, 10 samples | offset | extracted comparator, schematic core |
+| offset_ff_hot, mean plus 3 sigma | within 1.5 mV | 1.23 mV (mean minus 3 sigma -0.53 mV) | ff_hot, 10 samples | offset | extracted comparator, schematic core |
+| power_design_target | at most 420 uW | 419.4 uW | tt | power | schematic, extracted comparator, routed control |
+| ladder_taps_after_switch_on | at most 0.25 LSB | 0.047 LSB | tt (ss_cold 0.026, ff_hot 0.016) | cell_ladder | schematic |
 | recovery_after_full_scale | at most 2 LSB | 1 LSB | ff_hot (tt 0, ss_cold 0) | recovery | schematic, extracted comparator |
+| recovery_mismatch | at most 2 LSB | 2 LSB | ss_cold, 3 samples (2, 2, 0) | recovery | schematic, extracted comparator |
 | psr_ripple_at_20ns | at most 2 LSB | 1 LSB | ff_hot (tt 0, ss_cold 0) | psr_phase20 | schematic, extracted comparator |
 | boundary_56mV_mismatch | at most 2 LSB | 0.75 LSB | tt, 10 samples | boundary_56 | schematic, extracted comparator |
-| boundary_112mV_mismatch | at most 2 LSB | 0.75 LSB | tt, 10 samples | boundary_112 | schematic, extracted comparator |
+| boundary_112mV_mismatch | at most 2 LSB | 0.25 LSB | tt, 10 samples | boundary_112 | schematic, extracted comparator |
 | boundary_224mV_mismatch | at most 2 LSB | 0.375 LSB | tt, 10 samples | boundary_224 | schematic, extracted comparator |
-| monotonic_56mV_mismatch | at least 0 mV | 1.875 mV | tt, 10 samples | boundary_56 | schematic, extracted comparator |
+| monotonic_56mV_mismatch | at least 0 mV | 2.125 mV | tt, 10 samples | boundary_56 | schematic, extracted comparator |
 | monotonic_112mV_mismatch | at least 0 mV | 1.75 mV | tt, 10 samples | boundary_112 | schematic, extracted comparator |
 | monotonic_224mV_mismatch | at least 0 mV | 2.5 mV | tt, 10 samples | boundary_224 | schematic, extracted comparator |
 | comparator_decisions_ff_low_supply | 0 | 0 | ff, 85 C, 1.7 V | cell_comparator | extracted comparator |
 | input_step_before_sampling | at most 2 LSB | 1.5 LSB | ss_cold | az_step | schematic, extracted comparator |
 | strobe_low_half_only | 0 | 0 | every corner | wave | schematic, extracted comparator |
 | strobe_every_compare | 10 | 10 | every corner | wave | schematic, extracted comparator |
-| sampling_order | at least 0.3 ns | 1.0 ns | ff_hot | wave | schematic, extracted comparator |
+| sampling_order | at least 0.3 ns | 0.98 ns | ff_hot | wave | schematic, extracted comparator |
 | control_words_and_thresholds | 0 | 0 | no corner | control | RTL in Icarus |
-| model_ramp_error | at most 2 LSB | 1 LSB | tt, ff_hot (ss_cold 0) | model_ramp | model |
+| model_ramp_error | at most 2 LSB | 1 LSB | ff_hot (tt 0, ss_cold 0) | model_ramp | model |
 | comparator: half_lsb_after_overload | 0 | 0 | tt, ss_cold, ff_hot | overload | extracted comparator |
 
-The power splits into 317.0 uW from VDD and 142.7 uW from VREF, which
-carries the ladder's 128 uA and the bias cell's 10 uA. The control in the
+The recovery row with mismatch sits on its limit: two of its three
+samples at ss_cold convert one small input 2 LSB off.
+
+The power splits into 323.3 uW from VDD and 96.1 uW from VREF, which
+carries the ladder's 128 uA in the ten compare clocks and the bias cell's
+10 uA. The control in the
 power bench is the routed netlist of the OpenROAD flow, with its clock tree
 and buffers. The noise estimate
-at ss_cold and 85 C is 78.0 uV of decision noise, 32.2 uV frozen on the
+at ss_cold and 85 C is 81.8 uV of decision noise, 32.2 uV frozen on the
 storage capacitors and 44.5 uV of sampled kT/C on 5.0 pF a side.
 
 `signoff run signoff/comparator.toml` signs off the drawn comparator alone:
 zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS
 match, and its row at tt, ss_cold and ff_hot on the extraction, where the
-trip point found by its bench lies at -24 to -8 uV. The cell measures
-66,758 um2, and the planted layout fault is caught by LVS. The layout is
+trip point found by its bench lies at -40 to -24 uV. The cell measures
+66,844 um2, and the planted layout fault is caught by LVS. The layout is
 shown below (made by `tools/plot_layout.py` from the built GDS), with the
 MIM row (C1, C2 and their dummies, the band-limiting, neutralization and
 equalizer-delay capacitors)
