@@ -836,17 +836,17 @@ The parameters of the three corners are listed below.
      - ss_cold
      - ff_hot
    * - tap0, tap1, tap2 (mV)
-     - 63.991, 127.983, 255.965
-     - 63.992, 127.985, 255.969
-     - 63.990, 127.980, 255.961
+     - 64.003, 128.006, 256.012
+     - 63.999, 127.997, 255.995
+     - 63.994, 127.988, 255.976
    * - tap3 (mV)
      - 1023.86
      - 1023.88
      - 1023.84
    * - rtap0 to rtap3 (ohm)
-     - 708, 995, 1565, 676
-     - 748, 1085, 1725, 892
-     - 653, 893, 1387, 471
+     - 709, 996, 1566, 671
+     - 749, 1086, 1726, 875
+     - 654, 893, 1387, 472
    * - cunit (fF)
      - 16.02
      - 19.08
@@ -856,33 +856,33 @@ The parameters of the three corners are listed below.
      - 128 to 1, and 1
      - 128 to 1, and 1
    * - ctop (fF)
-     - 336
-     - 373
-     - 323
+     - 375
+     - 383
+     - 371
    * - cvb (fF)
      - 172
      - 177
      - 165
    * - track_tau (ns)
      - 7.45
-     - 11.72
-     - 5.95
+     - 11.70
+     - 5.94
    * - sample_offset (uV)
-     - 95
-     - 5
-     - 172
+     - 57
+     - -4
+     - 166
    * - vos (uV)
-     - -59
-     - -12
-     - -63
+     - -50
+     - -20
+     - -25
    * - vn (uV rms, estimate)
-     - 57.8
-     - 60.6
-     - 61.3
+     - 61.0
+     - 63.5
+     - 64.2
    * - ktc (uV rms, estimate)
-     - 51.8
-     - 42.7
-     - 61.6
+     - 51.2
+     - 41.5
+     - 61.4
 
 The weights come out exactly binary, because the schematic's MIM units
 carry no mismatch at the nominal corner and no parasitics until drawn. At
@@ -908,21 +908,21 @@ results are listed below.
      - ss_cold, transistors / model
      - ff_hot, transistors / model
    * - 16.125 mV
-     - 0-64 / 0-65
+     - 0-64 / 0-64
      - 0-64 / 0-64
      - 0-65 / 0-65
    * - 40.125 mV
-     - 0-160 / 0-161
+     - 0-160 / 0-160
      - 0-160 / 0-160
      - 0-161 / 0-161
    * - 70.25 mV
      - 1-140 / 1-140
      - 1-140 / 1-140
-     - 1-140 / 1-141
+     - 1-140 / 1-140
    * - 100.25 mV
      - 1-200 / 1-200
      - 1-200 / 1-200
-     - 1-200 / 1-201
+     - 1-200 / 1-200
    * - 140.5 mV
      - 2-140 / 2-140
      - 2-140 / 2-140
@@ -940,15 +940,15 @@ results are listed below.
      - 3-224 / 3-224
      - 3-224 / 3-224
    * - agreement.max_dev_lsb
-     - 1
      - 0
-     - 1
+     - 0
+     - 0
 
-A word is written as range-code. Every difference is one code, where the
-model's residual offset and sampling offset together put a code centre a
-fraction of an LSB past the edge that the transistors keep it below. At
-ss_cold with a 32 MHz clock (agreement_2MSps) the model and the transistors
-give the same eight words.
+A word is written as range-code. The model gives the same eight words as
+the transistors at every corner. At ss_cold with a 32 MHz clock
+(agreement_2MSps, a stretch row) it misses by 23 LSB in range 0, because
+its vos of 4.7 mV comes from a trip search in which the unsettled
+preamplifier's memory of earlier decisions dominates (section 5.4).
 
 The plot below shows the model's transfer function around the thresholds,
 noise off, with the tt parameters of the ``sine`` run (made by
