@@ -244,8 +244,14 @@ mismatch.
 
 The power bench runs `spice/embranger_gates.spice`, in which the control is
 the netlist of `rtl/sar_ctrl.sv` routed by the kit's stock OpenROAD flow, on
-sky130_fd_sc_hd cells at transistor level on VDD, over one whole cycle of
-16 clocks at tt. The offset
+sky130_fd_sc_hd cells at transistor level on VDD, over one whole
+conversion of 16 clocks from the start of track at tt. The az_residue bench
+runs three copies of the converter core side by side on one time step: one
+with 3 mV in series with the comparator's INP, one without, and one whose
+input steps by 0.3 mV after its auto-zero. Each starts from a compare of
+code 252 and runs one auto-zero with the control's schedule, and the
+stage-2 outputs at the first STROBE give the residue of the 3 mV in
+percent, referred to the input by the gain of the third copy. The offset
 bench runs the converter core with its control levels from bench sources
 on the control's schedule, written in clocks. It starts with AZ low after
 a compare of code 252 on the VREF tap, runs one auto-zero and the track of
@@ -299,8 +305,12 @@ ramp, then decides the trip point +-125 uV, each right after a 0.9 V
 overload of the opposite sign.
 
 The block testbenches in `benches/cells/` (cell_comparator, cell_sampler,
-cell_ladder) are run with `signoff sim`, and one row judges
-cell_comparator at ff, 85 C, 1.7 V. They also ran once at the four corner
+cell_ladder) are run with `signoff sim`. One row judges cell_comparator at
+ff, 85 C, 1.7 V, and one judges cell_ladder at every corner: two ladders
+are switched on by SEL from their off state, each tap in turn drives VB,
+and VB over the last nanosecond before each STROBE is held against its
+share of VREF. The sampler's testbench also times TOP's recovery after
+code 252. They also ran once at the four corner
 crossings (`make crossings`, recorded in `doc/crossings.rst`). The
 sampler's testbench stands in the ladder by the tap's resistance and an
 ideal switch; the whole-converter testbenches have no ideal element between
