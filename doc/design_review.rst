@@ -237,9 +237,11 @@ name, unless it says otherwise.
        After code 252, TOP - TOPD was -69 mV at 15.6 ns and -0.63 mV at
        31.25 ns through the old top-plate resets at ss_cold.
      - Serious
-     - The TOP and TOPD resets and their drivers are three times wider,
-       drawn identical, so TOP is back within 1 mV of VCM well inside the
-       31 ns of EQ at every corner.
+     - Resets three times wider brought TOP back in 10.6 ns at ss_cold,
+       but offset the sampled state by up to 1.5 mV (failure note 2.10), so
+       the 24 um resets stay. They bring TOP within 1 mV of VCM in 29.3 ns
+       at ss_cold, inside the 31 ns of EQ, and the residue that auto-zero
+       leaves is measured at every corner instead.
      - cell_sampler (TOP's recovery after code 252); az_residue and
        recovery at every corner.
    * - R16

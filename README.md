@@ -250,7 +250,7 @@ runs three copies of the converter core side by side on one time step: one
 with 3 mV in series with the comparator's INP, one without, and one whose
 input steps by 0.3 mV after its auto-zero. Each starts from a compare of
 code 252 and runs one auto-zero with the control's schedule, and the
-stage-2 outputs at the first STROBE give the residue of the 3 mV in
+latch inputs just before the first STROBE give the residue of the 3 mV in
 percent, referred to the input by the gain of the third copy. The offset
 bench runs the converter core with its control levels from bench sources
 on the control's schedule, written in clocks. It starts with AZ low after
