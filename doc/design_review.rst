@@ -260,7 +260,8 @@ name, unless it says otherwise.
        ladder draws its current only while a tap drives VB: its enable is
        the OR of SEL inside the cell, through a pMOS switch at the top of
        the string, which scales every tap alike.
-     - power at tt; ladder_taps_after_switch_on at every corner
+     - power and power_design_target (419.4 uW) at tt;
+       ladder_taps_after_switch_on at every corner
        (cell_ladder), which also
        catches the planted fault ladder_tap_on_wrong_strip.
    * - R18
