@@ -347,12 +347,14 @@ that ends `SIGNOFF OPEN` has every miss on the list in `signoff/pending`.
 
 `make convert` runs the demo testbench (`signoff/sweeps/demo.toml`)
 through `signoff sim` and prints each input with its word and
-reconstruction. `make check` is what CI runs (`.ci/run` installs what it
-uses first); it builds the netlists, the Icarus image of the control and
-its routed netlist from the OpenROAD flow, draws the comparator in Magic,
-runs the Python tests and the control's and the model's testbenches,
-prints `signoff/pending`, and runs `signoff run` on each configuration in
-`signoff/`.
+reconstruction. `make check` is the test command, and CI runs it through
+`.ci/run`, which first installs the Debian packages that it uses. It sets
+up its own Python environment in `build/venv` (pytest and numpy), builds
+the netlists, the Icarus image of the control and its routed netlist from
+the OpenROAD flow, draws the comparator in Magic, runs the Python tests
+and the control's and the model's testbenches, prints `signoff/pending`,
+and runs `signoff run` on each configuration in `signoff/`, side by side.
+A whole run took 57 minutes on 8 cores (datasheet, section 12).
 
 ## 8. Contents
 
