@@ -970,10 +970,15 @@ outputs are listed below.
      - Function
    * - track
      - 1
-     - high in clocks 0 to 3, falls on the falling edge of clock 3
+     - high in clocks 1 to 3, falls on the falling edge of clock 3
    * - az
      - 1
-     - high from clock 14 to the falling edge of clock 15, and while idle
+     - high from clock 14 to the falling edge of clock 0, and while idle
+   * - eq
+     - 1
+     - high in the first half of clock 14, low in the store window to the
+       falling edge of clock 0, high again until clock 4, and high while
+       idle
    * - strobe_en
      - 1
      - enables STROBE in the ten compare clocks 4 to 13
