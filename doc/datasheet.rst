@@ -1193,4 +1193,7 @@ The spec check took 2934 s of wall time for these 387 minutes. The planted
 faults took 220 s more, and ``signoff/comparator.toml`` ran beside it in
 about 8 minutes. The whole ``.ci/run`` took 57.3 minutes and 399 minutes
 of CPU, against an aim of 30 minutes and 200 minutes, which
-``signoff/pending`` lists as ci_cost.
+``signoff/pending`` lists as ci_cost. A second clean-clone run, of commit
+c789714 (the same design with the row power_design_target added), took
+60.8 minutes and 431 minutes of CPU, with a spec check of 3190 s, and
+also ended SIGNOFF PASS for both configurations.
