@@ -21,9 +21,9 @@ pytestmark = pytest.mark.skipif(
 # plus the offset. The control block is the testbench's own.
 CIRCUIT = """offset search around an ideal comparator
 .param vdd=1.8 vref=1.024 fclk=16e6 tstart=10n tedge=0.5n tlogic=0.2n
-.param tsearch={{tstart + 7 / fclk + 0.3n}}
-.param tend={{tstart + 14.5 / fclk}}
 .include {root}/benches/offset_search.inc
+.param tsearch={{tstart + 7 / fclk + 0.3n}}
+.param tend={{tstart + (7.5 + search_clocks) / fclk}}
 
 vdd    vdd      0  {{vdd}}
 vclk   clk_src  0  pulse(0 {{vdd}} {{tstart}} {{tedge}} {{tedge}} {{0.5 / fclk - tedge}} {{1 / fclk}})
@@ -38,7 +38,8 @@ rref   vref_src vref  1
 vpvref par_vref 0  {{vref}}
 vpvdd  par_vdd  0  {{vdd}}
 vpend  par_end  0  {{tend}}
-.tran 0.5n {{tend}} 0 0.5n
+vpreach par_reach 0 {{search_reach}}
+.tran 0.5n {{tend + 1n}} 0 0.5n
 """
 
 IDEAL = """bdiff  diff 0  v = v(vin) + {offset} - v(vref)
@@ -76,7 +77,7 @@ def run(tmp_path, comparator, search="vdd"):
 # Each trip lies inside a 0.1 mV interval of the search, so an error of a
 # factor of 2, a swapped sign or a lost half step misses by far more than
 # the 0.05 mV allowed.
-@pytest.mark.parametrize("offset_mv", [2.37, -4.12, 0.63, -0.08, 6.22])
+@pytest.mark.parametrize("offset_mv", [2.37, -4.12, 0.63, -0.08, 6.22, 17.43, -24.86])
 def test_trip_found_within_half_a_step(tmp_path, offset_mv):
     figures, errors, log = run(tmp_path, IDEAL.format(offset=f"{offset_mv}m"))
     assert not errors, log
@@ -85,8 +86,9 @@ def test_trip_found_within_half_a_step(tmp_path, offset_mv):
 
 
 # ---------------------------------------------------------------- failures
-def test_beyond_reach_gives_no_figure(tmp_path):
-    figures, errors, log = run(tmp_path, IDEAL.format(offset="8m"))
+@pytest.mark.parametrize("offset", ["26m", "-30m"])
+def test_beyond_reach_gives_no_figure(tmp_path, offset):
+    figures, errors, log = run(tmp_path, IDEAL.format(offset=offset))
     assert not figures, log
     assert any("reach" in error for error in errors), log
 
