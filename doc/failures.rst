@@ -380,6 +380,34 @@ fix. The notes are grouped by block.
    decision pattern. On those seeds it reads 0.55 to 0.95 mV where the
    ramp read 0.80 to 1.10 mV.
 
+4.9 Offset search short of reach at 32 MHz
+   At ss_cold with a 32 MHz clock, 10 of the 30 samples tripped outside
+   the search's +-6.4 mV, so offset_2MSps had no figure. Fix: nine
+   compares reach +-25.6 mV. The 30 samples then trip at -10.85 to
+   -3.15 mV. At 16 MHz the two compares added ahead of the old search
+   change the decision history, and one of the ten samples at ff_hot
+   moved by one 0.1 mV step (run ff_hot_sample_3 of
+   ``signoff sim ... offset``, 0.65 to 0.75 mV).
+
+4.10 Offset read past the end of the run
+   With the search ending later, the transient stopped exactly at the
+   time of the read, and its last point fell a rounding error short of
+   it. Every measure then found nothing and the run gave no figure. Fix:
+   the transient runs 1 ns past the read.
+
+4.11 Converter testbenches with the time points of a digital circuit
+   Eight conversions at tt took 14.3 minutes of one core. ngspice lowers
+   the truncation error tolerance (trtol) of the whole circuit from 7 to 1
+   as soon as a deck holds an XSPICE device, and every converter testbench
+   holds the control in d_cosim, so each analog edge took about twice as
+   many time points as the simulator's default asks. Fix: the converter
+   testbenches set it back to 7 (``set xtrtol=7`` in the configuration).
+   The same eight conversions took 6.2 minutes with the same words, and
+   the converter rows at ss_cold read as before. The offset search kept
+   the tight tolerance: with 7, five of twenty mismatch samples at ss_cold
+   and ff_hot moved by one 0.1 mV step, and a rerun at reltol 1e-4 sided
+   with the tight tolerance on three of four of them.
+
 5. Comparator layout
 ====================
 
