@@ -38,9 +38,6 @@ vpreach par_reach 0  {search_reach}
 
 .control
 set num_threads=1
-* The search resolves 0.1 mV, so it keeps the tight truncation error
-* tolerance that ngspice gives a deck with XSPICE devices.
-set xtrtol=1
 shell iverilog -g2012 -o offset_search.vvp $ROOT/benches/offset_search.sv
 save v(vref_src) v(search_done) v(search_unknown) v(par_vref) v(par_vdd) v(par_end) v(par_reach)
 run

@@ -818,7 +818,7 @@ parameters and how each is taken are listed below.
      - VB - VIN less (TOP - TOPD) over the attenuation, after the sampling instant
    * - vos
      - sample.sp
-     - trip point by a binary search of the reference in seven compares, after a full-scale code and one auto-zero
+     - trip point by a binary search of the reference in nine compares, after a full-scale code and one auto-zero
    * - vn
      - noise.sp
      - decision noise, .noise estimate

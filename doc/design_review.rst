@@ -216,7 +216,8 @@ name, unless it says otherwise.
      - Both testbenches start with AZ low in the state that a full-scale
        code leaves and run AZ, EQ, track and the compares on the control's
        schedule, written in clocks. The offset testbench finds the trip
-       point by a binary search of the reference in seven compares. Own
+       point by a binary search of the reference in nine compares, over
+       +-25.6 mV to 0.1 mV. Own
        rows take the offset at ss_cold and ff_hot, and recovery runs with
        mismatch.
      - offset, offset_ss_cold, offset_ff_hot; recovery_mismatch (three
@@ -229,9 +230,10 @@ name, unless it says otherwise.
      - Serious
      - As R12. Every window is a number of clocks, so each scales with the
        clock.
-     - offset_2MSps (stretch, 30 samples at ss_cold and 32 MHz), which now
-       prints a figure; az_residue at ss_cold and 32 MHz, run once outside
-       CI and recorded in the datasheet.
+     - offset_2MSps (stretch, 30 samples at ss_cold and 32 MHz), which
+       prints a figure since the search reaches +-25.6 mV (-10.25 mV, mean
+       minus 3 sigma, a stretch miss); az_residue at ss_cold and 32 MHz, run
+       once outside CI and recorded in the datasheet.
    * - R15
      - An EQ of half a clock could end while TOP was still overloaded.
        After code 252, TOP - TOPD was -69 mV at 15.6 ns and -0.63 mV at

@@ -32,9 +32,6 @@ vprch  par_reach 0  {search_reach}
 
 .control
 set num_threads=1
-* The search resolves 0.1 mV, so it keeps the tight truncation error
-* tolerance that ngspice gives a deck with XSPICE devices.
-set xtrtol=1
 set numdgt=12
 shell iverilog -g2012 -o offset_search.vvp $ROOT/benches/offset_search.sv
 save v(xcore.vb) v(xcore.bp8) v(xcore.top) v(xcore.topd) v(vref_src) v(search_done) v(search_unknown)

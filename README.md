@@ -256,7 +256,7 @@ bench runs the converter core with its control levels from bench sources
 on the control's schedule, written in clocks. It starts with AZ low after
 a compare of code 252 on the VREF tap, runs one auto-zero and the track of
 a 1.024 V input, and then finds the comparator's trip point by a binary
-search of the VREF tap's level in seven compares, over +-6.4 mV to
+search of the VREF tap's level in nine compares, over +-25.6 mV to
 0.1 mV. The search is a bench-only module in Icarus
 (`benches/offset_search.sv`), tested with pytest around an ideal
 comparator. The noise bench runs `.noise` on the
