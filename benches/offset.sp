@@ -32,8 +32,8 @@ vpend   par_end   0  {tend}
 vpreach par_reach 0  {search_reach}
 
 * ---------------------------------------------------------------- offset
-* 2 ns steps at most, as the converter testbenches; the trips found match
-* those of a 0.5 ns limit. The run goes 1 ns past the read.
+* 2 ns steps at most, as the converter testbenches. The run goes 1 ns past
+* the read, so that the last time point never falls short of it.
 .tran 0.5n {tend + 1n} 0 2n
 
 .control

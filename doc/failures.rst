@@ -397,22 +397,22 @@ fix. The notes are grouped by block.
 
 4.11 Testbenches with the time points of a digital circuit
    Eight conversions at tt took 14.3 minutes of one core, and a clean-clone
-   ``.ci/run`` took 86 minutes on 8 cores, a third of it in the 80 runs of
-   the offset search. ngspice lowers the truncation error tolerance (trtol)
-   of the whole circuit from 7 to 1 as soon as a deck holds an XSPICE
-   device, and every converter testbench holds the control in d_cosim and
-   the offset testbench its search, so each analog edge took about twice
-   as many time points as the simulator's default asks. Fix: every
-   testbench and model deck sets it back to 7 (``set xtrtol=7``). The eight
+   ``.ci/run`` in which only the converter testbenches were mended took 86
+   minutes on 8 cores, 28 % of its testbench time in the 80 runs of the
+   offset search. ngspice lowers the truncation error tolerance (trtol) of
+   the whole circuit from 7 to 1 as soon as a deck holds an XSPICE device,
+   and every converter testbench holds the control in d_cosim and the
+   offset testbench its search, so each analog edge took about twice as
+   many time points as the simulator's default asks. Fix: every testbench
+   and model deck sets it back to 7 (``set xtrtol=7``). The eight
    conversions then took 6.2 minutes with the same words, and convert,
    boundary_112, psr, recovery and az_step at ss_cold and the agreement at
    tt read as before. The sampling order at ss_cold moved from 1.341 to
    1.352 ns, and psr at 32 MHz from 0 to 1 LSB, its first word one code
    up. The offset search resolves 0.1 mV, and five of twenty mismatch
-   samples at ss_cold and ff_hot moved by one step, both ways. Four of
-   them rerun at reltol 1e-4 with the tight tolerance sided with the tight
-   one three times, so the default costs about a quarter of a step of
-   accuracy. On those samples the mean plus 3 sigma moved from 0.88 to
+   samples at ss_cold and ff_hot moved by one step, both ways. Four of them
+   rerun at reltol 1e-4 with the tight tolerance sided with the tight one
+   three times. On those samples the mean plus 3 sigma moved from 0.88 to
    0.92 mV at ss_cold and from 1.31 to 1.36 mV at ff_hot, and a search took
    less than half the time.
 
