@@ -27,8 +27,9 @@ vpfst  par_first 0  {t4}
 vpend  par_end   0  {tend}
 vprch  par_reach 0  {search_reach}
 
-* 2 ns steps at most, as the offset testbench
-.tran 0.5n {tend + 1n} 0 2n
+* 0.5 ns steps at most. The sampled state is read to a few uV, and with
+* 2 ns steps ctop came out 10 % low at ss_cold.
+.tran 0.5n {tend + 1n} 0 0.5n
 
 .control
 set num_threads=1

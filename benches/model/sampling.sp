@@ -19,8 +19,8 @@ vsrc   vin_src  0  {level}
 vpvin  par_vin   0  {level}
 vpfst  par_first 0  {t4}
 
-* 2 ns steps at most, as sample.sp
-.tran 0.5n {t4} 0 2n
+* 0.5 ns steps at most, as sample.sp
+.tran 0.5n {t4} 0 0.5n
 
 .control
 set num_threads=1
