@@ -414,7 +414,16 @@ fix. The notes are grouped by block.
    rerun at reltol 1e-4 with the tight tolerance sided with the tight one
    three times. On those samples the mean plus 3 sigma moved from 0.88 to
    0.92 mV at ss_cold and from 1.31 to 1.36 mV at ff_hot, and a search took
-   less than half the time.
+   less than half the time. That is below the statistical error of a
+   mean plus 3 sigma from 10 or 30 samples (about 0.2 and 0.1 mV).
+
+4.12 Sampled state read with 2 ns steps
+   With 2 ns steps in the model's sampling testbenches, the attenuation
+   taken between the two sampled states gave ctop = 343 fF at ss_cold
+   against 383 fF with 0.5 ns steps, and the sampling offset moved by
+   70 uV. The sampled state sits on floating plates, and a read to a few
+   uV needs the short steps. Fix: both decks keep 0.5 ns steps (387 fF and
+   10 uV with the default tolerance, 375 fF and 9 uV at reltol 1e-4).
 
 5. Comparator layout
 ====================
