@@ -118,10 +118,14 @@ and sine rows are judged on the real-number model, with its parameters from
 block testbenches at the same corner. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 1.9 V, 85 C, resistors and capacitors low). The figures come from one
-`.ci/run` in a clean clone of commit 3db5a81 with an empty HOME on
-2026-12-21. It took 57.3 minutes on 8 cores and 399 minutes of CPU, its
-`signoff run signoff/embranger.toml` spec check took 2934 s, and both
-configurations ended SIGNOFF PASS. The datasheet gives every corner. The
+`.ci/run` in a clean clone of commit 39c2585 with an empty HOME on
+2026-12-21. It took 41.5 minutes on 8 cores and 284 minutes of CPU, its
+`signoff run signoff/embranger.toml` spec check took 2200 s, and both
+configurations ended SIGNOFF PASS. Every testbench runs at ngspice's
+default truncation error tolerance, and the figures that moved from the
+tighter tolerance are listed in `doc/failures.rst` (4.11). The model's
+sampling testbenches went back to 0.5 ns steps after that run (4.12), so
+the model rows below are from it with 2 ns steps. The datasheet gives every corner. The
 rows of the specification are listed below with the worst figure over the
 corners that each row names, and the margin to the limit.
 
@@ -132,14 +136,14 @@ corners that each row names, and the margin to the limit.
 | boundary_56mV | at most 2 LSB | 0.25 LSB | 1.75 LSB | every corner | boundary_56 | schematic, extracted comparator |
 | boundary_112mV | at most 2 LSB | 0.25 LSB | 1.75 LSB | every corner | boundary_112 | schematic, extracted comparator |
 | boundary_224mV | at most 2 LSB | 0.125 LSB | 1.875 LSB | every corner | boundary_224 | schematic, extracted comparator |
-| monotonic_56mV | at least 0 mV | 2.125 mV | 2.125 mV | every corner | boundary_56 | schematic, extracted comparator |
+| monotonic_56mV | at least 0 mV | 1.875 mV | 1.875 mV | ff_hot (tt 2.125, ss_cold 2.125) | boundary_56 | schematic, extracted comparator |
 | monotonic_112mV | at least 0 mV | 2.25 mV | 2.25 mV | every corner | boundary_112 | schematic, extracted comparator |
 | monotonic_224mV | at least 0 mV | 2.5 mV | 2.5 mV | every corner | boundary_224 | schematic, extracted comparator |
-| offset, mean plus 3 sigma | within 1.5 mV | 0.94 mV (mean minus 3 sigma -0.49 mV) | 0.56 mV | tt, 30 samples | offset | extracted comparator, schematic core |
-| psr, ripple at 64 ns | at most 2 LSB | 1 LSB | 1 LSB | ss_cold, ff_hot (tt 0) | psr | schematic, extracted comparator |
+| offset, mean plus 3 sigma | within 1.5 mV | 0.93 mV (mean minus 3 sigma -0.49 mV) | 0.57 mV | tt, 30 samples | offset | extracted comparator, schematic core |
+| psr, ripple at 64 ns | at most 2 LSB | 1 LSB | 1 LSB | every corner | psr | schematic, extracted comparator |
 | noise at 85 C | below 100 uV rms | 98.6 uV rms | 1.4 uV | ss_cold (tt 90.5, ff_hot 90.0) | noise | extracted comparator, .noise estimate |
 | power, VDD and VREF | below 500 uW | 419.4 uW | 80.6 uW | tt | power | schematic, extracted comparator, routed control |
-| agreement, model against transistors | at most 2 LSB | 0 LSB | 2 LSB | every corner | agreement | model against schematic with extracted comparator |
+| agreement, model against transistors | at most 2 LSB | 1 LSB | 1 LSB | ff_hot (tt 0, ss_cold 0) | agreement | model against schematic with extracted comparator |
 | logic_bench | 0 | 0 | 0 | no corner | logic | RTL and model in Icarus |
 | logic_reset | 0 | 0 | 0 | no corner | logic | RTL and model in Icarus |
 | flow_routed | 0 | 0 | 0 | no corner | flow | routed control, sky130hd |
@@ -156,8 +160,8 @@ The project's own rows are listed below in the same way.
 | Row | Limit | Figure | Worst at | Testbench | Source |
 |-----|-------|--------|----------|-----------|--------|
 | az_residue | at most 3 % | 2.07 % | ff_hot (tt 1.17, ss_cold 0.47) | az_residue | extracted comparator, schematic core |
-| offset_ss_cold, mean plus 3 sigma | within 1.5 mV | 0.88 mV (mean minus 3 sigma -0.72 mV) | ss_cold, 10 samples | offset | extracted comparator, schematic core |
-| offset_ff_hot, mean plus 3 sigma | within 1.5 mV | 1.23 mV (mean minus 3 sigma -0.53 mV) | ff_hot, 10 samples | offset | extracted comparator, schematic core |
+| offset_ss_cold, mean plus 3 sigma | within 1.5 mV | 0.92 mV (mean minus 3 sigma -0.72 mV) | ss_cold, 10 samples | offset | extracted comparator, schematic core |
+| offset_ff_hot, mean plus 3 sigma | within 1.5 mV | 1.36 mV (mean minus 3 sigma -0.64 mV) | ff_hot, 10 samples | offset | extracted comparator, schematic core |
 | power_design_target | at most 420 uW | 419.4 uW | tt | power | schematic, extracted comparator, routed control |
 | ladder_taps_after_switch_on | at most 0.25 LSB | 0.047 LSB | tt (ss_cold 0.026, ff_hot 0.016) | cell_ladder | schematic |
 | recovery_after_full_scale | at most 2 LSB | 1 LSB | ff_hot (tt 0, ss_cold 0) | recovery | schematic, extracted comparator |
@@ -166,14 +170,14 @@ The project's own rows are listed below in the same way.
 | boundary_56mV_mismatch | at most 2 LSB | 0.75 LSB | tt, 10 samples | boundary_56 | schematic, extracted comparator |
 | boundary_112mV_mismatch | at most 2 LSB | 0.25 LSB | tt, 10 samples | boundary_112 | schematic, extracted comparator |
 | boundary_224mV_mismatch | at most 2 LSB | 0.375 LSB | tt, 10 samples | boundary_224 | schematic, extracted comparator |
-| monotonic_56mV_mismatch | at least 0 mV | 2.125 mV | tt, 10 samples | boundary_56 | schematic, extracted comparator |
+| monotonic_56mV_mismatch | at least 0 mV | 1.625 mV | tt, 10 samples | boundary_56 | schematic, extracted comparator |
 | monotonic_112mV_mismatch | at least 0 mV | 1.75 mV | tt, 10 samples | boundary_112 | schematic, extracted comparator |
 | monotonic_224mV_mismatch | at least 0 mV | 2.5 mV | tt, 10 samples | boundary_224 | schematic, extracted comparator |
 | comparator_decisions_ff_low_supply | 0 | 0 | ff, 85 C, 1.7 V | cell_comparator | extracted comparator |
 | input_step_before_sampling | at most 2 LSB | 1.5 LSB | ss_cold | az_step | schematic, extracted comparator |
 | strobe_low_half_only | 0 | 0 | every corner | wave | schematic, extracted comparator |
 | strobe_every_compare | 10 | 10 | every corner | wave | schematic, extracted comparator |
-| sampling_order | at least 0.3 ns | 0.98 ns | ff_hot | wave | schematic, extracted comparator |
+| sampling_order | at least 0.3 ns | 0.98 ns | ff_hot (tt 1.13, ss_cold 1.35) | wave | schematic, extracted comparator |
 | control_words_and_thresholds | 0 | 0 | no corner | control | RTL in Icarus |
 | model_ramp_error | at most 2 LSB | 1 LSB | ff_hot (tt 0, ss_cold 0) | model_ramp | model |
 | comparator: half_lsb_after_overload | 0 | 0 | tt, ss_cold, ff_hot | overload | extracted comparator |
@@ -210,15 +214,15 @@ after each full-scale one converted exactly to their code centres there.
 ![Stored nodes after a full-scale code](doc/recovery.png)
 
 The stretch rows are printed on every run and gate nothing. On the model,
-the 0.95 full-scale sine of 8192 samples gives a pull width of 1.089, 1.078
-and 1.111 at tt, ss_cold and ff_hot (sine_pull, at most 1.3). At 2 MS/s
-(32 MHz clock, ss_cold) the same run gave 0.4 LSB for the eight DC inputs,
-0.75, 0.75 and 0.125 LSB at the three thresholds, steps of 1.625, 1.25 and
-2.5 mV, a spread of 0 LSB, 444.1 uW, and an agreement of 0 LSB between the
-model and the transistors. The noise estimate there is 9.8 mV, because
-the preamplifier has not settled at STROBE in a 15.6 ns half clock and the
-gain reached collapses. The offset was not measured, as one of its 30
-samples lay outside the testbench's +-5 mV reach.
+the 0.95 full-scale sine of 8192 samples gives a pull width of 1.094, 1.081
+and 1.115 at tt, ss_cold and ff_hot (sine_pull, at most 1.3). At 2 MS/s
+(32 MHz clock, ss_cold) the same run gave 1.075 LSB for the eight DC
+inputs, 0.75, 2 and 0.125 LSB at the three thresholds, steps of 1.625, 0
+and 2.5 mV, a spread of 1 LSB and 419.6 uW. The offset there is -9.87 mV
+(mean minus 3 sigma of 30 samples), the agreement between the model and
+the transistors misses by 22 LSB, and the noise estimate reads 18.1 mV,
+because the preamplifier has not settled at STROBE in a 15.6 ns half
+clock. `signoff/pending` lists these misses.
 
 ## 6. Verification
 
@@ -266,7 +270,8 @@ STROBE, and adds the noise frozen on the storage capacitors and the sampled
 kT/C of TOP and TOPD with the CDAC's own capacitance at the corner. Its
 figure is an estimate, since ngspice has no periodic noise analysis.
 
-A run of one conversion takes about 35 s of one core at tt. The control's
+Eight conversions at tt take 117 s of one core on an idle machine, about
+15 s a conversion. The control's
 own testbench, `tests/logic/sar_ctrl_tb.sv` (bench control), converts ideal
 inputs in Icarus, ramps across the 112 mV and 224 mV thresholds with
 shifted taps, and checks that auto-zero, track and strobes never overlap.
@@ -354,7 +359,7 @@ the netlists, the Icarus image of the control and its routed netlist from
 the OpenROAD flow, draws the comparator in Magic, runs the Python tests
 and the control's and the model's testbenches, prints `signoff/pending`,
 and runs `signoff run` on each configuration in `signoff/`, side by side.
-A whole run took 57 minutes on 8 cores (datasheet, section 12).
+A whole run took 41.5 minutes on 8 cores (datasheet, section 12).
 
 ## 8. Contents
 
