@@ -254,11 +254,14 @@ through 50 ohm with 0.5 ns edges.
      - low
 
 The figures of this section, and of sections 6 to 10 unless they say
-otherwise, come from one ``.ci/run`` on a clean clone of commit 3db5a81
+otherwise, come from one ``.ci/run`` on a clean clone of commit 39c2585
 with an empty HOME on 2026-12-21, whose ``signoff run
-signoff/embranger.toml`` spec check took 2934 s on 8 cores. The whole run
-took 57.3 minutes and 399 minutes of CPU, and both configurations ended
-SIGNOFF PASS. The tables of section 5.2 to 5.4 were printed from that
+signoff/embranger.toml`` spec check took 2200 s on 8 cores. The whole run
+took 41.5 minutes and 284 minutes of CPU, and both configurations ended
+SIGNOFF PASS. Every testbench ran at ngspice's default truncation error
+tolerance (``doc/failures.rst`` 4.11). The model parameters of section 8
+are from the earlier run of commit 3db5a81, whose sampling testbenches had
+the 0.5 ns steps that they have again (4.12). The tables of section 5.2 to 5.4 were printed from that
 run's ``spec/values.csv`` by ``tools/datasheet_tables.py``.
 
 5.2 Figures at each corner
@@ -313,7 +316,7 @@ that the row does not name.
      - at least 0 mV
      - 2.125
      - 2.125
-     - 2.125
+     - 1.875
      - boundary_56.step_mv
    * - monotonic_112mV
      - at least 0 mV
@@ -329,7 +332,7 @@ that the row does not name.
      - boundary_224.step_mv
    * - psr
      - at most 2 LSB
-     - 0
+     - 1
      - 1
      - 1
      - psr.spread_lsb
@@ -349,7 +352,7 @@ that the row does not name.
      - at most 2 LSB
      - 0
      - 0
-     - 0
+     - 1
      - agreement.max_dev_lsb
 
 The project's own rows are listed below in the same way. model_ramp_error
@@ -373,7 +376,7 @@ block testbench on its extraction.
      - psr_phase20.spread_lsb
    * - power_design_target
      - at most 420 uW
-     - not measured
+     - 419.4
      - -
      - -
      - power.total_uw
@@ -421,9 +424,9 @@ block testbench on its extraction.
      - wave.strobes_low
    * - sampling_order
      - at least 0.3 ns
-     - 1.113
-     - 1.341
-     - 0.9829
+     - 1.126
+     - 1.352
+     - 0.9752
      - wave.order_ns
    * - model_ramp_error
      - at most 2 LSB
@@ -458,7 +461,7 @@ below.
      - Figure
    * - offset
      - -1.5 to 1.5 mV
-     - -0.4941 to 0.9408 (mean -+ 3 sigma of 30)
+     - -0.4853 to 0.9253 (mean -+ 3 sigma of 30)
      - -
      - -
      - offset.vos_mv
@@ -470,7 +473,7 @@ below.
      - boundary_56.err_lsb
    * - monotonic_56mV_mismatch
      - at least 0 mV
-     - 2.125 to 2.375 (10 samples)
+     - 1.625 to 2.125 (10 samples)
      - -
      - -
      - boundary_56.step_mv
@@ -501,14 +504,14 @@ below.
    * - offset_ss_cold
      - -1.5 to 1.5 mV
      - -
-     - -0.7206 to 0.8806 (mean -+ 3 sigma of 10)
+     - -0.7155 to 0.9155 (mean -+ 3 sigma of 10)
      - -
      - offset.vos_mv
    * - offset_ff_hot
      - -1.5 to 1.5 mV
      - -
      - -
-     - -0.5332 to 1.233 (mean -+ 3 sigma of 10)
+     - -0.6445 to 1.364 (mean -+ 3 sigma of 10)
      - offset.vos_mv
    * - recovery_mismatch
      - at most 2 LSB
@@ -536,7 +539,7 @@ below.
    * - sine_pull
      - at most 1.3
      - 1.094
-     - 1.082
+     - 1.081
      - 1.115
      - sine.pull_width
    * - function_2MSps
@@ -560,7 +563,7 @@ below.
    * - boundary_224mV_2MSps
      - at most 2 LSB
      - -
-     - 0.375
+     - 0.125
      - -
      - boundary_224.err_lsb
    * - monotonic_56mV_2MSps
@@ -578,19 +581,19 @@ below.
    * - monotonic_224mV_2MSps
      - at least 0 mV
      - -
-     - 3.5
+     - 2.5
      - -
      - boundary_224.step_mv
    * - offset_2MSps
      - -1.5 to 1.5 mV
      - -
-     - not measured
+     - -9.868 to -1.532 (mean -+ 3 sigma of 30)
      - -
      - offset.vos_mv
    * - psr_2MSps
      - at most 2 LSB
      - -
-     - 0
+     - 1
      - -
      - psr.spread_lsb
    * - noise_2MSps
@@ -608,16 +611,17 @@ below.
    * - agreement_2MSps
      - at most 2 LSB
      - -
-     - 23
+     - 22
      - -
      - agreement.max_dev_lsb
 
 The noise estimate at 32 MHz is not a noise, as section 6 explains. The
-offset at 32 MHz has no figure, because 10 of its 30 samples trip outside
-the search's reach of +-6.4 mV. The store window there is 1.77 stage-1
+offset search reaches +-25.6 mV in nine compares, and the 30 samples at
+32 MHz trip between -10.55 and -3.15 mV (-9.87 mV, mean minus 3 sigma, in
+this run). The store window there is 1.77 stage-1
 time constants, and az_residue, run once at ss_cold with a 32 MHz clock
 outside CI, leaves 13.3 % of the imposed offset. The model's agreement at
-32 MHz misses by 23 LSB in range 0, because its sampling testbench's trip
+32 MHz misses by 22 LSB in range 0, because its sampling testbench's trip
 search reads 4.7 mV there, where the unsettled preamplifier's memory of
 earlier decisions dominates, and the model takes that as a static offset.
 All three stand in ``signoff/pending``.
@@ -1117,9 +1121,10 @@ The following were not run:
 The run of section 5.1 spent its time as listed below, from the file
 times of each run folder in ``build/signoff/embranger/spec``. Every run is
 one ngspice or Icarus process on one thread, timed while eight ran side
-by side, which is slower than one run on an idle machine. The total is
-the sum over the runs of a testbench, corners, samples and the 32 MHz
-runs of the stretch rows included.
+by side. One core runs a fixed Python loop 1.7 times slower with all eight
+busy than alone, so these minutes read high against an idle machine. The
+total is the sum over the runs of a testbench, corners, samples and the
+32 MHz runs of the stretch rows included.
 
 .. list-table::
    :header-rows: 1
@@ -1130,70 +1135,71 @@ runs of the stretch rows included.
      - Longest run (min)
    * - offset
      - 80
-     - 67.9
-     - 1.5
+     - 49.6
+     - 0.8
    * - agreement
      - 4
-     - 40.8
-     - 11.2
-   * - recovery
-     - 6
-     - 36.3
-     - 6.4
-   * - convert
-     - 4
-     - 36.1
-     - 10.2
-   * - boundary_224
-     - 14
-     - 33.5
-     - 3.5
-   * - boundary_112
-     - 14
-     - 31.6
-     - 3.5
-   * - boundary_56
-     - 14
-     - 30.2
-     - 3.6
-   * - psr
-     - 4
-     - 29.1
-     - 7.9
+     - 28.7
+     - 7.5
    * - power
      - 2
-     - 22.4
-     - 11.3
+     - 26.7
+     - 15.8
+   * - recovery
+     - 6
+     - 24.6
+     - 4.3
+   * - boundary_112
+     - 14
+     - 20.6
+     - 1.9
+   * - boundary_224
+     - 14
+     - 20.3
+     - 1.6
+   * - boundary_56
+     - 14
+     - 20.0
+     - 1.8
+   * - convert
+     - 4
+     - 20.0
+     - 5.6
    * - psr_phase20
      - 3
-     - 19.0
-     - 6.6
+     - 16.6
+     - 6.0
+   * - psr
+     - 4
+     - 15.5
+     - 4.1
    * - az_residue
      - 3
-     - 10.4
-     - 3.7
-   * - sine
-     - 3
-     - 7.1
-     - 2.5
+     - 12.2
+     - 4.2
    * - model_ramp
      - 3
-     - 5.5
-     - 1.9
+     - 5.7
+     - 2.0
+   * - sine
+     - 3
+     - 5.1
+     - 2.0
    * - flow
      - 1
      - 5.0
      - 5.0
-   * - wave, az_step, cell_ladder, noise, cell_comparator, logic, control
+   * - wave, az_step, cell_ladder, cell_comparator, noise, logic, control
      - 18
-     - 12.0
-     - 1.3
+     - 11.6
+     - 2.0
 
-The spec check took 2934 s of wall time for these 387 minutes. The planted
-faults took 220 s more, and ``signoff/comparator.toml`` ran beside it in
-about 8 minutes. The whole ``.ci/run`` took 57.3 minutes and 399 minutes
-of CPU, against an aim of 30 minutes and 200 minutes, which
-``signoff/pending`` lists as ci_cost. A second clean-clone run, of commit
-c789714 (the same design with the row power_design_target added), took
-60.8 minutes and 431 minutes of CPU, with a spec check of 3190 s, and
-also ended SIGNOFF PASS for both configurations.
+The spec check took 2200 s of wall time for these 282 minutes, and the
+planted faults took 142 s more. ``signoff/comparator.toml`` ran beside it
+(its spec check in 403 s). The whole ``.ci/run`` took 41.5 minutes and 284
+minutes of CPU, against an aim of 30 minutes and 200 minutes, which
+``signoff/pending`` lists as ci_cost. An earlier clean-clone run on the
+same machine, with only the converter testbenches at the default
+tolerance, took 86 minutes and 531 minutes of CPU, while the same Python
+loop ran two to three times slower than during the run above. Eight
+conversions at tt took 117 s of one core alone on an idle machine.

@@ -231,7 +231,7 @@ name, unless it says otherwise.
      - As R12. Every window is a number of clocks, so each scales with the
        clock.
      - offset_2MSps (stretch, 30 samples at ss_cold and 32 MHz), which
-       prints a figure since the search reaches +-25.6 mV (-10.25 mV, mean
+       prints a figure since the search reaches +-25.6 mV (-9.87 mV, mean
        minus 3 sigma, a stretch miss); az_residue at ss_cold and 32 MHz, run
        once outside CI and recorded in the datasheet.
    * - R15
