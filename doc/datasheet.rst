@@ -1113,7 +1113,9 @@ The following were not run:
 - the model against the transistors with mismatch, and the sine on
   transistors;
 - a routed layout of the control merged with the analog cells, and LVS of
-  the control (the flow's own LVS does not run as installed).
+  the control (the flow's own LVS does not run as installed);
+- the whole ``.ci/run`` pinned to 2 cores, which was started and stopped
+  before its end.
 
 12. Testbench run times
 =======================
