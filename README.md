@@ -124,8 +124,8 @@ ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 configurations ended SIGNOFF PASS. Every testbench runs at ngspice's
 default truncation error tolerance, and the figures that moved from the
 tighter tolerance are listed in `doc/failures.rst` (4.11). The model's
-sampling testbenches went back to 0.5 ns steps after that run (4.12), so
-the model rows below are from it with 2 ns steps. The datasheet gives every corner. The
+sampling testbenches went back to 0.5 ns steps after that run (4.12), and
+the model rows below come from that run, with 2 ns steps there. The datasheet gives every corner. The
 rows of the specification are listed below with the worst figure over the
 corners that each row names, and the margin to the limit.
 
