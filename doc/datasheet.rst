@@ -949,7 +949,10 @@ results are listed below.
      - 0
 
 A word is written as range-code. The model gives the same eight words as
-the transistors at every corner. At ss_cold with a 32 MHz clock
+the transistors at every corner in the run of commit 3db5a81. In the run of
+section 5.1, at the default truncation error tolerance, the transistors
+read 70.25 and 100.25 mV one code higher at ff_hot (1-141 and 1-201), so
+agreement there is 1 LSB. At ss_cold with a 32 MHz clock
 (agreement_2MSps, a stretch row) it misses by 23 LSB in range 0, because
 its vos of 4.7 mV comes from a trip search in which the unsettled
 preamplifier's memory of earlier decisions dominates (section 5.4).
