@@ -152,6 +152,12 @@ corners that each row names, and the margin to the limit.
 | flow_setup_fast, ff_n40C_1v95 | at least 0 ns | 17.809 ns | 17.809 ns | no corner | flow | routed control with parasitics, 5% derate |
 | flow_hold_fast, ff_n40C_1v95 | at least 0 ns | 0.110 ns | 0.110 ns | no corner | flow | routed control with parasitics, 5% derate |
 
+A later clean-clone run of commit d2bc98a, whose model sampling
+testbenches have their 0.5 ns steps again, gave agreement 0 LSB at every
+corner, with ctop 373, 387 and 373 fF at tt, ss_cold and ff_hot, and sine
+pull widths of 1.093, 1.082 and 1.134. These were read from its agreement
+and sine testbenches while the run went on.
+
 The noise row has the least margin. Its design target of 85 uV was not
 reached (`doc/failures.rst` 1.20, and `signoff/pending`).
 
