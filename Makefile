@@ -20,7 +20,8 @@ COSIM     := build/rtl/sar_ctrl.vvp
 # project's Python environment first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv netlist rtl flow layout convert crossings psr-sweep test logic check signoff pending clean
+.PHONY: all build venv netlist rtl flow flow-figures layout convert crossings psr-sweep test logic check signoff \
+        signoff-comparator signoff-embranger pending clean
 
 all: build
 
@@ -82,7 +83,7 @@ flow: $(ROUTED)
 $(FLOW_RESULTS)/6_final.v: $(RTL) flow/config.mk flow/sar_ctrl.sdc flow/run.sh \
                            flow/corner_sta.tcl flow/routing.tcl
 	@mkdir -p build/flow
-	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL bash flow/run.sh > build/flow/run.log || { cat build/flow/run.log; exit 1; }
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u SIGNOFF_DIR bash flow/run.sh > build/flow/run.log || { cat build/flow/run.log; exit 1; }
 	@grep -E "^(violations|setup_slack|hold_slack)" build/flow/run.log
 
 build/flow/sar_ctrl.json: $(FLOW_RESULTS)/6_final.v
@@ -91,6 +92,14 @@ build/flow/sar_ctrl.json: $(FLOW_RESULTS)/6_final.v
 
 $(ROUTED): build/flow/sar_ctrl.json tools/gates_to_spice.py | venv
 	$(PYTHON) tools/gates_to_spice.py $< $(HD_SPICE) $@ --top sar_ctrl --ports $(ROUTED_PORTS)
+
+# The sign-off's flow bench prints the figures of this same flow run, the
+# one whose netlist the power bench simulates; make repeats the run first
+# whenever a source of the flow has changed.
+FLOW_FIGURES := signal_nets|drc_markers|antenna_nets|unrouted_nets|violations|setup_slack|hold_slack
+
+flow-figures: flow
+	@grep -E "^($(FLOW_FIGURES))" build/flow/run.log
 
 # ---------------------------------------------------------------- main job
 # A handful of DC inputs on transistors at the typical corner
@@ -130,14 +139,26 @@ signoff: build
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	exit $$status
 
+# The comparator's sign-off needs only its netlist and drawn layout; the
+# converter's needs the whole build, the routed control included.
+signoff-comparator: netlist layout
+	signoff run signoff/comparator.toml
+
+signoff-embranger: build
+	signoff run signoff/embranger.toml
+
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# The build's four parts are independent and run side by side.
+# The netlists, the logic and the layout come first. The flow then places
+# and routes the control, mostly on one core, while the tests, the logic
+# benches and the comparator's sign-off run beside it; each prints its
+# output once it ends. The converter's sign-off follows on every core.
 check:
 	$(MAKE) venv
-	$(MAKE) -j4 build
-	$(MAKE) test logic pending signoff
+	$(MAKE) -j4 netlist rtl layout
+	$(MAKE) -j4 --output-sync=target flow test logic signoff-comparator
+	$(MAKE) pending signoff-embranger
 
 clean:
 	rm -rf build

@@ -152,9 +152,10 @@ xc  vdd vin vref clk track az eq sen sel3 sel0 sel1 sel0
 .ic v(xc.xcmp.x2p)={vr} v(xc.xcmp.x2n)={vr} v(xc.xcmp.x3p)={vr} v(xc.xcmp.x3n)={vr}
 
 * ---------------------------------------------------------------- run
-* Max step 0.2 ns: against 0.1 ns the residue moves by 0.002 % of 3 mV.
+* Max step 1 ns: against 0.2 ns the residue at ss_cold moves from 0.473 %
+* to 0.463 % of 3 mV, in 60 % of the time.
 .option reltol=1e-4 noinit
-.tran 0.1n {tread+0.5n} 0 0.2n
+.tran 0.1n {tread+0.5n} 0 1n
 
 .control
 set num_threads=1

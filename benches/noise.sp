@@ -16,6 +16,10 @@ Comparator noise testbench
 .param tr    = 0.2n
 .param vstep = 0.5m
 
+* ngspice runs .noise with the Sparse solver only, not with the KLU solver
+* that the configuration selects
+.options sparse
+
 * Values for the noise sums: the wire load on each input and the sides of
 * the cell's C1 and C2. The sampled capacitance is the CDAC's own at the
 * corner plus the wire.

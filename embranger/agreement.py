@@ -13,7 +13,8 @@ agreement also converts the ramp with the whole converter on transistors
 |R(model) - R(transistors)| in fine LSB of each input's range.
 
 model prints max_err_lsb, the model's own worst |R - input| over the ramp
-in the same units.
+in the same units. Given --params, it runs the model on a parameter file
+already extracted at this corner (the sine bench's) and extracts none.
 """
 
 import argparse
@@ -175,8 +176,16 @@ def agreement():
     print(f"max_dev_lsb = {worst(deviations):.4f}")
 
 
-def model_only():
-    folder, corner, params_path = _setup()
+def model_only(params_file=None):
+    if params_file is None:
+        folder, corner, params_path = _setup()
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise AgreementError("SIGNOFF_DIR is not set")
+        folder, corner, params_path = Path(folder), params.corner_from_environment(), Path(params_file)
+        if not params_path.is_file():
+            raise AgreementError(f"{params_path}: no such file")
     inputs_v = [value * 1e-3 for value in RAMP_MV]
     model = model_words(folder / "model", params_path, inputs_v, corner.fclk)
     errors = []
@@ -190,9 +199,12 @@ def model_only():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m embranger.agreement", description=__doc__.split("\n")[0])
     parser.add_argument("bench", choices=("agreement", "model"))
+    parser.add_argument("--params", help="model: a parameter file extracted at this corner")
     args = parser.parse_args(argv)
+    if args.params and args.bench != "model":
+        parser.error("--params is for the model command only")
     try:
-        agreement() if args.bench == "agreement" else model_only()
+        agreement() if args.bench == "agreement" else model_only(args.params)
     except (AgreementError, params.ParamsError, words.WordError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

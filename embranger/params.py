@@ -53,8 +53,9 @@ UNITS = 256
 
 # The converter ramp and the trip search hold XSPICE devices, so ngspice
 # would cut the truncation error tolerance to a seventh; they run at the
-# simulator's default, as the testbenches of the configuration do.
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset xtrtol=7\n"
+# simulator's default, and with the KLU solver, as the testbenches of the
+# configuration do.
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset xtrtol=7\noption klu\n"
 
 NOISE_NAMES = ("vn", "ktc")
 LADDER_NAMES = ("vref", "tap0", "tap1", "tap2", "tap3", "rtap0", "rtap1", "rtap2", "rtap3")

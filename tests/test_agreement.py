@@ -99,3 +99,34 @@ def test_model_with_garbled_parameters_fails(tmp_path):
 def test_command_without_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert agreement.main(["model"]) == 1
+
+
+# ---------------------------------------------------------------- model on given parameters
+def corner_environment(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name.lower()}.spice"
+        path.write_text("* test\n")
+        monkeypatch.setenv(name, str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.024")
+
+
+def test_model_on_given_parameters_extracts_none(monkeypatch, tmp_path, capsys):
+    corner_environment(monkeypatch, tmp_path)
+    assert agreement.main(["model", "--params", str(params.IDEAL)]) == 0
+    out = capsys.readouterr().out
+    assert "max_err_lsb = 0.0000" in out
+    assert "model parameter" not in out
+    assert not (tmp_path / "run" / "params").exists()
+
+
+def test_model_on_missing_parameters_fails(monkeypatch, tmp_path):
+    corner_environment(monkeypatch, tmp_path)
+    assert agreement.main(["model", "--params", str(tmp_path / "none.params")]) == 1
+
+
+def test_parameters_given_to_agreement_are_refused():
+    with pytest.raises(SystemExit):
+        agreement.main(["agreement", "--params", str(params.IDEAL)])

@@ -104,9 +104,12 @@ vsteps   steps   0  pwl(
 bbn  bnsrc  0  v = bn0 - gain_in*max(search*v(ramp)*v(window) + (1 - search)*v(steps), 0)
 bbp  bpsrc  0  v = bn0 + gain_in*min(search*v(ramp)*v(window) + (1 - search)*v(steps), 0)
 
-* A step of 20 ps or less lets two pulse breakpoints land 1e-23 s apart,
-* which stops ngspice with "timestep too small".
-.tran 50p {tstop}
+* Output on a 50 ps grid, max step 1 ns. The error control holds the
+* edges: against a 50 ps limit the trip points and decisions at tt,
+* ss_cold and ff_hot do not move, in a fifth of the time. A step of 20 ps
+* or less lets two pulse breakpoints land 1e-23 s apart, which stops
+* ngspice with "timestep too small".
+.tran 50p {tstop} 0 1n
 
 .control
 set num_threads=1

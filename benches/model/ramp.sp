@@ -43,10 +43,14 @@ cl0    d0     0  10f
 clv    valid  0  10f
 
 * ---------------------------------------------------------------- run
-.tran 0.5n {t0 + points * tconv + 2 / fclk}
+* Max step 2 ns, as the converter testbenches: at ff_hot, at 16 and 32 MHz,
+* the words match those of a 0.5 ns limit. Only the word table's vectors
+* are kept.
+.tran 0.5n {t0 + points * tconv + 2 / fclk} 0 2n
 
 .control
 set num_threads=1
+save vin_src xadc.track valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 run
 linearize vin_src xadc.track valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 let vin   = vin_src

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# sine.sh  Model sine record and its pull width
+# sine.sh  Model ramp error, sine record and pull width
 # ============================================================================
 set -euo pipefail
 
@@ -23,6 +23,10 @@ fclk=${SIGNOFF_FCLK:-16e6}
 python3 -m embranger.params "$folder/params"
 params=$folder/params/model.params
 test -s "$params" || { echo "error: no $params" >&2; exit 1; }
+
+# ---------------------------------------------------------------- ramp
+# The agreement ramp on the model, noise off, with the same parameters
+python3 -m embranger.agreement model --params "$params"
 
 # ---------------------------------------------------------------- model
 image=$folder/sine.vvp
