@@ -49,7 +49,11 @@ crossings listed below. ``make crossings`` runs them through
 
 Every figure below is from the schematics (the comparator's testbench runs
 the schematic, not the drawn cell). The table gives each testbench, the
-crossing, its main figures and what was done.
+crossing, its main figures and what was done. The comparator's delays
+from STROBE to DOUT were read in a 5 ns window that, with STROBE rising
+about 2.5 ns after the clock edge, can end before DOUT toggles (failure
+note 4.14); they were not run again with the 20 ns window and stand only
+as read then.
 
 .. list-table::
    :header-rows: 1

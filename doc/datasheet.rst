@@ -433,7 +433,7 @@ block testbench on its extraction.
      - 0
      - 0
      - 1
-     - model_ramp.max_err_lsb
+     - sine.max_err_lsb
 
 The power splits into 317.0 uW from VDD and 142.7 uW from VREF, which
 carries the ladder's 128 uA and the bias cell's 10 uA. The control is the
@@ -900,8 +900,9 @@ code centres and at least 4 mV from every threshold (16.125, 40.125,
 70.25, 100.25, 140.5, 200.5, 402 and 898 mV), with the whole converter on
 transistors and with the model, noise off, at the same corner. Its figure
 is the largest difference between the two reconstructions in fine LSB of
-the input's range. The ``model_ramp`` testbench runs the model alone on
-the same inputs and gives its largest error against the input. The
+the input's range. The ``sine`` testbench first runs the model alone on
+the same inputs, noise off, and gives its largest error against the
+input (row model_ramp_error). The
 results are listed below.
 
 .. list-table::
@@ -1068,11 +1069,13 @@ The SDC gives DOUT 70 % of the period as input delay, because the
 comparator decides in the low half of a compare clock, and EN, RST_N and
 every output 20 %. The worst setup path at both corners runs from DOUT to
 D[3], and the worst hold check is the removal of RST_N. The flow took
-about 190 s on one core.
+285 s in the last build on this machine.
 
 The power testbench runs the routed netlist on the kit's cells at
 transistor level, so its current includes the clock tree and the flow's
-buffers.
+buffers. The flow runs once, in the build, and the flow bench
+(``make flow-figures``) prints the figures of that same run; make runs
+the flow again first if one of its sources is newer.
 
 10. Planted faults
 ==================

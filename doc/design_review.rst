@@ -221,8 +221,8 @@ name, unless it says otherwise.
        rows take the offset at ss_cold and ff_hot, and recovery runs with
        mismatch.
      - offset, offset_ss_cold, offset_ff_hot; recovery_mismatch (three
-       samples at ss_cold); the model's parameters in agreement,
-       model_ramp and sine.
+       samples at ss_cold); the model's parameters in agreement and sine
+       (rows agreement, model_ramp_error and sine_pull).
    * - R14
      - At 32 MHz stage 1 was not auto-zeroed at all, because AZ ended
        while the RC-delayed equalizers were still on, so about 86% of the

@@ -425,6 +425,24 @@ fix. The notes are grouped by block.
    uV needs the short steps. Fix: both decks keep 0.5 ns steps (387 fF and
    10 uV with the default tolerance, 375 fF and 9 uV at reltol 1e-4).
 
+4.13 Noise testbench refused by the KLU solver
+   With ``option klu`` in the configuration's start-up lines, ngspice
+   stopped the noise testbench with "Noise simulation is not (yet)
+   supported with 'option KLU'", and the model's parameter extraction
+   failed at its noise step. Fix: the noise testbench selects the Sparse
+   solver with its own ``.options sparse``; every transient testbench runs
+   on KLU.
+
+4.14 Decision delay read past its window
+   The comparator's block testbench looked for the STROBE and DOUT
+   crossings in the 5 ns after the falling clock edge. STROBE now rises
+   about 2.5 ns after that edge, and on the +-0.3 mV inputs DOUT follows
+   about 3 ns later, so DOUT never crossed inside the window and the
+   interpolation divided by a flat pair of samples: tdec_ns read 746 at
+   tt and 1.7 V. No row reads tdec_ns. Fix: a 20 ns window, and the figure
+   is left out with a message when a crossing is missing. It reads 4.5 ns
+   at tt and 3.7 ns at ff_hot, both at 1.7 V.
+
 5. Comparator layout
 ====================
 

@@ -114,7 +114,7 @@ let vd_in = v(inp) - v(inn)
 let vd_o1 = v(xcmp.o1p) - v(xcmp.o1n)
 let vd_x2 = v(xcmp.x2p) - v(xcmp.x2n)
 let vd_o2 = v(xcmp.o2p) - v(xcmp.o2n)
-let window = floor(5n/step)
+let window = floor(20n/step)
 
 * ---------------------------------------------------------------- expected decisions
 compose expected values 1 0 1 0 1 0 0 1 0 1  1 0 1 0 0 1 0 1 0 1
@@ -124,9 +124,12 @@ compose clock    values 4 5 6 7 8 9 10 11 12 13  20 21 22 23 24 25 26 27 28 29
 * A decision is wrong when DOUT at the capturing edge, or the latch outputs
 * 1 ns before it, disagree with the sign of the input. Where DOUT must
 * toggle, the delay runs from STROBE to DOUT, each crossing interpolated
-* between the two samples around it.
+* between the two samples around it. Both must cross within 20 ns of the
+* falling clock edge; DOUT follows STROBE by about 3 ns at tt and 1.7 V
+* on a 1 mV input, so a shorter window reads past the edge.
 let errors = 0
 let tdec = 0
+let unresolved = 0
 let vsmall = 1
 let index = 0
 let previous = -1
@@ -152,6 +155,9 @@ while index lt 20
       let iout = floor(ibefore + mean(dout_part lt half)*length(dout_part) - 0.5)
     else
       let iout = floor(ibefore + mean(dout_part gt half)*length(dout_part) - 0.5)
+    end
+    if (istr ge ilast - 1) | (iout ge ilast - 1)
+      let unresolved = unresolved + 1
     end
     let tstr = (istr + (half - v(xcmp.strobe)[istr])/(v(xcmp.strobe)[istr+1] - v(xcmp.strobe)[istr]))*step
     let tout = (iout + (half - v(dout)[iout])/(v(dout)[iout+1] - v(dout)[iout]))*step
@@ -194,7 +200,11 @@ echo "strobes_high = $&strobes_high"
 echo "a1 = $&a1"
 echo "a2 = $&a2"
 echo "ipre_ua = $&ipre_ua"
-echo "tdec_ns = $&tdec_ns"
+if unresolved gt 0
+  echo "no tdec_ns: $&unresolved toggles without both crossings in the window"
+else
+  echo "tdec_ns = $&tdec_ns"
+end
 echo "vsmall_uv = $&vsmall_uv"
 .endc
 

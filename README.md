@@ -113,7 +113,7 @@ whether it comes from the schematic, an extracted layout or the model. The
 comparator is drawn, and every converter testbench simulates its C-only
 extraction; the other cells are schematics with estimated wire loads, but
 signoff labels every row of this configuration "met on the schematic"
-(listed in `signoff/pending` under row_sources). The agreement, model_ramp
+(listed in `signoff/pending` under row_sources). The agreement, model_ramp_error
 and sine rows are judged on the real-number model, with its parameters from
 block testbenches at the same corner. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff,
@@ -185,7 +185,7 @@ The project's own rows are listed below in the same way.
 | strobe_every_compare | 10 | 10 | every corner | wave | schematic, extracted comparator |
 | sampling_order | at least 0.3 ns | 0.98 ns | ff_hot (tt 1.13, ss_cold 1.35) | wave | schematic, extracted comparator |
 | control_words_and_thresholds | 0 | 0 | no corner | control | RTL in Icarus |
-| model_ramp_error | at most 2 LSB | 1 LSB | ff_hot (tt 0, ss_cold 0) | model_ramp | model |
+| model_ramp_error | at most 2 LSB | 1 LSB | ff_hot (tt 0, ss_cold 0) | sine | model |
 | comparator: half_lsb_after_overload | 0 | 0 | tt, ss_cold, ff_hot | overload | extracted comparator |
 
 The recovery row with mismatch sits on its limit: two of its three
@@ -289,9 +289,9 @@ first takes its parameters from block testbenches at its own corner
 and cells, with the comparator's extraction. The agreement bench converts
 eight inputs, two in each range, with the whole converter on transistors
 and with the model, noise off, and prints the largest difference in fine
-LSB. The model_ramp bench runs the model alone on the same inputs. The sine
-bench converts a 0.95 full-scale sine of 8192 samples on the model with its
-noise on from a fixed seed, and `embranger/sinefit.py` fits it with each
+LSB. The sine bench runs the model alone, noise off, on the same inputs
+(row model_ramp_error), then converts a 0.95 full-scale sine of 8192
+samples on the model with its noise on from a fixed seed, and `embranger/sinefit.py` fits it with each
 sample weighted by its range's step over the square root of 12.
 
 The logic bench (`tests/logic/model.sh`) runs two Icarus testbenches around
@@ -300,12 +300,15 @@ code and large and small inputs in both orders, with nominal taps and with
 taps shifted at each threshold, and checks every word against the ideal
 transfer function. `reset_tb.sv` counts every X or Z on the outputs of the
 control and the model after power-up, after RST_N in each clock and half
-clock, and after EN falls in each clock and half clock. The flow bench
+clock, and after EN falls in each clock and half clock. The flow
 (`flow/run.sh`) takes the control through the kit's stock OpenROAD flow on
 sky130hd, then times the routed netlist with its parasitics at
 ss_n40C_1v60 and at ff_n40C_1v95, one corner a session, with a 5% derate at
 16 MHz, and counts routing DRC markers, antenna violations and unrouted
-nets. `make build` runs the same flow once for the power bench's netlist.
+nets. `make build` runs it, and the power bench simulates its routed
+netlist; the flow bench (`make flow-figures`) prints the figures of that
+same run, and make runs the flow again first if one of its sources is
+newer.
 
 The comparator's layout is signed off alone by `signoff/comparator.toml`
 (kind analog): zero DRC errors in the kit's KLayout deck and Magic's full
@@ -361,10 +364,12 @@ through `signoff sim` and prints each input with its word and
 reconstruction. `make check` is the test command, and CI runs it through
 `.ci/run`, which first installs the Debian packages that it uses. It sets
 up its own Python environment in `build/venv` (pytest and numpy), builds
-the netlists, the Icarus image of the control and its routed netlist from
-the OpenROAD flow, draws the comparator in Magic, runs the Python tests
-and the control's and the model's testbenches, prints `signoff/pending`,
-and runs `signoff run` on each configuration in `signoff/`, side by side.
+the netlists and the Icarus image of the control, and draws the comparator
+in Magic. While the OpenROAD flow places and routes the control, it runs
+the Python tests, the control's and the model's testbenches and
+`signoff run signoff/comparator.toml`; it then prints `signoff/pending` and
+runs `signoff run signoff/embranger.toml`. `make signoff` runs both
+configurations side by side.
 A whole run took 41.5 minutes on 8 cores (datasheet, section 12).
 
 ## 8. Contents
