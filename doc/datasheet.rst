@@ -254,15 +254,16 @@ through 50 ohm with 0.5 ns edges.
      - low
 
 The figures of this section, and of sections 6 to 10 unless they say
-otherwise, come from one ``.ci/run`` on a clean clone of commit 39c2585
+otherwise, come from one ``.ci/run`` on a clean clone of commit 2097140
 with an empty HOME on 2026-12-21, whose ``signoff run
-signoff/embranger.toml`` spec check took 2200 s on 8 cores. The whole run
-took 41.5 minutes and 284 minutes of CPU, and both configurations ended
-SIGNOFF PASS. Every testbench ran at ngspice's default truncation error
-tolerance (``doc/failures.rst`` 4.11). The model parameters of section 8
-are from the earlier run of commit 3db5a81, whose sampling testbenches had
-the 0.5 ns steps that they have again (4.12). The tables of section 5.2 to 5.4 were printed from that
-run's ``spec/values.csv`` by ``tools/datasheet_tables.py``.
+signoff/embranger.toml`` spec check took 1027 s on 8 cores. The whole run
+took 21.7 minutes and 141 minutes of CPU, and both configurations ended
+SIGNOFF PASS. Every transient testbench ran at ngspice's default
+truncation error tolerance (``doc/failures.rst`` 4.11) and with the KLU
+solver; the noise testbench runs on the Sparse solver (4.13). The model
+parameters of section 8 are those that the agreement bench of this run
+extracted at each corner. The tables of section 5.2 to 5.4 were printed from this run's
+``spec/values.csv`` by ``tools/datasheet_tables.py``.
 
 5.2 Figures at each corner
 --------------------------
@@ -352,7 +353,7 @@ that the row does not name.
      - at most 2 LSB
      - 0
      - 0
-     - 1
+     - 0
      - agreement.max_dev_lsb
 
 The project's own rows are listed below in the same way. model_ramp_error
@@ -406,9 +407,9 @@ block testbench on its extraction.
      - az_step.max_err_lsb
    * - az_residue
      - at most 3 %
-     - 1.172
-     - 0.4734
-     - 2.072
+     - 1.165
+     - 0.4615
+     - 2.064
      - az_residue.residue_pct
    * - strobe_low_half_only
      - at most 0
@@ -538,9 +539,9 @@ below.
      - Figure
    * - sine_pull
      - at most 1.3
-     - 1.094
-     - 1.081
-     - 1.115
+     - 1.093
+     - 1.082
+     - 1.134
      - sine.pull_width
    * - function_2MSps
      - at most 2 LSB
@@ -611,7 +612,7 @@ below.
    * - agreement_2MSps
      - at most 2 LSB
      - -
-     - 22
+     - 23
      - -
      - agreement.max_dev_lsb
 
@@ -621,7 +622,7 @@ offset search reaches +-25.6 mV in nine compares, and the 30 samples at
 this run). The store window there is 1.77 stage-1
 time constants, and az_residue, run once at ss_cold with a 32 MHz clock
 outside CI, leaves 13.3 % of the imposed offset. The model's agreement at
-32 MHz misses by 22 LSB in range 0, because its sampling testbench's trip
+32 MHz misses by 23 LSB in range 0, because its sampling testbench's trip
 search reads 4.7 mV there, where the unsettled preamplifier's memory of
 earlier decisions dominates, and the model takes that as a static offset.
 All three stand in ``signoff/pending``.
@@ -692,23 +693,23 @@ quantiser gives 0.99 for this record.
    * - range 0
      - 1.565
      - 1.513
-     - 1.688
+     - 1.780
    * - range 1
-     - 1.193
+     - 1.184
      - 1.171
-     - 1.204
+     - 1.230
    * - range 2
-     - 1.057
-     - 1.031
-     - 1.048
+     - 1.055
+     - 1.033
+     - 1.047
    * - range 3
      - 0.991
      - 0.991
-     - 0.992
+     - 0.993
    * - sine.pull_width, all samples
-     - 1.094
+     - 1.093
      - 1.082
-     - 1.115
+     - 1.134
 
 The histogram below is the ``sine`` run at tt (made by
 ``tools/plot_sine.py``). Range 0 is widest, because the input noise of
@@ -860,25 +861,25 @@ The parameters of the three corners are listed below.
      - 128 to 1, and 1
      - 128 to 1, and 1
    * - ctop (fF)
-     - 375
-     - 383
-     - 371
+     - 373
+     - 387
+     - 373
    * - cvb (fF)
      - 172
      - 177
      - 165
    * - track_tau (ns)
      - 7.45
-     - 11.70
-     - 5.94
+     - 11.71
+     - 5.95
    * - sample_offset (uV)
-     - 57
-     - -4
-     - 166
+     - 43
+     - 10
+     - 181
    * - vos (uV)
-     - -50
-     - -20
-     - -25
+     - -62
+     - -7
+     - -101
    * - vn (uV rms, estimate)
      - 61.0
      - 63.5
@@ -923,11 +924,11 @@ results are listed below.
    * - 70.25 mV
      - 1-140 / 1-140
      - 1-140 / 1-140
-     - 1-140 / 1-140
+     - 1-141 / 1-141
    * - 100.25 mV
      - 1-200 / 1-200
      - 1-200 / 1-200
-     - 1-200 / 1-200
+     - 1-201 / 1-201
    * - 140.5 mV
      - 2-140 / 2-140
      - 2-140 / 2-140
@@ -949,11 +950,13 @@ results are listed below.
      - 0
      - 0
 
-A word is written as range-code. The model gives the same eight words as
-the transistors at every corner in the run of commit 3db5a81. In the run of
-section 5.1, at the default truncation error tolerance, the transistors
-read 70.25 and 100.25 mV one code higher at ff_hot (1-141 and 1-201), so
-agreement there is 1 LSB. At ss_cold with a 32 MHz clock
+A word is written as range-code. In the run of section 5.1 the model gives
+the same eight words as the transistors at every corner. At ff_hot both
+read the four inputs of ranges 0 and 1 one code above their centres, which
+is the 1 LSB of row model_ramp_error there. In the run of commit 39c2585,
+whose model sampling testbenches took 2 ns steps (failure note 4.12), the
+model read 70.25 and 100.25 mV at 1-140 and 1-200 at ff_hot, so agreement
+there was 1 LSB. At ss_cold with a 32 MHz clock
 (agreement_2MSps, a stretch row) it misses by 23 LSB in range 0, because
 its vos of 4.7 mV comes from a trip search in which the unsettled
 preamplifier's memory of earlier decisions dominates (section 5.4).
@@ -1069,7 +1072,8 @@ The SDC gives DOUT 70 % of the period as input delay, because the
 comparator decides in the low half of a compare clock, and EN, RST_N and
 every output 20 %. The worst setup path at both corners runs from DOUT to
 D[3], and the worst hold check is the removal of RST_N. The flow took
-285 s in the last build on this machine.
+115 s in the build of section 5.1, and up to 285 s in earlier builds on
+this machine.
 
 The power testbench runs the routed netlist on the kit's cells at
 transistor level, so its current includes the clock tree and the flow's
@@ -1120,8 +1124,9 @@ The following were not run:
   transistors;
 - a routed layout of the control merged with the analog cells, and LVS of
   the control (the flow's own LVS does not run as installed);
-- the whole ``.ci/run`` pinned to 2 cores, which was started and stopped
-  before its end.
+- the whole ``.ci/run`` pinned to 2 cores; the run of section 5.1 used
+  141 minutes of CPU, which two cores at the same speed a core need at
+  least 71 minutes for, against the limit of 120 minutes there.
 
 12. Testbench run times
 =======================
@@ -1129,8 +1134,9 @@ The following were not run:
 The run of section 5.1 spent its time as listed below, from the file
 times of each run folder in ``build/signoff/embranger/spec``. Every run is
 one ngspice or Icarus process on one thread, timed while eight ran side
-by side. One core runs a fixed Python loop 1.7 times slower with all eight
-busy than alone, so these minutes read high against an idle machine. The
+by side. One core runs a fixed Python loop up to 1.7 times slower with
+all eight busy than alone, so these minutes read high against an idle
+machine; the loop took 1.52 s on the idle machine just before the run. The
 total is the sum over the runs of a testbench, corners, samples and the
 32 MHz runs of the stretch rows included.
 
@@ -1143,71 +1149,107 @@ total is the sum over the runs of a testbench, corners, samples and the
      - Longest run (min)
    * - offset
      - 80
-     - 49.6
-     - 0.8
+     - 27.0
+     - 0.5
    * - agreement
      - 4
-     - 28.7
-     - 7.5
-   * - power
-     - 2
-     - 26.7
-     - 15.8
+     - 15.0
+     - 4.1
    * - recovery
      - 6
-     - 24.6
-     - 4.3
-   * - boundary_112
-     - 14
-     - 20.6
+     - 11.3
      - 1.9
-   * - boundary_224
-     - 14
-     - 20.3
-     - 1.6
-   * - boundary_56
-     - 14
-     - 20.0
-     - 1.8
    * - convert
      - 4
-     - 20.0
-     - 5.6
-   * - psr_phase20
-     - 3
-     - 16.6
-     - 6.0
+     - 10.8
+     - 2.9
+   * - boundary_56
+     - 14
+     - 10.2
+     - 0.8
+   * - boundary_112
+     - 14
+     - 10.1
+     - 0.8
+   * - boundary_224
+     - 14
+     - 10.1
+     - 0.9
    * - psr
      - 4
-     - 15.5
-     - 4.1
-   * - az_residue
-     - 3
-     - 12.2
+     - 9.8
+     - 2.6
+   * - power
+     - 2
+     - 8.3
      - 4.2
-   * - model_ramp
+   * - psr_phase20
      - 3
-     - 5.7
-     - 2.0
+     - 7.7
+     - 2.7
    * - sine
      - 3
-     - 5.1
+     - 5.4
      - 2.0
-   * - flow
-     - 1
-     - 5.0
-     - 5.0
-   * - wave, az_step, cell_ladder, cell_comparator, noise, logic, control
-     - 18
-     - 11.6
-     - 2.0
+   * - az_residue
+     - 3
+     - 2.7
+     - 1.0
+   * - az_step, cell_ladder, wave, noise, cell_comparator, logic, control, flow
+     - 19
+     - 5.5
+     - 0.8
 
-The spec check took 2200 s of wall time for these 282 minutes, and the
-planted faults took 142 s more. ``signoff/comparator.toml`` ran beside it
-(its spec check in 403 s). The whole ``.ci/run`` took 41.5 minutes and 284
-minutes of CPU, against an aim of 30 minutes and 200 minutes, which
-``signoff/pending`` lists as ci_cost. An earlier clean-clone run on the
-same machine, with only the converter testbenches at the default
-tolerance, took 86 minutes and 531 minutes of CPU, while the same Python
-loop ran two to three times slower than during the run above. Eight
-conversions at tt took 117 s of one core alone on an idle machine.
+The spec check took 1027 s of wall time for these 134 minutes, and the
+planted faults took 140 s more. ``signoff/comparator.toml`` ran before
+it, beside the flow, the Python tests and the logic benches (its spec
+check in 28 s). The whole ``.ci/run`` took 21.7 minutes and 141 minutes of
+CPU, within the aim of 30 minutes and 200 minutes.
+
+The run of commit 39c2585 had taken 41.5 minutes and 284 minutes of CPU.
+The changes since, each checked on the figures named, are listed below
+with the time of one run before and after, timed on this machine with at
+most seven other runs beside it, so the ratios count rather than the
+minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run timed
+     - Before
+     - After
+   * - KLU solver for every transient testbench (``[spice] init``; same
+       power, words and offset trips)
+     - power at tt; recovery at tt; three offset samples at tt
+     - 6.7 min; 97 s; 0.33 min each
+     - 3.4 min; 81 s; 0.29 min each
+   * - overload testbench at 1 ns max step in place of 50 ps (same trip
+       points and decisions at every corner)
+     - overload, three corners
+     - 9.6 min
+     - 2.0 min
+   * - agreement ramp at 2 ns max step, word vectors saved only (same
+       words at ff_hot, 16 and 32 MHz)
+     - transistor ramp at ff_hot
+     - 221 s
+     - 148 s
+   * - az_residue at 1 ns max step in place of 0.2 ns (0.473 to 0.463 %)
+     - az_residue at ss_cold
+     - 2.4 min
+     - 1.4 min
+   * - flow run once, in the build; the flow bench prints its figures
+     - flow bench
+     - one flow run, 115 to 285 s
+     - none
+   * - model_ramp_error run by the sine bench on its own parameters
+     - model_ramp at three corners
+     - 3 parameter extractions
+     - none
+
+The Python tests, the logic benches and the comparator's sign-off now run
+beside the flow, which spends most of its time on one core. The machine's
+speed also varies: during the slowest earlier run the same Python loop
+took two to three times as long as during this one, so the minutes of two
+runs compare only roughly. The whole ``.ci/run`` pinned to 2 cores was not
+run (section 11).

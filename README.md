@@ -118,16 +118,20 @@ and sine rows are judged on the real-number model, with its parameters from
 block testbenches at the same corner. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 1.9 V, 85 C, resistors and capacitors low). The figures come from one
-`.ci/run` in a clean clone of commit 39c2585 with an empty HOME on
-2026-12-21. It took 41.5 minutes on 8 cores and 284 minutes of CPU, its
-`signoff run signoff/embranger.toml` spec check took 2200 s, and both
-configurations ended SIGNOFF PASS. Every testbench runs at ngspice's
-default truncation error tolerance, and the figures that moved from the
-tighter tolerance are listed in `doc/failures.rst` (4.11). The model's
-sampling testbenches went back to 0.5 ns steps after that run (4.12), and
-the model rows below come from that run, with 2 ns steps there. The datasheet gives every corner. The
-rows of the specification are listed below with the worst figure over the
-corners that each row names, and the margin to the limit.
+`.ci/run` in a clean clone of commit 2097140 with an empty HOME on
+2026-12-21. It took 21.7 minutes on 8 cores and 141 minutes of CPU, its
+`signoff run signoff/embranger.toml` spec check took 1027 s, and both
+configurations ended SIGNOFF PASS. Every transient testbench runs at
+ngspice's default truncation error tolerance and with the KLU solver; the
+figures that moved from the tighter tolerance are listed in
+`doc/failures.rst` (4.11). Against the run of commit 39c2585, on the
+Sparse solver with shorter steps in az_residue and the agreement ramp,
+every converter word and offset trip is the same; az_residue moved by
+0.01 % or less of the 3 mV, and the model rows moved with the model's
+sampling testbenches, which went back to 0.5 ns steps in between (4.12).
+The datasheet gives every corner. The rows of the specification are
+listed below with the worst figure over the corners that each row names,
+and the margin to the limit.
 
 | Row | Limit | Figure | Margin | Worst at | Testbench | Source |
 |-----|-------|--------|--------|----------|-----------|--------|
@@ -143,7 +147,7 @@ corners that each row names, and the margin to the limit.
 | psr, ripple at 64 ns | at most 2 LSB | 1 LSB | 1 LSB | every corner | psr | schematic, extracted comparator |
 | noise at 85 C | below 100 uV rms | 98.6 uV rms | 1.4 uV | ss_cold (tt 90.5, ff_hot 90.0) | noise | extracted comparator, .noise estimate |
 | power, VDD and VREF | below 500 uW | 419.4 uW | 80.6 uW | tt | power | schematic, extracted comparator, routed control |
-| agreement, model against transistors | at most 2 LSB | 1 LSB | 1 LSB | ff_hot (tt 0, ss_cold 0) | agreement | model against schematic with extracted comparator |
+| agreement, model against transistors | at most 2 LSB | 0 LSB | 2 LSB | every corner | agreement | model against schematic with extracted comparator |
 | logic_bench | 0 | 0 | 0 | no corner | logic | RTL and model in Icarus |
 | logic_reset | 0 | 0 | 0 | no corner | logic | RTL and model in Icarus |
 | flow_routed | 0 | 0 | 0 | no corner | flow | routed control, sky130hd |
@@ -152,11 +156,8 @@ corners that each row names, and the margin to the limit.
 | flow_setup_fast, ff_n40C_1v95 | at least 0 ns | 17.809 ns | 17.809 ns | no corner | flow | routed control with parasitics, 5% derate |
 | flow_hold_fast, ff_n40C_1v95 | at least 0 ns | 0.110 ns | 0.110 ns | no corner | flow | routed control with parasitics, 5% derate |
 
-A later clean-clone run of commit d2bc98a, whose model sampling
-testbenches have their 0.5 ns steps again, gave agreement 0 LSB at every
-corner, with ctop 373, 387 and 373 fF at tt, ss_cold and ff_hot, and sine
-pull widths of 1.093, 1.082 and 1.134. These were read from its agreement
-and sine testbenches while the run went on.
+The model's parameters in that run took ctop as 373, 387 and 373 fF at
+tt, ss_cold and ff_hot.
 
 The noise row has the least margin. Its design target of 85 uV was not
 reached (`doc/failures.rst` 1.20, and `signoff/pending`).
@@ -165,7 +166,7 @@ The project's own rows are listed below in the same way.
 
 | Row | Limit | Figure | Worst at | Testbench | Source |
 |-----|-------|--------|----------|-----------|--------|
-| az_residue | at most 3 % | 2.07 % | ff_hot (tt 1.17, ss_cold 0.47) | az_residue | extracted comparator, schematic core |
+| az_residue | at most 3 % | 2.06 % | ff_hot (tt 1.16, ss_cold 0.46) | az_residue | extracted comparator, schematic core |
 | offset_ss_cold, mean plus 3 sigma | within 1.5 mV | 0.92 mV (mean minus 3 sigma -0.72 mV) | ss_cold, 10 samples | offset | extracted comparator, schematic core |
 | offset_ff_hot, mean plus 3 sigma | within 1.5 mV | 1.36 mV (mean minus 3 sigma -0.64 mV) | ff_hot, 10 samples | offset | extracted comparator, schematic core |
 | power_design_target | at most 420 uW | 419.4 uW | tt | power | schematic, extracted comparator, routed control |
@@ -220,13 +221,13 @@ after each full-scale one converted exactly to their code centres there.
 ![Stored nodes after a full-scale code](doc/recovery.png)
 
 The stretch rows are printed on every run and gate nothing. On the model,
-the 0.95 full-scale sine of 8192 samples gives a pull width of 1.094, 1.081
-and 1.115 at tt, ss_cold and ff_hot (sine_pull, at most 1.3). At 2 MS/s
+the 0.95 full-scale sine of 8192 samples gives a pull width of 1.093, 1.082
+and 1.134 at tt, ss_cold and ff_hot (sine_pull, at most 1.3). At 2 MS/s
 (32 MHz clock, ss_cold) the same run gave 1.075 LSB for the eight DC
 inputs, 0.75, 2 and 0.125 LSB at the three thresholds, steps of 1.625, 0
 and 2.5 mV, a spread of 1 LSB and 419.6 uW. The offset there is -9.87 mV
 (mean minus 3 sigma of 30 samples), the agreement between the model and
-the transistors misses by 22 LSB, and the noise estimate reads 18.1 mV,
+the transistors misses by 23 LSB, and the noise estimate reads 18.1 mV,
 because the preamplifier has not settled at STROBE in a 15.6 ns half
 clock. `signoff/pending` lists these misses.
 
@@ -370,7 +371,8 @@ the Python tests, the control's and the model's testbenches and
 `signoff run signoff/comparator.toml`; it then prints `signoff/pending` and
 runs `signoff run signoff/embranger.toml`. `make signoff` runs both
 configurations side by side.
-A whole run took 41.5 minutes on 8 cores (datasheet, section 12).
+A whole run took 21.7 minutes on 8 cores and 141 minutes of CPU
+(datasheet, section 12).
 
 ## 8. Contents
 
