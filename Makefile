@@ -21,7 +21,7 @@ COSIM     := build/rtl/sar_ctrl.vvp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all build venv netlist rtl flow flow-figures layout convert crossings psr-sweep test logic check signoff \
-        signoff-comparator signoff-embranger pending clean
+        $(CONFIGS:signoff/%.toml=signoff-%) pending clean
 
 all: build
 
@@ -139,26 +139,30 @@ signoff: build
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	exit $$status
 
-# The comparator's sign-off needs only its netlist and drawn layout; the
-# converter's needs the whole build, the routed control included.
-signoff-comparator: netlist layout
-	signoff run signoff/comparator.toml
+# One target a configuration. The drawn cells' configurations need only
+# the netlists and the layout; every other one needs the whole build, the
+# routed control included.
+DRAWN     := comparator
+LATE      := $(filter-out $(DRAWN),$(CONFIGS:signoff/%.toml=%))
 
-signoff-embranger: build
-	signoff run signoff/embranger.toml
+$(DRAWN:%=signoff-%): signoff-%: netlist layout
+	signoff run signoff/$*.toml
+
+$(LATE:%=signoff-%): signoff-%: build
+	signoff run signoff/$*.toml
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # The netlists, the logic and the layout come first. The flow then places
 # and routes the control, mostly on one core, while the tests, the logic
-# benches and the comparator's sign-off run beside it; each prints its
-# output once it ends. The converter's sign-off follows on every core.
+# benches and the drawn cells' sign-off run beside it; each prints its
+# output once it ends. The other configurations follow on every core.
 check:
 	$(MAKE) venv
 	$(MAKE) -j4 netlist rtl layout
-	$(MAKE) -j4 --output-sync=target flow test logic signoff-comparator
-	$(MAKE) pending signoff-embranger
+	$(MAKE) -j4 --output-sync=target flow test logic $(DRAWN:%=signoff-%)
+	$(MAKE) pending $(LATE:%=signoff-%)
 
 clean:
 	rm -rf build

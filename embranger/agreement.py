@@ -52,7 +52,6 @@ def transistor_words(folder, corner, inputs_v):
     """Words of the ramp converted on transistors, in input order."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(params.SPICEINIT)
     top = params.top_level(folder)
     deck = params.compose(RAMP_DECK.read_text(), corner, top)
     title, _, body = deck.partition("\n")
@@ -148,12 +147,16 @@ def _word_text(word):
 
 
 # ---------------------------------------------------------------- commands
-def _setup():
+def _setup(params_file=None):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise AgreementError("SIGNOFF_DIR is not set")
     corner = params.corner_from_environment()
     folder = Path(folder)
+    if params_file is not None:
+        if not Path(params_file).is_file():
+            raise AgreementError(f"{params_file}: no such file")
+        return folder, corner, Path(params_file)
     parameter_folder = folder / "params"
     extracted = params.extract(parameter_folder, corner)
     params.write_params(parameter_folder / params.PARAMS_FILE, extracted, params.ideal_names())
@@ -177,15 +180,7 @@ def agreement():
 
 
 def model_only(params_file=None):
-    if params_file is None:
-        folder, corner, params_path = _setup()
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise AgreementError("SIGNOFF_DIR is not set")
-        folder, corner, params_path = Path(folder), params.corner_from_environment(), Path(params_file)
-        if not params_path.is_file():
-            raise AgreementError(f"{params_path}: no such file")
+    folder, corner, params_path = _setup(params_file)
     inputs_v = [value * 1e-3 for value in RAMP_MV]
     model = model_words(folder / "model", params_path, inputs_v, corner.fclk)
     errors = []

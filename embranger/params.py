@@ -51,12 +51,6 @@ DEFAULT_FCLK = 16e6
 PLATES = tuple(range(8, -1, -1))
 UNITS = 256
 
-# The converter ramp and the trip search hold XSPICE devices, so ngspice
-# would cut the truncation error tolerance to a seventh; they run at the
-# simulator's default, and with the KLU solver, as the testbenches of the
-# configuration do.
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset xtrtol=7\noption klu\n"
-
 NOISE_NAMES = ("vn", "ktc")
 LADDER_NAMES = ("vref", "tap0", "tap1", "tap2", "tap3", "rtap0", "rtap1", "rtap2", "rtap3")
 DAC_NAMES = tuple(f"share{plate}" for plate in PLATES) + ("ctotal", "cvb")
@@ -154,8 +148,19 @@ def noise_body(text):
     return "\n".join(line for line in text.splitlines() if not OWN_CARD.match(line)) + "\n"
 
 
+def startup_folder(environment=None):
+    """The sign-off's start-up folder, whose .spiceinit every deck takes."""
+    environment = os.environ if environment is None else environment
+    text = environment.get("SPICE_USERINIT_DIR", "")
+    if not text or not (Path(text) / ".spiceinit").is_file():
+        raise ParamsError("SPICE_USERINIT_DIR holds no .spiceinit, so the decks would miss "
+                          "the simulator settings of the configuration")
+    return Path(text)
+
+
 def run_deck(folder, name, text):
-    """Runs one deck in the folder; ngspice must exit cleanly."""
+    """Runs one deck in the folder with the sign-off's start-up settings."""
+    startup_folder()
     folder = Path(folder)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(text)
@@ -317,7 +322,6 @@ def extract(folder, corner):
     """Runs every deck in folder and returns the parameters by name."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     top = top_level(folder)
     for name in ("ladder", "dac", "sample", "sampling"):
         run_deck(folder, name, compose((DECKS / f"{name}.sp").read_text(), corner, top))

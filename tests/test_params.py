@@ -305,3 +305,22 @@ def test_parameter_file_with_wrong_names_fails(tmp_path, change):
         values["gain"] = 1.0
     with pytest.raises(params.ParamsError):
         params.write_params(tmp_path / "model.params", values, params.ideal_names())
+
+
+# ---------------------------------------------------------------- start-up settings
+def test_decks_take_the_sign_off_start_up_file(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set xtrtol=7\n")
+    assert params.startup_folder({"SPICE_USERINIT_DIR": str(tmp_path)}) == tmp_path
+
+
+@pytest.mark.parametrize("environment", [{}, {"SPICE_USERINIT_DIR": ""}, {"SPICE_USERINIT_DIR": "/nonexistent"}])
+def test_deck_without_start_up_file_fails(environment):
+    with pytest.raises(params.ParamsError):
+        params.startup_folder(environment)
+
+
+def test_run_deck_refuses_without_start_up_file(monkeypatch, tmp_path):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(params.ParamsError):
+        params.run_deck(tmp_path, "empty", "* empty\n.end\n")
+    assert not (tmp_path / "empty.log").exists()
