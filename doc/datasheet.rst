@@ -1204,7 +1204,10 @@ The spec check took 1027 s of wall time for these 134 minutes, and the
 planted faults took 140 s more. ``signoff/comparator.toml`` ran before
 it, beside the flow, the Python tests and the logic benches (its spec
 check in 28 s). The whole ``.ci/run`` took 21.7 minutes and 141 minutes of
-CPU, within the aim of 30 minutes and 200 minutes.
+CPU, within the aim of 30 minutes and 200 minutes. A later clean-clone run
+of commit 2c92c7f, whose model decks take the sign-off's start-up settings
+in place of their own copy, gave the same figures in 23.7 minutes and 156
+minutes of CPU (spec check 1139 s, faults 157 s).
 
 The run of commit 39c2585 had taken 41.5 minutes and 284 minutes of CPU.
 The changes since, each checked on the figures named, are listed below

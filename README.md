@@ -371,8 +371,9 @@ the Python tests, the control's and the model's testbenches and
 `signoff run signoff/comparator.toml`; it then prints `signoff/pending` and
 runs `signoff run signoff/embranger.toml`. `make signoff` runs both
 configurations side by side.
-A whole run took 21.7 minutes on 8 cores and 141 minutes of CPU
-(datasheet, section 12).
+A whole run took 21.7 minutes on 8 cores and 141 minutes of CPU, and
+23.7 minutes and 156 minutes of CPU for commit 2c92c7f (datasheet,
+section 12).
 
 ## 8. Contents
 
