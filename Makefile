@@ -15,6 +15,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 RTL       := rtl/sar_ctrl.sv
 COSIM     := build/rtl/sar_ctrl.vvp
+SEARCH    := build/rtl/offset_search.vvp
 
 # Every recipe, and every testbench script that signoff starts, finds the
 # project's Python environment first.
@@ -63,9 +64,15 @@ layout:
 	@test -s build/layout/comparator.gds
 
 # ---------------------------------------------------------------- logic
-rtl: $(COSIM)
+# The control and the offset testbench's trip search, each compiled once
+# for the d_cosim models that load them; a failed compile stops the build.
+rtl: $(COSIM) $(SEARCH)
 
 $(COSIM): rtl/sar_ctrl_cosim.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+$(SEARCH): benches/offset_search.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
@@ -76,7 +83,7 @@ $(COSIM): rtl/sar_ctrl_cosim.sv $(RTL)
 # written to run in order.
 FLOW_RESULTS := build/flow/orfs/results/sky130hd/sar_ctrl/base
 ROUTED       := build/flow/sar_ctrl.spice
-ROUTED_PORTS := clk rst_n en dout track az eq strobe_en sel bit_on d valid
+ROUTED_PORTS := clk rst_n en dout track az eq strobe_en ladder_on sel bit_on d valid
 
 flow: $(ROUTED)
 

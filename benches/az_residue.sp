@@ -43,7 +43,7 @@ Stage-1 offset left after one auto-zero, converter core as load
 * Sampler, bit switches, CDAC, ladder, bias and comparator wired as in the
 * converter, with INP = TOPD + the imposed source. Wire loads as in the
 * top level.
-.subckt core vdd vin_src vref_src clk_src track az eq sen sel3 sel2 sel1 sel0
+.subckt core vdd vin_src vref_src clk_src track az eq sen lon sel3 sel2 sel1 sel0
 + b8 b7 b6 b5 b4 b3 b2 b1 b0 vos0=0 vos1=0
 rsrc   vin_src   vin    1k
 rref   vref_src  vref   1
@@ -59,7 +59,7 @@ xsw2   vb  bp2  b2  vdd  0  dacsw  m=1
 xsw1   vb  bp1  b1  vdd  0  dacsw  m=1
 xsw0   vb  bp0  b0  vdd  0  dacsw  m=1
 xcdac  top  topd  bp8  bp7  bp6  bp5  bp4  bp3  bp2  bp1  bp0  0  cdac
-xlad   vref  vb  sel3  sel2  sel1  sel0  vdd  0  ladder
+xlad   vref  vb  sel3  sel2  sel1  sel0  lon  vdd  0  ladder
 xbias  vref  nb  vdd  0  bias
 vimp   inp  topd  pwl(0 {vos0} {tgain} {vos0} {tgain+tedge} {vos1})
 xcmp   inp  top  nb  az  eq  sen  clk  dout  vdd  0  comparator
@@ -84,6 +84,7 @@ cwbp0   bp0   0  5f
 .param c14   = {tc}
 .param c0    = {3*tc}
 .param c1    = {4*tc}
+.param c3    = {6*tc}
 .param c4    = {7*tc}
 .param tgain = {c1+tlogic}
 .param tread = {c4+tc/2-0.3n}
@@ -97,6 +98,8 @@ cwbp0   bp0   0  5f
 .param k1    = {c1+tlogic+tedge}
 .param s0    = {c1+2.5*tc+tlogic}
 .param s1    = {c1+2.5*tc+tlogic+tedge}
+.param l0    = {c3+tlogic}
+.param l1    = {c3+tlogic+tedge}
 .param f0    = {c4+tlogic}
 .param f1    = {c4+tlogic+tedge}
 
@@ -120,8 +123,10 @@ veq    eq     0  pwl(0 0 {a0} 0 {a1} {vdd} {e0} {vdd} {e1} 0 {z0} 0 {z1} {vdd} {
 vtrack track  0  pwl(0 0 {k0} 0 {k1} {vdd} {s0} {vdd} {s1} 0)
 vsen   sen    0  pwl(0 {vdd} {a0} {vdd} {a1} 0 {f0} 0 {f1} {vdd})
 
-* The VREF tap until clock 14, nothing in auto-zero and track, the 128 mV
-* tap for the first compare
+* The ladder on until clock 14 and again from clock 3. The VREF tap until
+* clock 14, nothing in auto-zero and track, the 128 mV tap for the first
+* compare
+vlon   lon    0  pwl(0 {vdd} {a0} {vdd} {a1} 0 {l0} 0 {l1} {vdd})
 vsel3  sel3   0  pwl(0 {vdd} {a0} {vdd} {a1} 0)
 vsel1  sel1   0  pwl(0 0 {f0} 0 {f1} {vdd})
 vsel0  sel0   0  0
@@ -132,11 +137,11 @@ vbhi   bhi    0  pwl(0 {vdd} {a0} {vdd} {a1} 0 {k0} 0 {k1} {vdd})
 vbmid  bmid   0  pwl(0 {vdd} {a0} {vdd} {a1} 0 {k0} 0 {k1} {vdd} {f0} {vdd} {f1} 0)
 vblo   blo    0  pwl(0 0 {k0} 0 {k1} {vdd} {f0} {vdd} {f1} 0)
 
-xa  vdd vin vref clk track az eq sen sel3 sel0 sel1 sel0
+xa  vdd vin vref clk track az eq sen lon sel3 sel0 sel1 sel0
 +   bhi bhi bhi bmid bmid bmid blo blo blo  core  vos0={vos} vos1={vos}
-xb  vdd vin vref clk track az eq sen sel3 sel0 sel1 sel0
+xb  vdd vin vref clk track az eq sen lon sel3 sel0 sel1 sel0
 +   bhi bhi bhi bmid bmid bmid blo blo blo  core  vos0=0 vos1=0
-xc  vdd vin vref clk track az eq sen sel3 sel0 sel1 sel0
+xc  vdd vin vref clk track az eq sen lon sel3 sel0 sel1 sel0
 +   bhi bhi bhi bmid bmid bmid blo blo blo  core  vos0=0 vos1={vgain}
 
 * ---------------------------------------------------------------- state at clock 13

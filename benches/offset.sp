@@ -15,6 +15,9 @@ Comparator offset after auto-zero, converter core as load
 .include offset_search.inc
 .param tend = {t4 + search_clocks / fclk + half}
 
+.model offset_search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/offset_search.vvp"]
++                          delay=300p
+
 * ---------------------------------------------------------------- supply and input
 vdd    vdd      0  {vdd}
 vsrc   vin_src  0  {vref}
@@ -38,7 +41,6 @@ vpreach par_reach 0  {search_reach}
 
 .control
 set num_threads=1
-shell iverilog -g2012 -o offset_search.vvp $ROOT/benches/offset_search.sv
 save v(vref_src) v(search_done) v(search_unknown) v(par_vref) v(par_vdd) v(par_end) v(par_reach)
 run
 

@@ -3,9 +3,10 @@
 * ============================================================================
 
 * benches/offset_search.sv in Icarus reads DOUT on each rising edge while
-* SEARCH is high and steps REF about vcenter by 0.05 mV units. It must be
-* compiled to offset_search.vvp in the run folder before the transient.
-* The search ends search_clocks after SEARCH rises, with REF at the trip to
+* SEARCH is high and steps REF about vcenter by 0.05 mV units. The build
+* compiles it to build/rtl/offset_search.vvp (make rtl), and the including
+* deck names that image in its d_cosim model offset_search_logic. The
+* search ends search_clocks after SEARCH rises, with REF at the trip to
 * 0.05 mV anywhere within search_reach of vcenter.
 .param search_clocks = 9
 .param search_reach  = 25.55m
@@ -36,5 +37,4 @@ bref    REF  0  v = {vcenter} + {unit} * (v(l0) + 2 * v(l1) + 4 * v(l2) + 8 * v(
 +                          t_rise=200p t_fall=200p
 .model offset_search_bit   dac_bridge out_low=0 out_high=1 out_undef=0.5
 +                          t_rise=1n t_fall=1n
-.model offset_search_logic d_cosim simulation="ivlng" sim_args=["offset_search.vvp"] delay=300p
 .ends offset_search

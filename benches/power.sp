@@ -11,9 +11,20 @@ Converter power at 1 MS/s with the routed control
 .include common/clock.sp
 .include common/word_loads.sp
 
+* ---------------------------------------------------------------- input
+* 254 mV converts to range 3, code 63 (0011 1111): the input that draws
+* the most charge from VREF. Its first compares move the plates from VIN
+* to the 128 and 256 mV taps with the least charge given back, and all its
+* fine trials run on the VREF tap itself, where the tap's whole charge
+* comes from VREF; code 63 then keeps its six lowest trials, each adding
+* to the plates on VREF. The charge model of the DAC puts every other
+* code below it (0.9 uW at the code's extremes), and the sweep over eight
+* inputs in the datasheet shows the same on transistors.
+.param vin = 254m
+
 * ---------------------------------------------------------------- converter
 vdd    vdd      0    {vdd}
-vsrc   vin_src  0    500m
+vsrc   vin_src  0    {vin}
 rsrc   vin_src  vin  1k
 
 xadc   vdd  0  vin  vref  clk  rst_n  en
@@ -23,7 +34,7 @@ xadc   vdd  0  vin  vref  clk  rst_n  en
 * One whole conversion of 16 clocks from the start of track, which follows
 * the auto-zero phase of the start from reset. The window then holds every
 * switching event of a conversion once, among them the ladder's switch-on at
-* clock 4 and its switch-off at clock 14. The window and the source levels
+* clock 3 and its switch-off at clock 14. The window and the source levels
 * reach the control block through the sources below.
 .param tzero={tstart + 3 / fclk}
 .param tconv={16/fclk}

@@ -116,10 +116,27 @@ def corner_from_environment(environment=None):
 
 
 # ---------------------------------------------------------------- decks
+# A deck reaches the project through a link in its own folder, so that
+# neither an include nor a d_cosim image carries the project's path, which
+# may hold spaces or commas. Files named in includes are quoted.
+PROJECT_LINK = "project"
+IMAGE = re.compile(r'sim_args\s*=\s*\[\s*"([^"]+)"')
+
+
+def project_link(folder):
+    """The folder's link to the project root, made anew."""
+    link = Path(folder) / PROJECT_LINK
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(ROOT, target_is_directory=True)
+    return link
+
+
 def top_level(folder):
     """The converter top level with the project root filled in for d_cosim."""
+    project_link(folder)
     path = Path(folder) / "top.spice"
-    path.write_text(TOP_LEVEL.read_text().replace("$ROOT", str(ROOT)))
+    path.write_text(TOP_LEVEL.read_text().replace("$ROOT", PROJECT_LINK))
     return path
 
 
@@ -127,17 +144,30 @@ def compose(template_text, corner, top):
     """A runnable deck: title, corner, cells, top level, clock, then the body.
 
     The project root is filled in for the body's own includes and d_cosim
-    modules.
+    modules, through the folder's link.
     """
-    title, _, body = template_text.replace("$ROOT", str(ROOT)).partition("\n")
+    title, _, body = template_text.replace("$ROOT", PROJECT_LINK).partition("\n")
     head = [
         title,
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {top}",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f'.include "{top}"',
         f".param fclk={corner.fclk:.9g}",
     ]
     return "\n".join(head) + "\n" + body
+
+
+def check_images(folder, texts):
+    """Every d_cosim image that the texts name exists in the folder's view.
+
+    A missing image would leave ngspice waiting for its co-simulator until
+    the run's time-out, so the run stops here at once.
+    """
+    for text in texts:
+        for name in IMAGE.findall(text):
+            path = Path(folder) / name
+            if not path.is_file():
+                raise ParamsError(f"sim_args: there is no file {path.resolve()}; the build compiles it (make rtl)")
 
 
 OWN_CARD = re.compile(r"^\s*(\.lib\s|\.include\s|\.param\s+(vdd|vref|fclk)\s*=)", re.IGNORECASE)
@@ -162,6 +192,8 @@ def run_deck(folder, name, text):
     """Runs one deck in the folder with the sign-off's start-up settings."""
     startup_folder()
     folder = Path(folder)
+    top = folder / "top.spice"
+    check_images(folder, [text] + ([top.read_text()] if top.is_file() else []))
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(text)
     try:

@@ -37,6 +37,7 @@ module embranger_model (
   logic       az;
   logic       eq;
   logic       strobe_en;
+  logic       ladder_on;
   logic [3:0] sel;
   logic [8:0] bit_on;
   logic       dout;
@@ -50,6 +51,7 @@ module embranger_model (
       .az       (az),
       .eq       (eq),
       .strobe_en(strobe_en),
+      .ladder_on(ladder_on),
       .sel      (sel),
       .bit_on   (bit_on),
       .d        (d),
@@ -253,8 +255,9 @@ module embranger_model (
     bits_before = 9'h000;
   end
 
-  // With SEL all off V_B floats and keeps its level.
-  always @(sel or bit_on) begin
+  // With SEL all off V_B floats and keeps its level. A tap of a ladder
+  // that is switched off sits at VSS.
+  always @(sel or bit_on or ladder_on) begin
     integer k;
     real    level;
     level       = vb_after_switching(vb_now(), bits_before, bit_on);
@@ -267,7 +270,7 @@ module embranger_model (
       vb_target = level;
       vb_tau    = 0.0;
     end else begin
-      vb_target = tap[k];
+      vb_target = ladder_on ? tap[k] : 0.0;
       vb_tau    = rtap[k] * c_eff(bit_on);
     end
   end

@@ -13,6 +13,7 @@ module sar_ctrl (
     output logic       az,
     output logic       eq,
     output logic       strobe_en,
+    output logic       ladder_on,
     output logic [3:0] sel,
     output logic [8:0] bit_on,
     output logic [9:0] d,
@@ -115,6 +116,16 @@ module sar_ctrl (
   assign track = phase_track && !sampled;
   assign az    = phase_zero && !zeroed;
   assign eq    = phase_equalize && !storing;
+
+  // ---------------------------------------------------------------- reference ladder
+  // The ladder draws its current from the rising edge of clock 3 to the
+  // end of clock 13. Its switch-on lands on VREF, which is also VCM and the
+  // bias reference, half a clock before the sampling instant, and every tap
+  // has settled a whole clock before SEL first connects one at clock 4.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) ladder_on <= 1'b0;
+    else        ladder_on <= next_running && next_count >= LAST_TRACK && next_count <= LAST_FINE;
+  end
 
   // ---------------------------------------------------------------- range search
   always_ff @(posedge clk or negedge rst_n) begin

@@ -7,10 +7,10 @@
 // d_cosim maps the first node of each bracket list to the vector's MSB.
 module sar_ctrl_cosim (
     input  logic [3:0]  inputs,
-    output logic [27:0] outputs
+    output logic [28:0] outputs
 );
 
-  logic       track, az, eq, strobe_en, valid;
+  logic       track, az, eq, strobe_en, ladder_on, valid;
   logic [3:0] sel;
   logic [8:0] bit_on;
   logic [9:0] d;
@@ -24,12 +24,13 @@ module sar_ctrl_cosim (
       .az       (az),
       .eq       (eq),
       .strobe_en(strobe_en),
+      .ladder_on(ladder_on),
       .sel      (sel),
       .bit_on   (bit_on),
       .d        (d),
       .valid    (valid)
   );
 
-  assign outputs = {track, az, eq, strobe_en, sel, bit_on, d, valid};
+  assign outputs = {track, az, eq, strobe_en, ladder_on, sel, bit_on, d, valid};
 
 endmodule

@@ -3,7 +3,7 @@
 * ============================================================================
 
 * ---------------------------------------------------------------- analog core
-.subckt embranger_core VDD VSS VIN VREF CLK TRACK AZ EQ STROBE_EN SEL3 SEL2 SEL1 SEL0
+.subckt embranger_core VDD VSS VIN VREF CLK TRACK AZ EQ STROBE_EN LADDER_ON SEL3 SEL2 SEL1 SEL0
 + BIT8 BIT7 BIT6 BIT5 BIT4 BIT3 BIT2 BIT1 BIT0 DOUT
 
 xsmp  VIN   VB    TOP   TOPD  VREF  TRACK AZ    VDD VSS sampler
@@ -17,7 +17,7 @@ xsw2   VB    BP2  BIT2  VDD VSS dacsw m=1
 xsw1   VB    BP1  BIT1  VDD VSS dacsw m=1
 xsw0   VB    BP0  BIT0  VDD VSS dacsw m=1
 xcdac TOP   TOPD  BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 VSS cdac
-xlad  VREF  VB    SEL3  SEL2  SEL1  SEL0  VDD VSS ladder
+xlad  VREF  VB    SEL3  SEL2  SEL1  SEL0  LADDER_ON VDD VSS ladder
 xbias VREF  NB    VDD   VSS   bias
 xcmp  TOPD  TOP   NB    AZ    EQ    STROBE_EN CLK DOUT VDD VSS comparator
 
@@ -42,6 +42,7 @@ cw_track  TRACK  VSS 5f
 cw_az  AZ  VSS 5f
 cw_eq  EQ  VSS 5f
 cw_strobe_en  STROBE_EN  VSS 5f
+cw_ladder_on  LADDER_ON  VSS 5f
 cw_sel3  SEL3  VSS 5f
 cw_sel2  SEL2  VSS 5f
 cw_sel1  SEL1  VSS 5f
@@ -61,19 +62,19 @@ cw_bit0  BIT0  VSS 5f
 .subckt embranger VDD VSS VIN VREF CLK RST_N EN
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID
 
-xcore VDD VSS VIN VREF CLK TRACK AZ EQ STROBE_EN SEL3 SEL2 SEL1 SEL0
+xcore VDD VSS VIN VREF CLK TRACK AZ EQ STROBE_EN LADDER_ON SEL3 SEL2 SEL1 SEL0
 + BIT8 BIT7 BIT6 BIT5 BIT4 BIT3 BIT2 BIT1 BIT0 DOUT embranger_core
 
 * Logic levels in and out
 ain   [CLK RST_N EN DOUT] [d_clk d_rst_n d_en d_dout] embranger_sense
-aout  [d_track d_az d_eq d_strobe_en d_sel3 d_sel2 d_sel1 d_sel0 d_bit8 d_bit7 d_bit6 d_bit5 d_bit4 d_bit3 d_bit2 d_bit1 d_bit0]
-+     [TRACK AZ EQ STROBE_EN SEL3 SEL2 SEL1 SEL0 BIT8 BIT7 BIT6 BIT5 BIT4 BIT3 BIT2 BIT1 BIT0] embranger_drive
+aout  [d_track d_az d_eq d_strobe_en d_ladder_on d_sel3 d_sel2 d_sel1 d_sel0 d_bit8 d_bit7 d_bit6 d_bit5 d_bit4 d_bit3 d_bit2 d_bit1 d_bit0]
++     [TRACK AZ EQ STROBE_EN LADDER_ON SEL3 SEL2 SEL1 SEL0 BIT8 BIT7 BIT6 BIT5 BIT4 BIT3 BIT2 BIT1 BIT0] embranger_drive
 aword [d_d9 d_d8 d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0 d_valid]
 +     [D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID] embranger_drive
 
 * Conversion control, rtl/sar_ctrl.sv in Icarus
 actl  [d_clk d_rst_n d_en d_dout]
-+     [d_track d_az d_eq d_strobe_en d_sel3 d_sel2 d_sel1 d_sel0 d_bit8 d_bit7 d_bit6 d_bit5 d_bit4 d_bit3 d_bit2 d_bit1 d_bit0 d_d9 d_d8 d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0 d_valid]
++     [d_track d_az d_eq d_strobe_en d_ladder_on d_sel3 d_sel2 d_sel1 d_sel0 d_bit8 d_bit7 d_bit6 d_bit5 d_bit4 d_bit3 d_bit2 d_bit1 d_bit0 d_d9 d_d8 d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0 d_valid]
 +     embranger_control
 
 .model embranger_sense   adc_bridge in_low={vdd/2} in_high={vdd/2}

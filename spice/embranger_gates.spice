@@ -9,10 +9,10 @@
 .subckt embranger_gates VDD VSS VIN VREF CLK RST_N EN
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID
 
-xcore VDD VSS VIN VREF CLK TRACK AZ EQ STROBE_EN SEL3 SEL2 SEL1 SEL0
+xcore VDD VSS VIN VREF CLK TRACK AZ EQ STROBE_EN LADDER_ON SEL3 SEL2 SEL1 SEL0
 + BIT8 BIT7 BIT6 BIT5 BIT4 BIT3 BIT2 BIT1 BIT0 DOUT embranger_core
 
-xctl  CLK RST_N EN DOUT TRACK AZ EQ STROBE_EN SEL3 SEL2 SEL1 SEL0
+xctl  CLK RST_N EN DOUT TRACK AZ EQ STROBE_EN LADDER_ON SEL3 SEL2 SEL1 SEL0
 + BIT8 BIT7 BIT6 BIT5 BIT4 BIT3 BIT2 BIT1 BIT0
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID VDD VSS sar_ctrl_gates
 .ends embranger_gates

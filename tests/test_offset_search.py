@@ -21,7 +21,8 @@ pytestmark = pytest.mark.skipif(
 # plus the offset. The control block is the testbench's own.
 CIRCUIT = """offset search around an ideal comparator
 .param vdd=1.8 vref=1.024 fclk=16e6 tstart=10n tedge=0.5n tlogic=0.2n
-.include {root}/benches/offset_search.inc
+.include "{root}/benches/offset_search.inc"
+.model offset_search_logic d_cosim simulation="ivlng" sim_args=["search.vvp"] delay=300p
 .param tsearch={{tstart + 7 / fclk + 0.3n}}
 .param tend={{tstart + (7.5 + search_clocks) / fclk}}
 
@@ -63,6 +64,9 @@ def control_block():
 
 
 def run(tmp_path, comparator, search="vdd"):
+    image = ROOT / "build" / "rtl" / "offset_search.vvp"
+    assert image.is_file(), f"{image} is missing: the build compiles it (make rtl)"
+    (tmp_path / "search.vvp").symlink_to(image)
     deck = CIRCUIT.format(root=ROOT, comparator=comparator, search=search)
     (tmp_path / "search.sp").write_text(deck + control_block() + "\n.end\n")
     result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path,

@@ -3,6 +3,9 @@
 # ============================================================================
 
 import math
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -88,14 +91,94 @@ def test_deck_carries_corner_cells_and_clock(tmp_path):
     corner = params.corner_from_environment(corner_environment(tmp_path, SIGNOFF_FCLK="32e6"))
     deck = params.compose("Title line\nbody card\n", corner, Path("/x/top.spice")).splitlines()
     assert deck[0] == "Title line" and deck[-1] == "body card"
-    assert f".include {corner.header}" in deck and f".include {corner.netlist}" in deck
-    assert ".include /x/top.spice" in deck and ".param fclk=32000000" in deck
+    assert f'.include "{corner.header}"' in deck and f'.include "{corner.netlist}"' in deck
+    assert '.include "/x/top.spice"' in deck and ".param fclk=32000000" in deck
 
 
-def test_deck_gets_the_project_root(tmp_path):
+def test_deck_reaches_the_project_through_its_folder_link(tmp_path):
     corner = params.corner_from_environment(corner_environment(tmp_path))
     deck = params.compose("Title line\n.include $ROOT/benches/x.inc\n", corner, Path("/x/top.spice"))
-    assert f".include {params.ROOT}/benches/x.inc" in deck.splitlines()
+    assert ".include project/benches/x.inc" in deck.splitlines()
+    top = params.top_level(tmp_path)
+    assert (tmp_path / "project").resolve() == params.ROOT
+    assert 'sim_args=["project/build/rtl/sar_ctrl.vvp"]' in top.read_text()
+    assert str(params.ROOT) not in top.read_text()
+
+
+# ---------------------------------------------------------------- d_cosim images
+def startup(monkeypatch, tmp_path):
+    folder = tmp_path / "startup"
+    folder.mkdir()
+    write(folder / ".spiceinit", "set xtrtol=7\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
+
+
+def test_missing_image_stops_the_run_at_once(monkeypatch, tmp_path):
+    startup(monkeypatch, tmp_path)
+    params.project_link(tmp_path)
+    deck = '* deck\n.model m d_cosim simulation="ivlng" sim_args=["project/build/rtl/none.vvp"]\n.end\n'
+    with pytest.raises(params.ParamsError, match="sim_args: there is no file .*none.vvp"):
+        params.run_deck(tmp_path, "deck", deck)
+    assert not (tmp_path / "deck.log").exists()
+
+
+def test_missing_control_image_in_the_top_level_stops_the_run(monkeypatch, tmp_path):
+    startup(monkeypatch, tmp_path)
+    params.top_level(tmp_path)
+    write(tmp_path / "top.spice", (tmp_path / "top.spice").read_text().replace("sar_ctrl.vvp", "gone.vvp"))
+    with pytest.raises(params.ParamsError, match="gone.vvp"):
+        params.run_deck(tmp_path, "deck", "* deck\n.end\n")
+
+
+TINY = """`timescale 1ns / 1ps
+module tiny (input logic [0:0] inputs, output logic [0:0] outputs);
+  assign outputs = ~inputs;
+endmodule
+"""
+
+TINY_DECK = """d_cosim from a project path with a space and a comma
+.include $ROOT/benches/load.inc
+vin  a  0  pwl(0 0 5n 0 5.1n 1.8)
+ain  [a] [d_a] sense
+alog [d_a] [d_y] tiny
+aout [d_y] [y] drive
+.model sense adc_bridge in_low=0.9 in_high=0.9
+.model drive dac_bridge out_low=0 out_high=1.8
+.model tiny  d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tiny.vvp"]
+.tran 0.1n 10n
+.control
+run
+meas tran early find v(y) at=2n
+meas tran late  find v(y) at=9n
+print early late
+.endc
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("iverilog") is None,
+                    reason="needs ngspice with its Icarus bridge")
+def test_model_deck_runs_from_a_path_with_a_space_and_a_comma(monkeypatch, tmp_path):
+    project = tmp_path / "a project, copy"
+    write_tree = {"benches/load.inc": "rload y 0 1meg\n"}
+    for name, text in write_tree.items():
+        (project / name).parent.mkdir(parents=True, exist_ok=True)
+        write(project / name, text)
+    (project / "build" / "rtl").mkdir(parents=True)
+    write(tmp_path / "tiny.sv", TINY)
+    subprocess.run(["iverilog", "-g2012", "-o", str(project / "build" / "rtl" / "tiny.vvp"),
+                    str(tmp_path / "tiny.sv")], check=True)
+    monkeypatch.setattr(params, "ROOT", project)
+    startup(monkeypatch, tmp_path)
+    folder = tmp_path / "run, here"
+    folder.mkdir()
+    params.project_link(folder)
+    corner = params.corner_from_environment(corner_environment(tmp_path))
+    top = write(folder / "top.spice", "* top\n")
+    params.run_deck(folder, "tiny", params.compose(TINY_DECK, corner, top))
+    log = (folder / "tiny.log").read_text()
+    levels = dict(re.findall(r"^(early|late) = (\S+)$", log, re.MULTILINE))
+    assert float(levels["early"]) > 1.7 and float(levels["late"]) < 0.1, log
 
 
 def test_noise_deck_loses_only_its_own_corner():

@@ -13,6 +13,7 @@ C {devices/ipin.sym} -1300 -1270 0 0 {name=p3 lab=SEL3}
 C {devices/ipin.sym} -1300 -1230 0 0 {name=p4 lab=SEL2}
 C {devices/ipin.sym} -1300 -1190 0 0 {name=p5 lab=SEL1}
 C {devices/ipin.sym} -1300 -1150 0 0 {name=p6 lab=SEL0}
+C {devices/ipin.sym} -1300 -1030 0 0 {name=p9 lab=ON}
 C {devices/iopin.sym} -1300 -1110 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -1300 -1070 0 0 {name=p8 lab=VSS}
 T {Ladder, sixteen equal units} -900 -1420 0 0 0.4 0.4 {}
@@ -252,49 +253,11 @@ C {devices/lab_pin.sym} 880 -450 0 0 {name=l163 lab=sel3_on}
 C {devices/lab_pin.sym} 920 -450 0 1 {name=l164 lab=VSS}
 T {drives pMOS switch gate} 970 -460 0 0 0.2 0.2 {}
 T {Ladder enable} 1200 -1420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -1300 0 0 {name=MEP0 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -1330 0 1 {name=l169 lab=VDD}
-C {devices/lab_pin.sym} 1320 -1270 0 1 {name=l170 lab=enable}
-C {devices/lab_pin.sym} 1280 -1300 0 0 {name=l171 lab=sel0_n}
-C {devices/lab_pin.sym} 1320 -1300 0 1 {name=l172 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1450 -1300 0 0 {name=MEP1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1470 -1330 0 1 {name=l173 lab=VDD}
-C {devices/lab_pin.sym} 1470 -1270 0 1 {name=l174 lab=enable}
-C {devices/lab_pin.sym} 1430 -1300 0 0 {name=l175 lab=sel1_n}
-C {devices/lab_pin.sym} 1470 -1300 0 1 {name=l176 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -1300 0 0 {name=MEP2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -1330 0 1 {name=l177 lab=VDD}
-C {devices/lab_pin.sym} 1620 -1270 0 1 {name=l178 lab=enable}
-C {devices/lab_pin.sym} 1580 -1300 0 0 {name=l179 lab=sel2_n}
-C {devices/lab_pin.sym} 1620 -1300 0 1 {name=l180 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1750 -1300 0 0 {name=MEP3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1770 -1330 0 1 {name=l181 lab=VDD}
-C {devices/lab_pin.sym} 1770 -1270 0 1 {name=l182 lab=enable}
-C {devices/lab_pin.sym} 1730 -1300 0 0 {name=l183 lab=sel3_n}
-C {devices/lab_pin.sym} 1770 -1300 0 1 {name=l184 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -1180 0 0 {name=MEN0 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -1210 0 1 {name=l185 lab=en_s1}
-C {devices/lab_pin.sym} 1320 -1150 0 1 {name=l186 lab=VSS}
-C {devices/lab_pin.sym} 1280 -1180 0 0 {name=l187 lab=sel0_n}
-C {devices/lab_pin.sym} 1320 -1180 0 1 {name=l188 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1450 -1180 0 0 {name=MEN1 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1470 -1210 0 1 {name=l189 lab=en_s2}
-C {devices/lab_pin.sym} 1470 -1150 0 1 {name=l190 lab=en_s1}
-C {devices/lab_pin.sym} 1430 -1180 0 0 {name=l191 lab=sel1_n}
-C {devices/lab_pin.sym} 1470 -1180 0 1 {name=l192 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -1180 0 0 {name=MEN2 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -1210 0 1 {name=l193 lab=en_s3}
-C {devices/lab_pin.sym} 1620 -1150 0 1 {name=l194 lab=en_s2}
-C {devices/lab_pin.sym} 1580 -1180 0 0 {name=l195 lab=sel2_n}
-C {devices/lab_pin.sym} 1620 -1180 0 1 {name=l196 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1750 -1180 0 0 {name=MEN3 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1770 -1210 0 1 {name=l197 lab=enable}
-C {devices/lab_pin.sym} 1770 -1150 0 1 {name=l198 lab=en_s3}
-C {devices/lab_pin.sym} 1730 -1180 0 0 {name=l199 lab=sel3_n}
-C {devices/lab_pin.sym} 1770 -1180 0 1 {name=l200 lab=VSS}
-T {Enable is the OR of SEL. The long series
-pull-down only dents it in the gap while
-one-hot lines swap at clocks 5 and 6.} 1900 -1250 0 0 0.2 0.2 {}
+T {ON from the control, high from the rising
+edge of clock 3 to the end of clock 13: the
+switch-on settles in track, a clock before
+SEL first picks a tap. Minimum input buffer,
+then two stages up to the 600 um switch gate} 1200 -1340 0 0 0.2 0.2 {}
 T {Ladder switch} -1760 -1260 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1700 -1150 0 0 {name=MSW W=600 L=0.35 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -1680 -1180 0 1 {name=l217 lab=VREF}
@@ -308,12 +271,12 @@ VREF for drive at 1.024 V. W=600: Ron 15 to
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -1000 0 0 {name=MEAP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -1030 0 1 {name=l221 lab=VDD}
 C {devices/lab_pin.sym} 1320 -970 0 1 {name=l222 lab=enable_n}
-C {devices/lab_pin.sym} 1280 -1000 0 0 {name=l223 lab=enable}
+C {devices/lab_pin.sym} 1280 -1000 0 0 {name=l223 lab=ON}
 C {devices/lab_pin.sym} 1320 -1000 0 1 {name=l224 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -900 0 0 {name=MEAN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -930 0 1 {name=l225 lab=enable_n}
 C {devices/lab_pin.sym} 1320 -870 0 1 {name=l226 lab=VSS}
-C {devices/lab_pin.sym} 1280 -900 0 0 {name=l227 lab=enable}
+C {devices/lab_pin.sym} 1280 -900 0 0 {name=l227 lab=ON}
 C {devices/lab_pin.sym} 1320 -900 0 1 {name=l228 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1550 -1000 0 0 {name=MEBP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1570 -1030 0 1 {name=l229 lab=VDD}

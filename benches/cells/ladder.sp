@@ -17,9 +17,10 @@ Ladder and bias block testbench
 .option num_threads=1
 
 * Clock k rises at k*tclk and its STROBE is the falling edge half a clock
-* later. Every SEL edge comes tout after its rising edge. Where one-hot
-* lines swap, the new line rises tgap after the old one falls, so that the
-* ladder enable sees every line low for a moment.
+* later. Every SEL and ON edge comes tout after its rising edge. ON
+* switches each ladder on at clock 3 and off at clock 14, as the control
+* does. Where one-hot lines swap, the new line rises tgap after the old
+* one falls.
 
 * ---------------------------------------------------------------- supplies
 Vdd   VDD   0  {vdd}
@@ -51,12 +52,19 @@ XMtp VB VTRACKB VIN_R VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2 ad=2.9 as
 Vtrk   VTRACK  0 PWL(0 {vdd} {3.5*tclk} {vdd} {3.5*tclk+tedge} 0)
 Vtrkb  VTRACKB 0 PWL(0 0 {3.5*tclk} 0 {3.5*tclk+tedge} {vdd})
 
+* ---------------------------------------------------------------- ladder enable
+* One control output a ladder, high from clock 3 to clock 14
+.subckt ladder_on OUT
+Xon  OUT select_once ton={3*tclk+tout} toff={14*tclk+tout}
+.ends
+
 * ---------------------------------------------------------------- tap error
-* Two ladders, each switched on by SEL at clock 4 from the off state that
-* the previous conversion left, with every tap in turn on VB. VB carries its
-* wire load only, so each tap is read as the ladder makes it.
+* Two ladders, each switched on at clock 3 from the off state that the
+* previous conversion left, with every tap in turn on VB from clock 4. VB
+* carries its wire load only, so each tap is read as the ladder makes it.
 .subckt tapped_ladder VREF VB SEL3 SEL2 SEL1 SEL0 VDD VTRACK VTRACKB VIN
-Xlad  VREF VB SEL3 SEL2 SEL1 SEL0 VDD 0 ladder
+Xon   ON ladder_on
+Xlad  VREF VB SEL3 SEL2 SEL1 SEL0 ON VDD 0 ladder
 Xtrk  VB VIN VTRACK VTRACKB VDD track_gate
 Cvb   VB        0  50f
 Ct64  xlad.t64  0  10f
@@ -85,7 +93,8 @@ Xc1s3  C1SEL3 select_once ton={10*tclk+tout+tgap} toff={14*tclk+tout}
 * the plate comes back from VSS at the next rising edge.
 Vlad   VREF  VREF_LAD  0
 Vin    VIN   0  0
-Xlad   VREF_LAD VB SEL3 SEL2 SEL1 SEL0 VDD 0 ladder
+Xon    ON ladder_on
+Xlad   VREF_LAD VB SEL3 SEL2 SEL1 SEL0 ON VDD 0 ladder
 Xtrk   VB VIN VTRACK VTRACKB VDD track_gate
 Cvb    VB         0  50f
 Ct64   xlad.t64   0  10f
@@ -139,7 +148,8 @@ XMtop TOP VTRACK VREF 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 
 Xtrk  VB VIN VTRACK VTRACKB VDD track_gate
 .ends
 
-Xladm  VREF VBM 0 SELM2 SELM1 0 VDD 0 ladder
+Xonm   ONM ladder_on
+Xladm  VREF VBM 0 SELM2 SELM1 0 ONM VDD 0 ladder
 Ct128m xladm.t128 0 10f
 Ct256m xladm.t256 0 10f
 Vinm   VINM 0 0.113
@@ -155,7 +165,8 @@ Vbcb   BCB 0 PWL(0 0 {6*tclk} 0 {6*tclk+tedge} {vdd} {8*tclk} {vdd} {8*tclk+tedg
 Vbr    BR  0 PWL(0 {vdd} {4*tclk} {vdd} {4*tclk+tedge} 0)
 Vbrb   BRB 0 PWL(0 0 {4*tclk} 0 {4*tclk+tedge} {vdd})
 
-Xladf  VREF VBF SELF3 SELF2 SELF1 0 VDD 0 ladder
+Xonf   ONF ladder_on
+Xladf  VREF VBF SELF3 SELF2 SELF1 0 ONF VDD 0 ladder
 Ct128f xladf.t128 0 10f
 Ct256f xladf.t256 0 10f
 Vinf   VINF 0 1.0
@@ -291,22 +302,22 @@ let ratio112_lsb = 112*(128/tap128_mv - 256/tap256_mv)/1
 let ratio224_lsb = 224*(256/tap256_mv - 1024/(1e3*tref))/4
 
 * ---------------------------------------------------------------- switch-on
-* The 128 mV tap node from SEL1 at clock 4 to a quarter LSB of range 1 of
+* The 128 mV tap node from ON at clock 3 to a quarter LSB of range 1 of
 * its settled value, and the deepest dent of any enable while it should be
 * high
-let t4 = 4*tclk
+let t3 = 3*tclk
 meas tran t128node find v(xc0.xlad.t128) at=$&tlast
 let band128 = t128node/1024
-let t5 = 5*tclk
+let t4 = 4*tclk
 let err128 = abs(v(xc0.xlad.t128) - t128node)
 let ton = -1
-meas tran ton when err128=$&band128 cross=last from=$&t4 to=$&t5
-if ton lt t4
+meas tran ton when err128=$&band128 cross=last from=$&t3 to=$&t4
+if ton lt t3
   echo "switch-on: the 128 mV tap never reached its band"
   let ok = 0
 end
-let tap_on_ns = 1e9*(ton - t4)
-let tfrom = 4.5*tclk
+let tap_on_ns = 1e9*(ton - t3)
+let tfrom = 3.5*tclk
 let tto = 13.9*tclk
 meas tran emin0 min v(xc0.xlad.enable_on) from=$&tfrom to=$&tto
 meas tran emin1 min v(xc1.xlad.enable_on) from=$&tfrom to=$&tto

@@ -11,11 +11,11 @@ vsrc   vin_src  0  {vref / 2}
 rsrc   vin_src  vin   1k
 
 * ---------------------------------------------------------------- hold state
-* A compare clock with the VREF tap selected, every plate on VSS and the
-* equalizers open
+* A compare clock with the ladder on, the VREF tap selected, every plate
+* on VSS and the equalizers open
 vlow   low   0  0
 vhigh  high  0  {vdd}
-xcore  vdd 0 vin vref low low low low low high low low low
+xcore  vdd 0 vin vref low low low low low high high low low low
 +      low low low low low low low low low dout embranger_core
 
 * 1 Gohm resistors set the floating top plates and stored nodes at their

@@ -11,15 +11,18 @@ Ladder taps and their source resistance for the model
 vdd    vdd  0  {vdd}
 
 * ---------------------------------------------------------------- timing
-* VB tracks 0.5 V until the falling edge of clock 0. One SEL line rises tout
-* after clock 1, which switches its ladder on from the off state, and the
-* taps are read over the last ns before that clock's STROBE. A 10 uA step
+* VB tracks 0.5 V until the falling edge of clock 0. ON rises tout after
+* clock 0 and switches every ladder on from the off state, as the control
+* does at clock 3. One SEL line rises tout after clock 1, and the taps are
+* read over the last ns before that clock's STROBE. A 10 uA step
 * into VB at clock 2 gives the tap resistance, from VB over the last ns
 * before the step and before that clock's STROBE.
 vtrk   trk   0  pwl(0 {vdd} {0.5*tclk} {vdd} {0.5*tclk+tedge} 0)
 vtrkb  trkb  0  pwl(0 0 {0.5*tclk} 0 {0.5*tclk+tedge} {vdd})
 vsel   seldrive 0 pwl(0 0 {tclk+tout} 0 {tclk+tout+tedge} {vdd})
 rsel   seldrive sel  500
+von    ondrive  0 pwl(0 0 {tout} 0 {tout+tedge} {vdd})
+ron    ondrive  on   500
 vin    vin   0  0.5
 vper   per   0  {tclk}
 
@@ -34,28 +37,28 @@ xmtp vb trkb vin_r vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=20 nf=2 ad=2.9 as=5.
 * as in the converter, and one select line.
 vref0  ref0  0  {vref}
 rref0  ref0  vref0  1
-xlad0  vref0 vb0  0    0    0    sel  vdd 0 ladder
+xlad0  vref0 vb0  0    0    0    sel  on   vdd 0 ladder
 xbias0 vref0 nb0  vdd  0  bias
 xtrk0  vb0 vin trk trkb vdd track_gate
 ivb0   0     vb0  pwl(0 0 {2*tclk+tout} 0 {2*tclk+tout+tedge} 10u)
 
 vref1  ref1  0  {vref}
 rref1  ref1  vref1  1
-xlad1  vref1 vb1  0    0    sel  0    vdd 0 ladder
+xlad1  vref1 vb1  0    0    sel  0    on   vdd 0 ladder
 xbias1 vref1 nb1  vdd  0  bias
 xtrk1  vb1 vin trk trkb vdd track_gate
 ivb1   0     vb1  pwl(0 0 {2*tclk+tout} 0 {2*tclk+tout+tedge} 10u)
 
 vref2  ref2  0  {vref}
 rref2  ref2  vref2  1
-xlad2  vref2 vb2  0    sel  0    0    vdd 0 ladder
+xlad2  vref2 vb2  0    sel  0    0    on   vdd 0 ladder
 xbias2 vref2 nb2  vdd  0  bias
 xtrk2  vb2 vin trk trkb vdd track_gate
 ivb2   0     vb2  pwl(0 0 {2*tclk+tout} 0 {2*tclk+tout+tedge} 10u)
 
 vref3  ref3  0  {vref}
 rref3  ref3  vref3  1
-xlad3  vref3 vb3  sel  0    0    0    vdd 0 ladder
+xlad3  vref3 vb3  sel  0    0    0    on   vdd 0 ladder
 xbias3 vref3 nb3  vdd  0  bias
 xtrk3  vb3 vin trk trkb vdd track_gate
 ivb3   0     vb3  pwl(0 0 {2*tclk+tout} 0 {2*tclk+tout+tedge} 10u)

@@ -7,6 +7,9 @@ Sampling offset, tracking and comparator offset for the model
 .include $ROOT/benches/offset_search.inc
 .param tend = {t4 + search_clocks / fclk + half}
 
+.model offset_search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/offset_search.vvp"]
++                          delay=300p
+
 * ---------------------------------------------------------------- supply and input
 * The offset testbench's schedule, so the plates step from VSS to VIN in
 * track
@@ -34,7 +37,6 @@ vprch  par_reach 0  {search_reach}
 .control
 set num_threads=1
 set numdgt=12
-shell iverilog -g2012 -o offset_search.vvp $ROOT/benches/offset_search.sv
 save v(xcore.vb) v(xcore.bp8) v(xcore.top) v(xcore.topd) v(vref_src) v(search_done) v(search_unknown)
 +    v(par_fclk) v(par_vin) v(par_vdd) v(par_track) v(par_first) v(par_end) v(par_reach)
 run

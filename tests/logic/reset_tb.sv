@@ -15,7 +15,7 @@ module reset_tb;
   logic       dout = 1'b0;
   real        vin = 0.0;
 
-  logic       track, az, eq, strobe_en, valid;
+  logic       track, az, eq, strobe_en, ladder_on, valid;
   logic [3:0] sel;
   logic [8:0] bit_on;
   logic [9:0] d;
@@ -65,6 +65,7 @@ module reset_tb;
     count_unknown("az", az, 1);
     count_unknown("eq", eq, 1);
     count_unknown("strobe_en", strobe_en, 1);
+    count_unknown("ladder_on", ladder_on, 1);
     count_unknown("sel", sel, 4);
     count_unknown("bit_on", bit_on, 9);
     count_unknown("model.d", model_d, 10);
@@ -73,6 +74,7 @@ module reset_tb;
     count_unknown("model.az", model.az, 1);
     count_unknown("model.eq", model.eq, 1);
     count_unknown("model.strobe_en", model.strobe_en, 1);
+    count_unknown("model.ladder_on", model.ladder_on, 1);
     count_unknown("model.sel", model.sel, 4);
     count_unknown("model.bit_on", model.bit_on, 9);
   endtask

@@ -14,7 +14,7 @@ module sar_ctrl_tb;
   logic       rst_n = 1'b0;
   logic       en = 1'b0;
   logic       dout = 1'b0;
-  logic       track, az, eq, strobe_en, valid;
+  logic       track, az, eq, strobe_en, ladder_on, valid;
   logic [3:0] sel;
   logic [8:0] bit_on;
   logic [9:0] d;
@@ -74,6 +74,10 @@ module sar_ctrl_tb;
       $display("FAIL plates or taps off the input during track at %0t", $time);
       failures++;
     end
+    if (rst_n && sel != 4'b0000 && !ladder_on) begin
+      $display("FAIL tap selected with the ladder off at %0t", $time);
+      failures++;
+    end
   end
 
   // ---------------------------------------------------------------- windows of each clock
@@ -101,14 +105,16 @@ module sar_ctrl_tb;
   endtask
 
   task automatic check_windows(input bit low_half);
-    logic az_expected, eq_expected, track_expected;
+    logic az_expected, eq_expected, track_expected, ladder_expected;
     az_expected    = clock_number >= 14 || (clock_number == 0 && !low_half);
     eq_expected    = (clock_number == 14 && !low_half) || (clock_number == 0 && low_half) ||
                      (clock_number >= 1 && clock_number <= 3);
     track_expected = (clock_number >= 1 && clock_number <= 2) || (clock_number == 3 && !low_half);
+    ladder_expected = clock_number >= 3 && clock_number <= 13;
     expect_level("az", az, az_expected, low_half);
     expect_level("eq", eq, eq_expected, low_half);
     expect_level("track", track, track_expected, low_half);
+    expect_level("ladder_on", ladder_on, ladder_expected, low_half);
     windows++;
   endtask
 

@@ -1,6 +1,6 @@
-Converter with an input step just before auto-zero ends
+Converter with an input step late in track
 * ============================================================================
-* az_step.sp  A 0 to 200 mV step 10 ns before clock 3
+* track_step.sp  A 0 to 200 mV step 10 ns before clock 3
 * ============================================================================
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -10,7 +10,9 @@ Converter with an input step just before auto-zero ends
 vdd    vdd  0  {vdd}
 
 * ---------------------------------------------------------------- inputs
-* The step still moves the top plate while the offsets are being stored.
+* The step lands in track, 41 ns before the sampling instant at the falling
+* edge of clock 3, after the offsets are stored (AZ ends with clock 0). The
+* plates, VB and the top-plate reset must settle it in that time.
 .param tstep={t0+3/fclk-10n}
 
 vsrc vin_src 0 pwl(0 0 {tstep} 0 {tstep + 1n} 200m)
