@@ -12,14 +12,13 @@ Converter power at 1 MS/s with the routed control
 .include common/word_loads.sp
 
 * ---------------------------------------------------------------- input
-* 254 mV converts to range 3, code 63 (0011 1111): the input that draws
-* the most charge from VREF. Its first compares move the plates from VIN
-* to the 128 and 256 mV taps with the least charge given back, and all its
-* fine trials run on the VREF tap itself, where the tap's whole charge
-* comes from VREF; code 63 then keeps its six lowest trials, each adding
-* to the plates on VREF. The charge model of the DAC puts every other
-* code below it (0.9 uW at the code's extremes), and the sweep over eight
-* inputs in the datasheet shows the same on transistors.
+* 254 mV converts to range 3, code 63 (0011 1111), the input that drew the
+* most power in a sweep of eight inputs from 30 to 1000 mV on this
+* testbench at tt, 6.2 uW above the least (30 mV, datasheet section 5.5).
+* In range 3 every fine trial runs on the VREF tap, whose charge comes
+* from VREF itself, and at the bottom of the range the first compares
+* hand the least charge back to the lower taps; a charge model of the DAC
+* also puts code 63 highest in range 3.
 .param vin = 254m
 
 * ---------------------------------------------------------------- converter

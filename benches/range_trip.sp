@@ -9,7 +9,9 @@ Range decision trip found over conversions of the converter
 
 * ---------------------------------------------------------------- threshold
 * The 112 mV decision of clock 4 is D9 of the word. The 56 and 224 mV
-* decisions of clock 5 are D8, below and above 112 mV (decision = 8).
+* decisions of clock 5 are D8, below and above 112 mV (decision = 8). The
+* transition from code 220 to 221 of range 1 (110.5 mV) is D0, the last
+* fine decision (decision = 0).
 .param threshold = 112m
 .param decision  = 9
 .param unit      = 31.25u
@@ -28,7 +30,7 @@ vdd    vdd  0  {vdd}
 .param tend        = {t0 + (conversions - 1) * tconv + 15.5 / fclk}
 
 bvalidn validn  0  v = {vdd} - v(valid)
-bdec    dec     0  v = {decision} > 8.5 ? v(d9) : v(d8)
+bdec    dec     0  v = {decision} > 8.5 ? v(d9) : ({decision} > 7.5 ? v(d8) : v(d0))
 vsearch search  0  pwl(0 0 {t0} 0 {t0 + 1n} {vdd})
 xsearch validn search dec vin_src search_done b0 b1 b2 b3 word_search
 +       vcenter={threshold} unit={-unit}

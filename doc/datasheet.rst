@@ -181,6 +181,10 @@ and none depends on a delay inside a cell.
    * - 1 to falling edge of 3
      - Track. Every bottom plate follows VIN, and the top plates are reset
        again.
+   * - 3, rising edge
+     - LADDER_ON rises and the reference ladder draws its current, half a
+       clock before the sampling instant and a whole clock before its
+       first tap is used, so that its step on VREF settles in track.
    * - falling edge of 3
      - Sampling instant. The top-plate reset opens, and the bottom-plate
        gate about 1 ns later.
@@ -191,12 +195,13 @@ and none depends on a delay inside a cell.
    * - 6 to 13
      - The eight fine bits, MSB first, on the tap of the range.
    * - 14
-     - D is loaded and VALID is asserted.
+     - D is loaded, VALID is asserted and LADDER_ON falls.
 
 The store window holds about 3.5 stage-1 time constants at every corner,
 so that at most 3% of the stage-1 offset is left (row az_residue). The
-ladder draws its current only in the ten compare clocks, while a tap
-drives VB.
+ladder draws its current from the rising edge of clock 3 to the end of
+clock 13, eleven clocks of sixteen, and is off in auto-zero and the rest
+of track.
 
 STROBE is formed inside the comparator as STROBE_EN and not CLK, so it
 fires once in the low half of each of the ten compare clocks, and the
@@ -626,6 +631,130 @@ outside CI, leaves 13.3 % of the imposed offset. The model's agreement at
 search reads 4.7 mV there, where the unsettled preamplifier's memory of
 earlier decisions dominates, and the model takes that as a static offset.
 All three stand in ``signoff/pending``.
+
+5.5 Power against the input
+---------------------------
+
+The power testbench converts one input, and the charge that the DAC draws
+from VREF depends on its code, so the testbench converts the input that
+drew the most in the sweep below. Each figure is one run of the power
+testbench at tt (``signoff sim signoff/embranger.toml power --corner tt
+--at vin=...``, outside CI) on the schematic with the extracted comparator
+and the routed control on the kit's cells, with the ladder on from clock
+3. The runs at 30, 150 and 1000 mV had the sampler's gate dummies of
+failure note 2.11, which switch once a conversion on the switch rail; the
+others were made just before them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Word
+     - VDD
+     - VREF
+     - Total
+   * - 30 mV
+     - range 0, code 120
+     - 321.8 uW
+     - 100.7 uW
+     - 422.5 uW
+   * - 60 mV
+     - range 1, code 120
+     - 323.1 uW
+     - 100.8 uW
+     - 423.9 uW
+   * - 150 mV
+     - range 2, code 150
+     - 325.7 uW
+     - 100.9 uW
+     - 426.6 uW
+   * - 230 mV
+     - range 3, code 57
+     - 324.0 uW
+     - 104.7 uW
+     - 428.6 uW
+   * - 254 mV
+     - range 3, code 63
+     - 324.0 uW
+     - 104.6 uW
+     - 428.6 uW
+   * - 383 mV
+     - range 3, code 95
+     - 324.0 uW
+     - 104.5 uW
+     - 428.5 uW
+   * - 500 mV
+     - range 3, code 125
+     - 323.6 uW
+     - 104.3 uW
+     - 427.9 uW
+   * - 1000 mV
+     - range 3, code 250
+     - 323.6 uW
+     - 102.8 uW
+     - 426.4 uW
+
+254 mV reads 428.65 uW and 230 mV 428.64 uW, so the testbench converts
+254 mV (code 63), where a charge model of the DAC also puts the most
+charge drawn from VREF in range 3. The target of 420 uW is missed by
+8.6 uW (failure note 3.11) and stands open in ``signoff/pending``; the
+limit of 500 uW is met.
+
+5.6 Range decisions
+-------------------
+
+The range testbench converts inputs about a threshold, four conversions in
+a row, and moves the input after each word by 0.25, 0.125, 0.0625 and
+0.03125 mV toward the decision's trip, so that it ends within 31 uV of the
+input at which the range decision trips. At 112 mV it reads D9, the
+decision of clock 4 (row first_compare_112mV at every corner, section
+5.2). The runs below were made once, outside CI, with the same testbench
+on the schematic with the extracted comparator and without mismatch: the
+clock-5 decisions at 56 and 224 mV read D8 (224 mV with steps four times
+larger), and the fine-code transition from code 220 to 221 on the 128 mV
+tap (110.5 mV) reads D0. They give the trip of a fine decision beside
+that of the first compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decision
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 56 mV, clock 5
+     - -
+     - 55.97 mV
+     - -
+   * - 224 mV, clock 5
+     - -
+     - 223.88 mV
+     - -
+   * - code 220 to 221 (110.5 mV), clock 13
+     - 110.47 mV
+     - 110.47 mV
+     - 110.16 mV
+
+The fine decisions at tt and ss_cold trip 0.03 mV low, and at ff_hot
+0.34 mV low. At ff_hot the clock-4 trip lies as low as the fine decisions
+there, which is the offset of the sampled state (failure note 2.13), not
+a fault of the first compare.
+
+5.7 Reference input
+-------------------
+
+VREF feeds the reference ladder, the top-plate resets (VCM) and the bias
+branch. The ladder switches on at the rising edge of clock 3. From then
+VREF must source the ladder's 128 uA (at tt; 116 to 145 uA over the
+corners) as a step, and the charge that the ladder switch's 600 um gate
+(about 1.7 pF) couples as its gate falls from VDD, and be settled within
+about 2 mV by the sampling instant, half a clock (31 ns) later. 2 mV of
+VREF moves the 128 mV tap by 0.25 mV, which the first compare at clock 4
+takes as error at the 112 mV threshold. A source of about 15 ohm at
+10 MHz, or about 1.6 nF of decoupling at the VREF pin, meets this. The
+step comes once a conversion, in track, and no compare clock holds one:
+the ladder switches off at the end of clock 13, after the last compare.
+The testbenches drive VREF through 1 ohm.
 
 6. Noise
 ========

@@ -16,7 +16,10 @@ built converter, which ran inputs and supply phases that its testbenches
 did not use, added R10 and R11. A review of the second landing, which ran
 the extracted comparator with an imposed offset and the auto-zero timing of
 a conversion, added R12 to R14, and a review of the plan's change that
-followed added R15 to R19. The table gives each failing
+followed added R15 to R19, and a review of the third landing, which ran
+slow ramps across each threshold, the noise bench at the corner crossings
+and the waveforms of one conversion, added R20 to R24 and two lesser
+findings (L1, L2). The table gives each failing
 case, its severity, the fix, and the test or run that covers it. A run named
 below is a bench of ``signoff/embranger.toml`` at the corners that its rows
 name, unless it says otherwise.
@@ -283,3 +286,82 @@ name, unless it says otherwise.
        simulation.
      - noise at 85 C at every corner; the noise testbench at the corner
        crossings (doc/crossings.rst).
+   * - R20
+     - The ladder switched on from SEL at the rising edge of clock 4, on
+       the edge that applies code 224 and ends EQ, while the 128 mV tap
+       sat at 0 V, so the 112 mV decision tripped 0.25 to 0.75 mV low
+       while the fine decisions on the same tap were exact, and the
+       fine-code floor turned that into output error. About 0.4 mV was
+       left with the ladder held on, from VB's jump at the sampling
+       instant.
+     - Serious
+     - The control's output LADDER_ON switches the ladder on from the
+       rising edge of clock 3 to the end of clock 13 (failure note 3.10),
+       and half-size dummies of the bottom-plate gate take back its charge
+       from VB, which cut VB's jump from 27 to about 6 mV at ss_cold
+       (2.11). The clock-4 trip then sits 0.16 and 0.22 mV low at tt and
+       ss_cold; at ff_hot it sits 0.41 mV low, where the fine-code
+       transition at 110.5 mV sits 0.34 mV low too, the sampled state's
+       offset of 2.10 (2.13). The row stays open at ff_hot after three
+       attempts (3.10, 2.11, 2.12).
+     - range_trip at every corner (row first_compare_112mV), which finds
+       the input of the clock-4 trip over four conversions;
+       tests/logic/sar_ctrl_tb.sv checks LADDER_ON in every half clock and
+       that no tap is selected with the ladder off; cell_ladder switches
+       the ladder on at clock 3 (row ladder_taps_after_switch_on). The 56
+       and 224 mV trips at ss_cold were found once with the same
+       testbench (datasheet section 5.6).
+   * - R21
+     - Noise has no margin at any corner crossing: 98.7 uV at ss, 1.7 V,
+       R high and C low, against 100 uV, before the CDAC is drawn.
+     - Serious
+     - Not mended here: the compact comparator with the stage-1 current
+       for 65 uV of decision noise.
+     - signoff/pending (noise_at_crossings); noise at 85 C at every
+       corner.
+   * - R22
+     - recovery_mismatch reads each sample's stored offset, not memory: a
+       sample with no memory can fail it and memory of the opposite sign
+       can hide in it.
+     - Serious
+     - Memory is measured apart from offset: the trip found after a
+       compare of code 252, whose plates fall to VSS as the auto-zero
+       starts, minus the trip after code 0, on the same sample, each to
+       12.5 uV. recovery_mismatch stays as it is.
+     - memory at every corner (row conversion_memory) and with three
+       fixed-seed samples at ss_cold (row conversion_memory_mismatch),
+       each within 0.125 mV.
+   * - R23
+     - What VREF must source at the ladder's switch-on was not stated, and
+       the step landed in the first compare, where the bench's 1 ohm
+       source hid it.
+     - Serious
+     - The switch-on moved to the rising edge of clock 3 (R20), half a
+       clock before the sampling instant. The datasheet states the step,
+       the switch gate's charge and the settling that VREF must give.
+     - Datasheet section 5.7.
+   * - R24
+     - The power target's margin (0.6 uW) was smaller than its dependence
+       on the input code, and R20 costs about 8 uW.
+     - Serious
+     - The power testbench converts 254 mV (range 3, code 63), the input
+       that draws the most from VREF, found from a sweep of eight inputs
+       (datasheet section 5.5). It reads 428.6 uW at tt, over the 420 uW
+       target; three attempts are in failure note 3.11 and the row stays
+       open.
+     - power at tt (rows power and power_design_target).
+   * - L1
+     - az_step and its comment described an input step while the offsets
+       are stored; with AZ ending at clock 0 its step lands in track.
+     - Minor
+     - The testbench is named track_step, and its deck and row say that
+       the step lands 41 ns before the sampling instant.
+     - track_step at every corner (row input_step_before_sampling).
+   * - L2
+     - The offset and sampling testbenches compiled their search with an
+       unquoted shell line, which broke in a path with a comma, and
+       ngspice then waited out its time-out.
+     - Minor
+     - The build compiles the search; a missing image stops the run at
+       once (failure note 4.16).
+     - tests/test_build.py and tests/test_params.py.

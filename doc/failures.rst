@@ -246,6 +246,49 @@ fix. The notes are grouped by block.
    0.59 mV at ff_hot. Fix: the 24 um resets are kept. az_residue and
    recovery at every corner hold the half-clock EQ with them.
 
+2.11 VB's jump at the sampling instant carried into the first compare
+   With the ladder on from clock 3 (3.10), the clock-4 trip still sat
+   0.16, 0.28 and 0.41 mV under 112 mV at tt, ss_cold and ff_hot, while
+   the fine-code transition at 110.5 mV sat 0.03 mV low at tt and ss_cold
+   (range_trip testbench, four conversions a search). About 1 ns after the
+   top-plate reset opens, the bottom-plate gate opens and releases its
+   channel and overlap charge onto VB. VB and TOP then both float, so the
+   charge lands on VB's wiring and TOP's parasitic alone, about 0.4 pF: at
+   111.72 mV and ss_cold VB fell 27 mV, TOP - TOPD read -24.9 mV for the
+   rest of clock 3, and the partly shorted stages carried 62 mV on the
+   latch inputs into clock 4, where the first compare read +0.35 mV of
+   TOP - TOPD as the wrong sign. Fix: a half-size dummy of each gate
+   switch on VB, driven from the switch rail so that it turns on as its
+   switch turns off. TOP - TOPD then read -6.4 mV over clock 3 at ss_cold,
+   and the clock-4 trip moved to 0.22 mV low there; at tt and ff_hot it
+   moved by less than one step of the search (31 uV). The fine-code
+   transition at 110.5 mV stayed 0.03 mV low at tt and ss_cold.
+
+2.12 Bottom plates held on VIN until the first compare (not kept)
+   A variant kept the bottom-plate gate closed while EQ is high outside
+   AZ, so that VB stayed on VIN from the sampling instant to clock 4 and
+   TOP - TOPD within 0.3 mV of zero. The clock-4 trip did not move (0.16,
+   0.28 and 0.41 mV low), and the fine-code transition at 110.5 mV moved
+   from 0.03 to 0.16 mV low at tt, so the first compare then agreed with
+   the fine bits while both sat lower. The gate also opened on the clock-4
+   edge, as the tap is switched in, against the plan's rule that a tap and
+   VIN never share VB. Not kept; the dummies of 2.11 stand.
+
+2.13 Offset of the sampled state at ff_hot
+   At ff_hot the fine-code transition at 110.5 mV sits 0.34 mV low, as
+   the clock-4 trip does (0.41 mV), so what keeps first_compare_112mV from
+   its limit there is not the first compare but the offset of the sampled
+   state that 2.10 describes: the top-plate reset's channel charge splits
+   one way on TOP, whose plates hang on VB behind the 1 kohm source, and
+   another on TOPD, whose plates sit on VSS. On the variant of 2.12, a
+   1 ohm source raised TOP - TOPD at the clock-4 strobe by 0.08 mV at
+   ff_hot, and a slower reset gate (its pull-up pair at 8 or 3 um in place
+   of 48 um) moved the clock-4 trip out of the search's reach at tt and
+   ff_hot. The three
+   attempts at the row are 3.10, 2.11 and 2.12; it stays open at ff_hot
+   (0.41 mV against 0.25 mV), and the sampler's drawing is where the two
+   resets' surroundings can be made alike.
+
 3. Ladder and bias
 ==================
 
@@ -313,6 +356,41 @@ fix. The notes are grouped by block.
    ladder off also while the VREF tap drives VB would save about 67 uW for
    inputs in range 3 only, so it does not move the figure at its worst
    input and was not built.
+
+3.10 First compare upset by the ladder's switch-on
+   The ladder's enable was the OR of SEL inside the cell, so it switched
+   on at the rising edge of clock 4, on the edge that applies code 224
+   and ends EQ, while the 128 mV tap still sat at 0 V. VB was pulled from
+   85 to 25 mV and the released preamplifier integrated it, so the 112 mV
+   decision tripped 0.25 to 0.75 mV low while the fine decisions on the
+   same tap were exact (design review R20). Fix: the control's output
+   LADDER_ON switches the ladder on from the rising edge of clock 3 to the
+   end of clock 13, so its kick on VREF lands in track, half a clock
+   before the sampling instant, and every tap has settled a clock before
+   its first use. The range_trip testbench then found the clock-4 trip
+   0.16 mV low at tt and 0.28 mV low at ss_cold; 2.11 mends the rest at
+   ss_cold.
+
+3.11 Power target missed at the worst input
+   The power testbench now converts 254 mV (range 3, code 63), the input
+   that draws the most charge from VREF (datasheet section 5.5). With the
+   ladder on for one clock more it reads 428.6 uW at tt, 8.6 uW over the
+   420 uW target; the 500 uW limit is met. Three attempts, each run on the
+   power testbench at 254 mV and tt:
+   (1) the bias branch at half its current, its resistor twice as long and
+   its diode half as wide: 431.1 uW, since VREF's share fell by 5.0 uW
+   but VDD's rose by 7.5 uW: the narrower diode sits at a higher Vgs by
+   its narrow-width effect, and the tails took more current;
+   (2) with it, a ladder switch of 400 um in place of 600 um and R16
+   shortened for the larger Ron: 429.9 uW;
+   (3) the ladder off in the fine bits of range 3, where the VREF tap
+   drives VB: it saves about 65 uW in range 3 only, and the worst input
+   then lies in range 1 (423.9 uW at 60 mV), still over, while it puts the
+   ladder's 128 uA step on VREF in the clock-6 compare, which R23 moved
+   out of the compares.
+   None was kept, since none reaches the target. The row stays open. The compact comparator (design
+   review R21) hands back about 34 uW of stage-2 current, where the margin
+   is.
 
 4. Converter testbenches
 ========================
@@ -442,6 +520,36 @@ fix. The notes are grouped by block.
    tt and 1.7 V. No row reads tdec_ns. Fix: a 20 ns window, and the figure
    is left out with a message when a crossing is missing. It reads 4.5 ns
    at tt and 3.7 ns at ff_hot, both at 1.7 V.
+
+4.15 Two co-simulations in one ngspice process
+   The range testbench first moved its input with the offset search, an
+   Icarus image in d_cosim, beside the control, which is another. ngspice
+   runs one Icarus simulation a process: the second instance reported
+   mismatched port counts ("This VVP simulation has already run and can
+   not be reused") and the run gave no figure. Fix: the word search is
+   XSPICE logic (``benches/word_search.inc``), tested around an ideal
+   converter in ``tests/test_word_search.py``.
+
+4.16 Offset search compiled by each run
+   offset.sp and model/sample.sp compiled the search with ``shell iverilog
+   ... $ROOT/...``, which ngspice splits at spaces and commas, so in a
+   clone whose path held either the compile failed and ngspice waited out
+   the run's time-out for the missing image. Fix: ``make rtl`` compiles
+   the search into build/rtl, so a failed compile stops the build, and
+   each deck names the image in its d_cosim model under $ROOT; the
+   sign-off links it into the run folder and stops at once, with "there
+   is no file", when it is missing (seen with the image removed). The
+   model decks reach the project through a link in their own folder and
+   stop with an error for a missing image. Tests: ``tests/test_build.py``
+   compiles in a path with a space and a comma, and fails a garbled
+   source; ``tests/test_params.py`` runs a model deck with d_cosim from
+   such a path and stops a run whose image is missing.
+
+4.17 Memory read in steps of the offset search
+   The memory testbench first searched in the offset search's 0.05 mV
+   units, so each trip was known to 0.05 mV and their difference to 0.1 mV
+   against its 0.125 mV limit. Fix: units of 12.5 uV, anywhere within
+   6.4 mV of VREF, which resolve the difference to 25 uV.
 
 5. Comparator layout
 ====================

@@ -78,7 +78,9 @@ def test_other_threshold_is_searched_about_itself(tmp_path):
 
 
 # ---------------------------------------------------------------- failures
-@pytest.mark.parametrize("trip", ["112.6m", "111.4m"])
+# A trip 14 units or more from the threshold ends the search on its last
+# level, 15 units out, where it can't tell the trip from one beyond.
+@pytest.mark.parametrize("trip", ["112.6m", "111.4m", "112.44m", "111.56m"])
 def test_beyond_reach_gives_no_figure(tmp_path, trip):
     figures, errors, log = run(tmp_path, IDEAL.format(trip=trip))
     assert not figures, log

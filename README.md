@@ -52,7 +52,7 @@ and DAC errors at the code edges.
                                      │                       │
         comparator  pre1 ─ C1 ─ pre2 ─ C2 ─ StrongARM ─ SR ── DOUT
                     AZ, EQ, STROBE_EN, CLK
- CLK RST_N EN ── sar_ctrl ── TRACK AZ EQ STROBE_EN SEL[3:0] BIT[8:0]
+ CLK RST_N EN ── sar_ctrl ── TRACK AZ EQ STROBE_EN LADDER_ON SEL[3:0] BIT[8:0]
                          └── D[9:0] VALID
 ```
 
@@ -65,7 +65,9 @@ through the cell's own transistor buffer.
 The sampler and every bit switch drive their nMOS switch gates and bias
 the n-wells of their pMOS switches on VB from a switch rail of their own
 (VDD through a resistor, decoupled by a MOS capacitor, about 250 ns), so a
-supply edge reaches VB too slowly to be sampled as input. The comparator
+supply edge reaches VB too slowly to be sampled as input. Half-size dummies
+of the sampler's bottom-plate gate take its charge back from VB as it
+opens, when VB and TOP both float. The comparator
 is drawn in Magic by `layout/comparator.tcl`, and every converter bench
 simulates its extracted netlist.
 
@@ -102,8 +104,10 @@ find the fine bits MSB first on the tap of the chosen range, and clock 14
 loads D and asserts VALID. STROBE is formed inside the comparator as
 STROBE_EN and not CLK, so it fires once in the low half of every compare
 clock, and the comparator equalizes its stages shortly after each STROBE.
-The reference ladder draws its current only while a tap drives VB, in the
-ten compare clocks. A start from reset begins with the auto-zero phase, so
+The reference ladder draws its current from the rising edge of clock 3 to
+the end of clock 13 (LADDER_ON), so its step on VREF settles in track and
+every tap has settled a whole clock before the first compare uses it; the
+datasheet (section 5.7) states what VREF must source. A start from reset begins with the auto-zero phase, so
 the first word appears 17 clocks after the first clock edge with EN high.
 
 ## 5. Results
@@ -235,7 +239,7 @@ clock. `signoff/pending` lists these misses.
 
 The benches are plain ngspice decks in `benches/`. The whole-converter
 benches (convert, boundary_56, boundary_112, boundary_224, psr,
-psr_phase20, recovery, az_step, wave) run `spice/embranger.spice` with the
+psr_phase20, recovery, track_step, wave, range_trip) run `spice/embranger.spice` with the
 control in d_cosim and the comparator's extracted netlist. VIN is driven
 through 1 kohm with 1 ns edges, CLK, RST_N and EN through 50 ohm with
 0.5 ns edges, and VREF through 1 ohm. The word figures are made from the
@@ -269,8 +273,16 @@ a compare of code 252 on the VREF tap, runs one auto-zero and the track of
 a 1.024 V input, and then finds the comparator's trip point by a binary
 search of the VREF tap's level in nine compares, over +-25.6 mV to
 0.1 mV. The search is a bench-only module in Icarus
-(`benches/offset_search.sv`), tested with pytest around an ideal
-comparator. The noise bench runs `.noise` on the
+(`benches/offset_search.sv`, compiled by `make rtl`), tested with pytest
+around an ideal comparator. The memory bench runs the same auto-zero,
+track and search twice on one sample, in units of 12.5 uV: first after a
+compare of code 0, then after a compare of code 252, whose plates fall to
+VSS as the second auto-zero starts, and prints the difference of the two
+trips. The range bench (range_trip) converts four inputs about a
+threshold with the whole converter and moves VIN after each word toward
+the trip of the range decision, to 31 uV; the search there is XSPICE
+logic (`benches/word_search.inc`), since ngspice runs one Icarus
+simulation a process and the control is that one. The noise bench runs `.noise` on the
 comparator's extracted netlist in a compare clock's high half, integrates
 the output noise to 1 GHz, refers it to the input with the gain reached at
 STROBE, and adds the noise frozen on the storage capacitors and the sampled
@@ -322,7 +334,8 @@ overload of the opposite sign.
 The block testbenches in `benches/cells/` (cell_comparator, cell_sampler,
 cell_ladder) are run with `signoff sim`. One row judges cell_comparator at
 ff, 85 C, 1.7 V, and one judges cell_ladder at every corner: two ladders
-are switched on by SEL from their off state, each tap in turn drives VB,
+are switched on at clock 3 from their off state, as LADDER_ON does, each
+tap in turn drives VB from clock 4,
 and VB over the last nanosecond before each STROBE is held against its
 share of VREF. The sampler's testbench also times TOP's recovery after
 code 252. They also ran once at the four corner
