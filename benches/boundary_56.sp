@@ -17,7 +17,7 @@ vsrc vin_src 0 pwl(
 + {tchange}         55m  {tchange + 1n}  57m )
 
 * ---------------------------------------------------------------- run
-.tran 0.5n {t0 + 2 * tconv + 2 / fclk} 0 {tmax}
+.tran 0.5n {t0 + 2 * tconv + tlast} 0 {tmax}
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ vsrc vin_src 0 pwl(
 + {tchange + 7 * tconv}      412.7m  {tchange + 7 * tconv + 1n}  950.3m )
 
 * ---------------------------------------------------------------- run
-.tran 0.5n {t0 + 8 * tconv + 2 / fclk} 0 {tmax}
+.tran 0.5n {t0 + 8 * tconv + tlast} 0 {tmax}
 
 .control
 set num_threads=1

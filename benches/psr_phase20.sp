@@ -15,7 +15,7 @@ Converter supply rejection at 40 mV, ripple at 20 ns
 .include common/psr_ripple.sp
 
 * ---------------------------------------------------------------- run
-.tran 0.5n {t0 + 8 * tconv + 2 / fclk} 0 {tmax}
+.tran 0.5n {t0 + 8 * tconv + tlast} 0 {tmax}
 
 .control
 set num_threads=1

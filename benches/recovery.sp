@@ -25,7 +25,7 @@ vsrc vin_src 0 pwl(
 + {tchange + 5 * tconv}       {vfull}  {tchange + 5 * tconv + 1n}  150.5m )
 
 * ---------------------------------------------------------------- run
-.tran 0.5n {t0 + 6 * tconv + 2 / fclk} 0 {tmax}
+.tran 0.5n {t0 + 6 * tconv + tlast} 0 {tmax}
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ vdd    vdd  0  {vdd}
 vsrc vin_src 0 pwl(0 0 {tstep} 0 {tstep + 1n} 200m)
 
 * ---------------------------------------------------------------- run
-.tran 0.5n {t0 + tconv + 2 / fclk} 0 {tmax}
+.tran 0.5n {t0 + tconv + tlast} 0 {tmax}
 
 .control
 set num_threads=1

@@ -1122,6 +1122,10 @@ outputs are listed below.
    * - strobe_en
      - 1
      - enables STROBE in the ten compare clocks 4 to 13
+   * - ladder_on
+     - 1
+     - switches the ladder on from the rising edge of clock 3 to the end
+       of clock 13
    * - sel
      - 4
      - one-hot tap select (64, 128, 256 mV, VREF), all low while tracking

@@ -16,3 +16,7 @@ rsrc   vin_src  vin  1k
 * which begins the auto-zero phase
 .param t0={tstart+2/fclk}
 .param tconv={16/fclk}
+
+* A run of n conversions ends at t0 + n tconv + tlast: 5 ns after VALID of
+* the last conversion falls at its clock 15, which closes its word
+.param tlast={5n-1/fclk}

@@ -293,7 +293,9 @@ Eight conversions at tt take 117 s of one core on an idle machine, about
 15 s a conversion. The control's
 own testbench, `tests/logic/sar_ctrl_tb.sv` (bench control), converts ideal
 inputs in Icarus, ramps across the 112 mV and 224 mV thresholds with
-shifted taps, and checks that auto-zero, track and strobes never overlap.
+shifted taps, checks that auto-zero, track and strobes never overlap,
+checks LADDER_ON in every half clock, and that no tap is selected while
+the ladder is off.
 
 The real-number model, `model/embranger_model.sv`, runs around the real
 control in Icarus (section 8 of the datasheet). Every bench that uses it
