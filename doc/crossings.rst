@@ -227,7 +227,6 @@ of 85 uV (failure note 1.20).
 
 The whole converter was not run at the crossings, and mismatch was not
 combined with them. The ladder's testbench now switches the ladder on at
-clock 3, as LADDER_ON does, and the sampler carries the bottom-plate
-gate dummies (``doc/failures.rst`` 2.11); neither was run again at the
-crossings, so the ladder and sampler figures of section 3 are from the
-earlier ladder enable and the sampler without its dummies.
+clock 3, as LADDER_ON does; it was not run again at the crossings, so
+the ladder figures of section 3 are from the earlier enable, which
+switched the ladder on at clock 4.

@@ -642,8 +642,8 @@ testbench at tt (``signoff sim signoff/embranger.toml power --corner tt
 --at vin=...``, outside CI) on the schematic with the extracted comparator
 and the routed control on the kit's cells, with the ladder on from clock
 3. The runs at 30, 150 and 1000 mV had the sampler's gate dummies of
-failure note 2.11, which switch once a conversion on the switch rail; the
-others were made just before them.
+failure note 2.11, which were not kept and switch once a conversion on
+the switch rail; the others had the sampler as it is.
 
 .. list-table::
    :header-rows: 1
@@ -1248,7 +1248,13 @@ The following were not run:
 - the whole converter at the corner crossings (the block testbenches were,
   as ``doc/crossings.rst`` records);
 - mismatch at any corner other than tt, except the offset rows (10 samples
-  at ss_cold and ff_hot) and recovery (3 samples at ss_cold);
+  at ss_cold and ff_hot), recovery and the conversion memory (3 samples at
+  ss_cold each);
+- the clock-4 trip with mismatch, and the 56 and 224 mV trips at tt and
+  ff_hot (section 5.6 gives them at ss_cold, once);
+- the power testbench at corners other than tt, and its input sweep again
+  after the sampler's gate dummies for the five inputs run before them
+  (section 5.5);
 - the ripple phase sweep at ff_hot beyond 20 and 64 ns, and the sweep
   again after the auto-zero was made from the clock;
 - layout of the sampler, bit switches, DAC, ladder and bias, so their

@@ -262,10 +262,12 @@ name, unless it says otherwise.
        floating stored nodes near VDD.
      - Serious
      - The preamplifier stays on. The power target is 420 uW at tt, and the
-       ladder draws its current only while a tap drives VB: its enable is
-       the OR of SEL inside the cell, through a pMOS switch at the top of
-       the string, which scales every tap alike.
-     - power and power_design_target (419.4 uW) at tt;
+       ladder draws its current only while it is needed, through a pMOS
+       switch at the top of the string, which scales every tap alike: its
+       enable was the OR of SEL inside the cell, and since R20 it is the
+       control's LADDER_ON, from clock 3 to the end of clock 13.
+     - power and power_design_target at tt (419.4 uW then; 428.6 uW at
+       the worst input since R20 and R24, open);
        ladder_taps_after_switch_on at every corner
        (cell_ladder), which also
        catches the planted fault ladder_tap_on_wrong_strip.
@@ -296,14 +298,14 @@ name, unless it says otherwise.
        instant.
      - Serious
      - The control's output LADDER_ON switches the ladder on from the
-       rising edge of clock 3 to the end of clock 13 (failure note 3.10),
-       and half-size dummies of the bottom-plate gate take back its charge
-       from VB, which cut VB's jump from 27 to about 6 mV at ss_cold
-       (2.11). The clock-4 trip then sits 0.16 and 0.22 mV low at tt and
-       ss_cold; at ff_hot it sits 0.41 mV low, where the fine-code
-       transition at 110.5 mV sits 0.34 mV low too, the sampled state's
-       offset of 2.10 (2.13). The row stays open at ff_hot after three
-       attempts (3.10, 2.11, 2.12).
+       rising edge of clock 3 to the end of clock 13 (failure note 3.10).
+       The clock-4 trip then sits 0.16, 0.28 and 0.41 mV low at tt,
+       ss_cold and ff_hot, where the fine-code transition at 110.5 mV sits
+       0.03, 0.03 and 0.34 mV low. Dummies of the bottom-plate gate cut
+       VB's jump from 27 to about 6 mV and brought ss_cold to 0.22 mV, but
+       took away the excitation of the model's ctop extraction (2.11);
+       holding VB on VIN until clock 4 moved no trip (2.12). The row stays
+       open at ss_cold and ff_hot after these three attempts (2.13).
      - range_trip at every corner (row first_compare_112mV), which finds
        the input of the clock-4 trip over four conversions;
        tests/logic/sar_ctrl_tb.sv checks LADDER_ON in every half clock and

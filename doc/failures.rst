@@ -257,12 +257,19 @@ fix. The notes are grouped by block.
    111.72 mV and ss_cold VB fell 27 mV, TOP - TOPD read -24.9 mV for the
    rest of clock 3, and the partly shorted stages carried 62 mV on the
    latch inputs into clock 4, where the first compare read +0.35 mV of
-   TOP - TOPD as the wrong sign. Fix: a half-size dummy of each gate
+   TOP - TOPD as the wrong sign. Attempt: a half-size dummy of each gate
    switch on VB, driven from the switch rail so that it turns on as its
    switch turns off. TOP - TOPD then read -6.4 mV over clock 3 at ss_cold,
    and the clock-4 trip moved to 0.22 mV low there; at tt and ff_hot it
-   moved by less than one step of the search (31 uV). The fine-code
-   transition at 110.5 mV stayed 0.03 mV low at tt and ss_cold.
+   moved by less than one step of the search (31 uV), and the fine-code
+   transition stayed 0.03 mV low at tt and ss_cold. Not kept: the model's
+   ctop comes from the hold attenuation of two sampled states, VB's move
+   as the gate opens at VREF and at 32 mV, and with the dummies those
+   moves shrank from about 20 mV to 3 to 7 mV. At 16 MHz the agreement
+   rows held, but at 32 MHz the attenuation came out 1.07 and the stretch
+   row agreement_2MSps could not be measured (clean-clone run of commit
+   5879c4c). A designed step on VB for that extraction would have to come
+   first.
 
 2.12 Bottom plates held on VIN until the first compare (not kept)
    A variant kept the bottom-plate gate closed while EQ is high outside
@@ -272,22 +279,24 @@ fix. The notes are grouped by block.
    from 0.03 to 0.16 mV low at tt, so the first compare then agreed with
    the fine bits while both sat lower. The gate also opened on the clock-4
    edge, as the tap is switched in, against the plan's rule that a tap and
-   VIN never share VB. Not kept; the dummies of 2.11 stand.
+   VIN never share VB. Not kept.
 
 2.13 Offset of the sampled state at ff_hot
-   At ff_hot the fine-code transition at 110.5 mV sits 0.34 mV low, as
-   the clock-4 trip does (0.41 mV), so what keeps first_compare_112mV from
-   its limit there is not the first compare but the offset of the sampled
-   state that 2.10 describes: the top-plate reset's channel charge splits
-   one way on TOP, whose plates hang on VB behind the 1 kohm source, and
-   another on TOPD, whose plates sit on VSS. On the variant of 2.12, a
-   1 ohm source raised TOP - TOPD at the clock-4 strobe by 0.08 mV at
-   ff_hot, and a slower reset gate (its pull-up pair at 8 or 3 um in place
-   of 48 um) moved the clock-4 trip out of the search's reach at tt and
-   ff_hot. The three
-   attempts at the row are 3.10, 2.11 and 2.12; it stays open at ff_hot
-   (0.41 mV against 0.25 mV), and the sampler's drawing is where the two
-   resets' surroundings can be made alike.
+   At ff_hot the fine-code transition at 110.5 mV sits 0.34 mV low, close
+   to the clock-4 trip (0.41 mV), so what keeps first_compare_112mV from
+   its limit there is mostly not the first compare but the offset of the
+   sampled state that 2.10 describes: the top-plate reset's channel charge
+   splits one way on TOP, whose plates hang on VB behind the 1 kohm
+   source, and another on TOPD, whose plates sit on VSS. On the variant of
+   2.12, a 1 ohm source raised TOP - TOPD at the clock-4 strobe by
+   0.08 mV at ff_hot, and a slower reset gate (its pull-up pair at 8 or
+   3 um in place of 48 um) moved the clock-4 trip out of the search's
+   reach at tt and ff_hot. The three attempts at the row are 3.10, 2.11
+   and 2.12. It stays open at ss_cold (0.28 mV) and ff_hot (0.41 mV)
+   against 0.25 mV: at ss_cold the first compare itself still trips
+   0.25 mV below the fine bits, and the sampler's drawing, where the two
+   resets' surroundings and the gate's charge can be made alike, is where
+   both can be mended.
 
 3. Ladder and bias
 ==================
@@ -368,8 +377,7 @@ fix. The notes are grouped by block.
    end of clock 13, so its kick on VREF lands in track, half a clock
    before the sampling instant, and every tap has settled a clock before
    its first use. The range_trip testbench then found the clock-4 trip
-   0.16 mV low at tt and 0.28 mV low at ss_cold; 2.11 mends the rest at
-   ss_cold.
+   0.16, 0.28 and 0.41 mV low at tt, ss_cold and ff_hot (2.11 to 2.13).
 
 3.11 Power target missed at the worst input
    The power testbench now converts 254 mV (range 3, code 63), the input

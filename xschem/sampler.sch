@@ -135,39 +135,6 @@ C {devices/lab_pin.sym} 780 -190 0 1 {name=l42 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 740 -160 0 0 {name=l43 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 780 -160 0 1 {name=l44 sig_type=std_logic lab=vsw}
 T {lvt, carries 0.7 to 1.1 V, well on vsw} 910 -172 0 0 0.2 0.2 {}
-T {Bottom-plate gate dummies} 1200 -260 0 0 0.25 0.25 {}
-T {As the gate opens, VB and TOP both float, so the
-charge that MSN and MSP release onto VB lands on
-its wiring and TOP's parasitic alone (about 0.4 pF):
-VB jumped 27 mV at 112 mV, ss_cold, and TOP with it
-while TOPD stayed, and the preamplifier carried it
-into the clock-4 compare. Each dummy is half its
-switch, source and drain on VB, and turns on as its
-switch turns off, so it takes back the VB half of
-the channel and overlap charge at every input.} 1200 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 -40 0 0 {name=MDIP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 -70 0 1 {name=ld1 sig_type=std_logic lab=vsw}
-C {devices/lab_pin.sym} 1280 -10 0 1 {name=ld2 sig_type=std_logic lab=bnd}
-C {devices/lab_pin.sym} 1240 -40 0 0 {name=ld3 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 1280 -40 0 1 {name=ld4 sig_type=std_logic lab=vsw}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 60 0 0 {name=MDIN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 30 0 1 {name=ld5 sig_type=std_logic lab=bnd}
-C {devices/lab_pin.sym} 1280 90 0 1 {name=ld6 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1240 60 0 0 {name=ld7 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 1280 60 0 1 {name=ld8 sig_type=std_logic lab=VSS}
-T {bnd = not bn, on vsw as bn is} 1330 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 -40 0 0 {name=MDN W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -70 0 1 {name=ld9 sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 1680 -10 0 1 {name=ld10 sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 1640 -40 0 0 {name=ld11 sig_type=std_logic lab=bnd}
-C {devices/lab_pin.sym} 1680 -40 0 1 {name=ld12 sig_type=std_logic lab=VSS}
-T {half of MSN} 1730 -52 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 -40 0 0 {name=MDP W=16 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1980 -70 0 1 {name=ld13 sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 1980 -10 0 1 {name=ld14 sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 1940 -40 0 0 {name=ld15 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 1980 -40 0 1 {name=ld16 sig_type=std_logic lab=vsw}
-T {half of MSP, well on vsw} 2030 -52 0 0 0.2 0.2 {}
 
 T {AZ input buffer and reset NOR} 2340 -1700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -1600 0 0 {name=MPA1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

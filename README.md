@@ -65,9 +65,7 @@ through the cell's own transistor buffer.
 The sampler and every bit switch drive their nMOS switch gates and bias
 the n-wells of their pMOS switches on VB from a switch rail of their own
 (VDD through a resistor, decoupled by a MOS capacitor, about 250 ns), so a
-supply edge reaches VB too slowly to be sampled as input. Half-size dummies
-of the sampler's bottom-plate gate take its charge back from VB as it
-opens, when VB and TOP both float. The comparator
+supply edge reaches VB too slowly to be sampled as input. The comparator
 is drawn in Magic by `layout/comparator.tcl`, and every converter bench
 simulates its extracted netlist.
 
@@ -359,8 +357,9 @@ catch. In `signoff/comparator.toml` one unit of the stage-1 pair is drawn
 on the wrong side (`tests/faults/layout_abba_unit.patch`), which LVS must
 catch.
 
-Not run: the whole converter at the corner crossings, and mismatch at any
-corner but tt.
+Not run: the whole converter at the corner crossings, mismatch at any
+corner but tt except the rows that name ss_cold or ff_hot, and the power
+testbench at any corner but tt (datasheet, section 11).
 
 ## 7. Use
 
@@ -380,8 +379,8 @@ through `signoff sim` and prints each input with its word and
 reconstruction. `make check` is the test command, and CI runs it through
 `.ci/run`, which first installs the Debian packages that it uses. It sets
 up its own Python environment in `build/venv` (pytest and numpy), builds
-the netlists and the Icarus image of the control, and draws the comparator
-in Magic. While the OpenROAD flow places and routes the control, it runs
+the netlists and the Icarus images of the control and of the offset
+testbench's search, and draws the comparator in Magic. While the OpenROAD flow places and routes the control, it runs
 the Python tests, the control's and the model's testbenches and
 `signoff run signoff/comparator.toml`; it then prints `signoff/pending` and
 runs `signoff run signoff/embranger.toml`. `make signoff` runs both
