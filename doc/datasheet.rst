@@ -41,23 +41,29 @@ source of each figure.
      - 1.3 LSB at most
      - ff_hot; 0.4 at tt and ss_cold
    * - Error at the thresholds
-     - 0.75 LSB at most
+     - 0.375 LSB at most
      - ten mismatch samples at tt; 0.25 LSB without mismatch
+   * - Trip of the 112 mV decision
+     - 0.41 mV low at most
+     - ff_hot; 0.16 mV at tt, 0.28 mV at ss_cold; target 0.25 mV, open
+   * - Conversion memory
+     - 0.076 mV at most
+     - ss_cold; trip after code 252 minus trip after code 0
    * - Comparator offset, mean + 3 sigma
-     - 0.94 mV
+     - 0.81 mV
      - 30 mismatch samples at tt after one auto-zero, extracted comparator
    * - Input noise at 85 C
      - 98.6 uV rms
      - ss_cold, .noise estimate
    * - Supply rejection, 50 mV p-p square wave
      - 1 LSB spread at most
-     - ss_cold and ff_hot
+     - every corner
    * - Power, VDD and VREF
-     - 419.4 uW
-     - tt, 1 MS/s, routed control included
+     - 428.6 uW
+     - tt, 1 MS/s, the input that draws the most, routed control included
    * - Model against transistors
-     - 0 LSB
-     - eight inputs, every corner
+     - 1 LSB at most
+     - eight inputs, ff_hot; 0 LSB at tt and ss_cold
    * - Sine pull width, model
      - 1.12 at most
      - 0.95 full scale, 8192 samples
@@ -259,11 +265,14 @@ through 50 ohm with 0.5 ns edges.
      - low
 
 The figures of this section, and of sections 6 to 10 unless they say
-otherwise, come from one ``.ci/run`` on a clean clone of commit 2097140
-with an empty HOME on 2026-12-21, whose ``signoff run
-signoff/embranger.toml`` spec check took 1027 s on 8 cores. The whole run
-took 21.7 minutes and 141 minutes of CPU, and both configurations ended
-SIGNOFF PASS. Every transient testbench ran at ngspice's default
+otherwise, come from one ``.ci/run`` on a clean clone of commit 85151b9
+with an empty HOME on 2026-12-22, whose ``signoff run
+signoff/embranger.toml`` spec check took 1226 s on 8 cores. The whole run
+took 25.8 minutes and 170 minutes of CPU and ended with exit status 0.
+``signoff/comparator.toml`` ended SIGNOFF PASS, and
+``signoff/embranger.toml`` SIGNOFF OPEN, with two rows open on the list
+of ``signoff/pending``: first_compare_112mV at ss_cold and ff_hot and
+power_design_target (sections 5.5 and 5.6). Every transient testbench ran at ngspice's default
 truncation error tolerance (``doc/failures.rst`` 4.11) and with the KLU
 solver; the noise testbench runs on the Sparse solver (4.13). The model
 parameters of section 8 are those that the agreement bench of this run
@@ -350,7 +359,7 @@ that the row does not name.
      - noise.vn_uv
    * - power
      - at most 500 uW
-     - 419.4
+     - 428.6
      - -
      - -
      - power.total_uw
@@ -358,8 +367,9 @@ that the row does not name.
      - at most 2 LSB
      - 0
      - 0
-     - 0
+     - 1
      - agreement.max_dev_lsb
+
 
 The project's own rows are listed below in the same way. model_ramp_error
 comes from the model alone, and cell_comparator runs the comparator's
@@ -382,7 +392,7 @@ block testbench on its extraction.
      - psr_phase20.spread_lsb
    * - power_design_target
      - at most 420 uW
-     - 419.4
+     - 428.6
      - -
      - -
      - power.total_uw
@@ -394,9 +404,9 @@ block testbench on its extraction.
      - cell_comparator.errors
    * - ladder_taps_after_switch_on
      - at most 0.25 LSB
-     - 0.047
-     - 0.02596
-     - 0.0158
+     - 0.062
+     - 0.02592
+     - 0.01564
      - cell_ladder.tap_err_lsb
    * - recovery_after_full_scale
      - at most 2 LSB
@@ -404,17 +414,29 @@ block testbench on its extraction.
      - 0
      - 1
      - recovery.max_err_lsb
+   * - conversion_memory
+     - -0.125 to 0.125 mV
+     - 0
+     - -0.076
+     - -0.025
+     - memory.memory_mv
    * - input_step_before_sampling
      - at most 2 LSB
      - 0.5
      - 1.5
      - 0.5
-     - az_step.max_err_lsb
+     - track_step.max_err_lsb
+   * - first_compare_112mV
+     - at most 0.25 mV
+     - 0.1562
+     - 0.2812
+     - 0.4062
+     - range_trip.err_mv
    * - az_residue
      - at most 3 %
-     - 1.165
-     - 0.4615
-     - 2.064
+     - 1.27
+     - 0.7415
+     - 2.092
      - az_residue.residue_pct
    * - strobe_low_half_only
      - at most 0
@@ -430,9 +452,9 @@ block testbench on its extraction.
      - wave.strobes_low
    * - sampling_order
      - at least 0.3 ns
-     - 1.126
-     - 1.352
-     - 0.9752
+     - 1.129
+     - 1.351
+     - 0.9785
      - wave.order_ns
    * - model_ramp_error
      - at most 2 LSB
@@ -441,12 +463,13 @@ block testbench on its extraction.
      - 1
      - sine.max_err_lsb
 
-The power splits into 317.0 uW from VDD and 142.7 uW from VREF, which
-carries the ladder's 128 uA and the bias cell's 10 uA. The control is the
-routed netlist from the OpenROAD flow at transistor level, with its clock
-tree and buffers, and takes about 20 uW more than the synthesised netlist
-did. The rows of the control's testbenches and of its flow simulate no
-corner, and section 9 gives them.
+
+The power at the input that draws the most (254 mV) splits into 324.0 uW
+from VDD and 104.6 uW from VREF, which carries the ladder's 128 uA from
+clock 3 to clock 13 and the bias cell's 10 uA. The control is the routed
+netlist from the OpenROAD flow at transistor level, with its clock tree
+and buffers. The rows of the control's testbenches and of its flow
+simulate no corner, and section 9 gives them.
 
 5.3 Mismatch
 ------------
@@ -467,19 +490,19 @@ below.
      - Figure
    * - offset
      - -1.5 to 1.5 mV
-     - -0.4853 to 0.9253 (mean -+ 3 sigma of 30)
+     - -0.3788 to 0.8054 (mean -+ 3 sigma of 30)
      - -
      - -
      - offset.vos_mv
    * - boundary_56mV_mismatch
      - at most 2 LSB
-     - 0.25 to 0.75 (10 samples)
+     - 0.25 to 0.25 (10 samples)
      - -
      - -
      - boundary_56.err_lsb
    * - monotonic_56mV_mismatch
      - at least 0 mV
-     - 1.625 to 2.125 (10 samples)
+     - 1.875 to 2.125 (10 samples)
      - -
      - -
      - boundary_56.step_mv
@@ -510,21 +533,28 @@ below.
    * - offset_ss_cold
      - -1.5 to 1.5 mV
      - -
-     - -0.7155 to 0.9155 (mean -+ 3 sigma of 10)
+     - -0.4976 to 0.5776 (mean -+ 3 sigma of 10)
      - -
      - offset.vos_mv
    * - offset_ff_hot
      - -1.5 to 1.5 mV
      - -
      - -
-     - -0.6445 to 1.364 (mean -+ 3 sigma of 10)
+     - -0.4848 to 0.9848 (mean -+ 3 sigma of 10)
      - offset.vos_mv
    * - recovery_mismatch
      - at most 2 LSB
      - -
-     - 0 to 2 (3 samples)
+     - 0 to 1 (3 samples)
      - -
      - recovery.max_err_lsb
+   * - conversion_memory_mismatch
+     - -0.125 to 0.125 mV
+     - -
+     - -0.075 to -0.074 (3 samples)
+     - -
+     - memory.memory_mv
+
 
 5.4 At 2 MS/s
 -------------
@@ -546,7 +576,7 @@ below.
      - at most 1.3
      - 1.093
      - 1.082
-     - 1.134
+     - 1.116
      - sine.pull_width
    * - function_2MSps
      - at most 2 LSB
@@ -569,7 +599,7 @@ below.
    * - boundary_224mV_2MSps
      - at most 2 LSB
      - -
-     - 0.125
+     - 0.375
      - -
      - boundary_224.err_lsb
    * - monotonic_56mV_2MSps
@@ -587,13 +617,13 @@ below.
    * - monotonic_224mV_2MSps
      - at least 0 mV
      - -
-     - 2.5
+     - 3.5
      - -
      - boundary_224.step_mv
    * - offset_2MSps
      - -1.5 to 1.5 mV
      - -
-     - -9.868 to -1.532 (mean -+ 3 sigma of 30)
+     - -10.08 to -1.69 (mean -+ 3 sigma of 30)
      - -
      - offset.vos_mv
    * - psr_2MSps
@@ -611,7 +641,7 @@ below.
    * - power_2MSps
      - at most 500 uW
      - -
-     - 419.6
+     - 426
      - -
      - power.total_uw
    * - agreement_2MSps
@@ -621,9 +651,10 @@ below.
      - -
      - agreement.max_dev_lsb
 
+
 The noise estimate at 32 MHz is not a noise, as section 6 explains. The
 offset search reaches +-25.6 mV in nine compares, and the 30 samples at
-32 MHz trip between -10.55 and -3.15 mV (-9.87 mV, mean minus 3 sigma, in
+32 MHz trip between -8.45 and -3.45 mV (-10.08 mV, mean minus 3 sigma, in
 this run). The store window there is 1.77 stage-1
 time constants, and az_residue, run once at ss_cold with a 32 MHz clock
 outside CI, leaves 13.3 % of the imposed offset. The model's agreement at
@@ -970,7 +1001,7 @@ The parameters of the three corners are listed below.
      - ss_cold
      - ff_hot
    * - tap0, tap1, tap2 (mV)
-     - 64.003, 128.006, 256.012
+     - 64.004, 128.007, 256.015
      - 63.999, 127.997, 255.995
      - 63.994, 127.988, 255.976
    * - tap3 (mV)
@@ -991,24 +1022,24 @@ The parameters of the three corners are listed below.
      - 128 to 1, and 1
    * - ctop (fF)
      - 373
-     - 387
-     - 373
+     - 388
+     - 375
    * - cvb (fF)
      - 172
      - 177
      - 165
    * - track_tau (ns)
      - 7.45
-     - 11.71
+     - 11.72
      - 5.95
    * - sample_offset (uV)
-     - 43
-     - 10
-     - 181
+     - 45
+     - 11
+     - 114
    * - vos (uV)
-     - -62
+     - -60
      - -7
-     - -101
+     - -71
    * - vn (uV rms, estimate)
      - 61.0
      - 63.5
@@ -1053,11 +1084,11 @@ results are listed below.
    * - 70.25 mV
      - 1-140 / 1-140
      - 1-140 / 1-140
-     - 1-141 / 1-141
+     - 1-141 / 1-140
    * - 100.25 mV
      - 1-200 / 1-200
      - 1-200 / 1-200
-     - 1-201 / 1-201
+     - 1-201 / 1-200
    * - 140.5 mV
      - 2-140 / 2-140
      - 2-140 / 2-140
@@ -1077,12 +1108,15 @@ results are listed below.
    * - agreement.max_dev_lsb
      - 0
      - 0
-     - 0
+     - 1
 
 A word is written as range-code. In the run of section 5.1 the model gives
-the same eight words as the transistors at every corner. At ff_hot both
-read the four inputs of ranges 0 and 1 one code above their centres, which
-is the 1 LSB of row model_ramp_error there. In the run of commit 39c2585,
+the same eight words as the transistors at tt and ss_cold. At ff_hot the
+transistors read the four inputs of ranges 0 and 1 one code above their
+centres, and the model the two of range 0, which is the 1 LSB of rows
+agreement and model_ramp_error there; the model's vos at ff_hot reads
+-71 uV in this run against -101 uV in the run of commit 2097140. In the
+run of commit 39c2585,
 whose model sampling testbenches took 2 ns steps (failure note 4.12), the
 model read 70.25 and 100.25 mV at 1-140 and 1-200 at ff_hot, so agreement
 there was 1 LSB. At ss_cold with a 32 MHz clock
@@ -1264,8 +1298,8 @@ The following were not run:
 - a routed layout of the control merged with the analog cells, and LVS of
   the control (the flow's own LVS does not run as installed);
 - the whole ``.ci/run`` pinned to 2 cores; the run of section 5.1 used
-  141 minutes of CPU, which two cores at the same speed a core need at
-  least 71 minutes for, against the limit of 120 minutes there.
+  170 minutes of CPU, which two cores at the same speed a core need at
+  least 85 minutes for, against the limit of 120 minutes there.
 
 12. Testbench run times
 =======================
@@ -1275,9 +1309,11 @@ times of each run folder in ``build/signoff/embranger/spec``. Every run is
 one ngspice or Icarus process on one thread, timed while eight ran side
 by side. One core runs a fixed Python loop up to 1.7 times slower with
 all eight busy than alone, so these minutes read high against an idle
-machine; the loop took 1.52 s on the idle machine just before the run. The
-total is the sum over the runs of a testbench, corners, samples and the
-32 MHz runs of the stretch rows included.
+machine; the loop took 2.49 s on the idle machine just before the run and
+1.39 s just after it, against 1.31 s before the run of commit 2c92c7f,
+so this machine's speed moved during the run. The total is the sum over
+the runs of a testbench, corners, samples and the 32 MHz runs of the
+stretch rows included.
 
 .. list-table::
    :header-rows: 1
@@ -1288,65 +1324,82 @@ total is the sum over the runs of a testbench, corners, samples and the
      - Longest run (min)
    * - offset
      - 80
-     - 27.0
-     - 0.5
+     - 30.6
+     - 0.6
    * - agreement
      - 4
-     - 15.0
-     - 4.1
+     - 15.9
+     - 4.3
    * - recovery
      - 6
-     - 11.3
-     - 1.9
-   * - convert
-     - 4
-     - 10.8
-     - 2.9
-   * - boundary_56
-     - 14
-     - 10.2
-     - 0.8
-   * - boundary_112
-     - 14
-     - 10.1
-     - 0.8
-   * - boundary_224
-     - 14
-     - 10.1
-     - 0.9
+     - 14.5
+     - 2.6
    * - psr
      - 4
-     - 9.8
-     - 2.6
-   * - power
-     - 2
-     - 8.3
-     - 4.2
+     - 12.1
+     - 3.4
+   * - convert
+     - 4
+     - 12.1
+     - 3.3
+   * - boundary_56
+     - 14
+     - 11.7
+     - 1.0
+   * - boundary_224
+     - 14
+     - 11.3
+     - 0.9
+   * - boundary_112
+     - 14
+     - 10.6
+     - 0.9
    * - psr_phase20
      - 3
-     - 7.7
-     - 2.7
+     - 9.4
+     - 3.2
+   * - power
+     - 2
+     - 9.4
+     - 4.9
    * - sine
      - 3
-     - 5.4
-     - 2.0
+     - 5.6
+     - 1.9
+   * - memory
+     - 6
+     - 4.9
+     - 0.9
+   * - range_trip
+     - 3
+     - 3.9
+     - 1.4
    * - az_residue
      - 3
-     - 2.7
-     - 1.0
-   * - az_step, cell_ladder, wave, noise, cell_comparator, logic, control, flow
+     - 3.0
+     - 1.1
+   * - noise, wave, track_step, cell_comparator, cell_ladder, logic, control, flow
      - 19
-     - 5.5
-     - 0.8
+     - 6.3
+     - 1.1
 
-The spec check took 1027 s of wall time for these 134 minutes, and the
-planted faults took 140 s more. ``signoff/comparator.toml`` ran before
+The spec check took 1226 s of wall time for these 161.5 minutes, and the
+planted faults took 145 s more. ``signoff/comparator.toml`` ran before
 it, beside the flow, the Python tests and the logic benches (its spec
-check in 28 s). The whole ``.ci/run`` took 21.7 minutes and 141 minutes of
-CPU, within the aim of 30 minutes and 200 minutes. A later clean-clone run
-of commit 2c92c7f, whose model decks take the sign-off's start-up settings
-in place of their own copy, gave the same figures in 23.7 minutes and 156
-minutes of CPU (spec check 1139 s, faults 157 s).
+check in 41 s). The whole ``.ci/run`` took 25.8 minutes and 170 minutes of
+CPU, within the aim of 30 minutes and 200 minutes. The clean-clone run of
+commit 2c92c7f took 23.7 minutes and 156 minutes of CPU, and its
+testbenches 148.6 minutes by the same count.
+
+The two testbenches added since, memory (six runs) and range_trip (three),
+took 8.8 of these minutes. Every converter testbench now ends 5 ns after
+its last word closes, at clock 15 of its last conversion, in place of two
+clocks into the next one, which shortens the boundary runs by 8 % and the
+single conversion of track_step by 15 %, and the offset testbench no
+longer compiles its search in each of its 80 runs. The testbenches common
+to both runs took 152.7 minutes against 148.6, so those savings did not
+pay for the two new testbenches on this machine: the run grew by about
+9 % in CPU and by 2.1 minutes of wall time.
 
 The run of commit 39c2585 had taken 41.5 minutes and 284 minutes of CPU.
 The changes since, each checked on the figures named, are listed below

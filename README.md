@@ -120,10 +120,13 @@ and sine rows are judged on the real-number model, with its parameters from
 block testbenches at the same corner. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 1.9 V, 85 C, resistors and capacitors low). The figures come from one
-`.ci/run` in a clean clone of commit 2097140 with an empty HOME on
-2026-12-21. It took 21.7 minutes on 8 cores and 141 minutes of CPU, its
-`signoff run signoff/embranger.toml` spec check took 1027 s, and both
-configurations ended SIGNOFF PASS. Every transient testbench runs at
+`.ci/run` in a clean clone of commit 85151b9 with an empty HOME on
+2026-12-22. It took 25.8 minutes on 8 cores and 170 minutes of CPU and
+ended with exit status 0, and its `signoff run signoff/embranger.toml`
+spec check took 1226 s. `signoff/comparator.toml` ended SIGNOFF PASS and
+`signoff/embranger.toml` SIGNOFF OPEN: two rows, first_compare_112mV at
+ss_cold and ff_hot and power_design_target, are missed and stand in
+`signoff/pending` with three attempts each. Every transient testbench runs at
 ngspice's default truncation error tolerance and with the KLU solver; the
 figures that moved from the tighter tolerance are listed in
 `doc/failures.rst` (4.11). Against the run of commit 39c2585, on the
@@ -145,20 +148,20 @@ and the margin to the limit.
 | monotonic_56mV | at least 0 mV | 1.875 mV | 1.875 mV | ff_hot (tt 2.125, ss_cold 2.125) | boundary_56 | schematic, extracted comparator |
 | monotonic_112mV | at least 0 mV | 2.25 mV | 2.25 mV | every corner | boundary_112 | schematic, extracted comparator |
 | monotonic_224mV | at least 0 mV | 2.5 mV | 2.5 mV | every corner | boundary_224 | schematic, extracted comparator |
-| offset, mean plus 3 sigma | within 1.5 mV | 0.93 mV (mean minus 3 sigma -0.49 mV) | 0.57 mV | tt, 30 samples | offset | extracted comparator, schematic core |
+| offset, mean plus 3 sigma | within 1.5 mV | 0.81 mV (mean minus 3 sigma -0.38 mV) | 0.69 mV | tt, 30 samples | offset | extracted comparator, schematic core |
 | psr, ripple at 64 ns | at most 2 LSB | 1 LSB | 1 LSB | every corner | psr | schematic, extracted comparator |
 | noise at 85 C | below 100 uV rms | 98.6 uV rms | 1.4 uV | ss_cold (tt 90.5, ff_hot 90.0) | noise | extracted comparator, .noise estimate |
-| power, VDD and VREF | below 500 uW | 419.4 uW | 80.6 uW | tt | power | schematic, extracted comparator, routed control |
-| agreement, model against transistors | at most 2 LSB | 0 LSB | 2 LSB | every corner | agreement | model against schematic with extracted comparator |
+| power, VDD and VREF, 254 mV | below 500 uW | 428.6 uW | 71.4 uW | tt | power | schematic, extracted comparator, routed control |
+| agreement, model against transistors | at most 2 LSB | 1 LSB | 1 LSB | ff_hot (tt 0, ss_cold 0) | agreement | model against schematic with extracted comparator |
 | logic_bench | 0 | 0 | 0 | no corner | logic | RTL and model in Icarus |
 | logic_reset | 0 | 0 | 0 | no corner | logic | RTL and model in Icarus |
 | flow_routed | 0 | 0 | 0 | no corner | flow | routed control, sky130hd |
-| flow_setup_slow, ss_n40C_1v60 | at least 0 ns | 15.639 ns | 15.639 ns | no corner | flow | routed control with parasitics, 5% derate |
-| flow_hold_slow, ss_n40C_1v60 | at least 0 ns | 0.222 ns | 0.222 ns | no corner | flow | routed control with parasitics, 5% derate |
-| flow_setup_fast, ff_n40C_1v95 | at least 0 ns | 17.809 ns | 17.809 ns | no corner | flow | routed control with parasitics, 5% derate |
-| flow_hold_fast, ff_n40C_1v95 | at least 0 ns | 0.110 ns | 0.110 ns | no corner | flow | routed control with parasitics, 5% derate |
+| flow_setup_slow, ss_n40C_1v60 | at least 0 ns | 15.567 ns | 15.567 ns | no corner | flow | routed control with parasitics, 5% derate |
+| flow_hold_slow, ss_n40C_1v60 | at least 0 ns | 0.330 ns | 0.330 ns | no corner | flow | routed control with parasitics, 5% derate |
+| flow_setup_fast, ff_n40C_1v95 | at least 0 ns | 17.799 ns | 17.799 ns | no corner | flow | routed control with parasitics, 5% derate |
+| flow_hold_fast, ff_n40C_1v95 | at least 0 ns | 0.115 ns | 0.115 ns | no corner | flow | routed control with parasitics, 5% derate |
 
-The model's parameters in that run took ctop as 373, 387 and 373 fF at
+The model's parameters in that run took ctop as 373, 388 and 375 fF at
 tt, ss_cold and ff_hot.
 
 The noise row has the least margin. Its design target of 85 uV was not
@@ -168,22 +171,25 @@ The project's own rows are listed below in the same way.
 
 | Row | Limit | Figure | Worst at | Testbench | Source |
 |-----|-------|--------|----------|-----------|--------|
-| az_residue | at most 3 % | 2.06 % | ff_hot (tt 1.16, ss_cold 0.46) | az_residue | extracted comparator, schematic core |
-| offset_ss_cold, mean plus 3 sigma | within 1.5 mV | 0.92 mV (mean minus 3 sigma -0.72 mV) | ss_cold, 10 samples | offset | extracted comparator, schematic core |
-| offset_ff_hot, mean plus 3 sigma | within 1.5 mV | 1.36 mV (mean minus 3 sigma -0.64 mV) | ff_hot, 10 samples | offset | extracted comparator, schematic core |
-| power_design_target | at most 420 uW | 419.4 uW | tt | power | schematic, extracted comparator, routed control |
-| ladder_taps_after_switch_on | at most 0.25 LSB | 0.047 LSB | tt (ss_cold 0.026, ff_hot 0.016) | cell_ladder | schematic |
+| first_compare_112mV, open | at most 0.25 mV | 0.41 mV, missed | ff_hot (tt 0.16, ss_cold 0.28, missed) | range_trip | schematic, extracted comparator |
+| conversion_memory | within 0.125 mV | -0.076 mV (margin 0.049 mV) | ss_cold (tt 0, ff_hot -0.025) | memory | extracted comparator, schematic core |
+| conversion_memory_mismatch | within 0.125 mV | -0.075 mV (margin 0.050 mV) | ss_cold, 3 samples (-0.075, -0.075, -0.074) | memory | extracted comparator, schematic core |
+| az_residue | at most 3 % | 2.09 % | ff_hot (tt 1.27, ss_cold 0.74) | az_residue | extracted comparator, schematic core |
+| offset_ss_cold, mean plus 3 sigma | within 1.5 mV | 0.58 mV (mean minus 3 sigma -0.50 mV) | ss_cold, 10 samples | offset | extracted comparator, schematic core |
+| offset_ff_hot, mean plus 3 sigma | within 1.5 mV | 0.98 mV (mean minus 3 sigma -0.48 mV) | ff_hot, 10 samples | offset | extracted comparator, schematic core |
+| power_design_target, open | at most 420 uW | 428.6 uW, missed | tt, 254 mV | power | schematic, extracted comparator, routed control |
+| ladder_taps_after_switch_on | at most 0.25 LSB | 0.062 LSB | tt (ss_cold 0.026, ff_hot 0.016) | cell_ladder | schematic |
 | recovery_after_full_scale | at most 2 LSB | 1 LSB | ff_hot (tt 0, ss_cold 0) | recovery | schematic, extracted comparator |
-| recovery_mismatch | at most 2 LSB | 2 LSB | ss_cold, 3 samples (2, 2, 0) | recovery | schematic, extracted comparator |
+| recovery_mismatch | at most 2 LSB | 1 LSB | ss_cold, 3 samples (1, 0, 1) | recovery | schematic, extracted comparator |
 | psr_ripple_at_20ns | at most 2 LSB | 1 LSB | ff_hot (tt 0, ss_cold 0) | psr_phase20 | schematic, extracted comparator |
-| boundary_56mV_mismatch | at most 2 LSB | 0.75 LSB | tt, 10 samples | boundary_56 | schematic, extracted comparator |
+| boundary_56mV_mismatch | at most 2 LSB | 0.25 LSB | tt, 10 samples | boundary_56 | schematic, extracted comparator |
 | boundary_112mV_mismatch | at most 2 LSB | 0.25 LSB | tt, 10 samples | boundary_112 | schematic, extracted comparator |
 | boundary_224mV_mismatch | at most 2 LSB | 0.375 LSB | tt, 10 samples | boundary_224 | schematic, extracted comparator |
-| monotonic_56mV_mismatch | at least 0 mV | 1.625 mV | tt, 10 samples | boundary_56 | schematic, extracted comparator |
+| monotonic_56mV_mismatch | at least 0 mV | 1.875 mV | tt, 10 samples | boundary_56 | schematic, extracted comparator |
 | monotonic_112mV_mismatch | at least 0 mV | 1.75 mV | tt, 10 samples | boundary_112 | schematic, extracted comparator |
 | monotonic_224mV_mismatch | at least 0 mV | 2.5 mV | tt, 10 samples | boundary_224 | schematic, extracted comparator |
 | comparator_decisions_ff_low_supply | 0 | 0 | ff, 85 C, 1.7 V | cell_comparator | extracted comparator |
-| input_step_before_sampling | at most 2 LSB | 1.5 LSB | ss_cold | az_step | schematic, extracted comparator |
+| input_step_before_sampling | at most 2 LSB | 1.5 LSB | ss_cold (tt 0.5, ff_hot 0.5) | track_step | schematic, extracted comparator |
 | strobe_low_half_only | 0 | 0 | every corner | wave | schematic, extracted comparator |
 | strobe_every_compare | 10 | 10 | every corner | wave | schematic, extracted comparator |
 | sampling_order | at least 0.3 ns | 0.98 ns | ff_hot (tt 1.13, ss_cold 1.35) | wave | schematic, extracted comparator |
@@ -191,12 +197,19 @@ The project's own rows are listed below in the same way.
 | model_ramp_error | at most 2 LSB | 1 LSB | ff_hot (tt 0, ss_cold 0) | sine | model |
 | comparator: half_lsb_after_overload | 0 | 0 | tt, ss_cold, ff_hot | overload | extracted comparator |
 
-The recovery row with mismatch sits on its limit: two of its three
-samples at ss_cold convert one small input 2 LSB off.
+The recovery row with mismatch reads 1 LSB in two of its three samples
+at ss_cold. The conversion memory on the same kind of sample (the trip
+after code 252 minus the trip after code 0) is -0.075 mV, a quarter of
+the 0.25 mV LSB of range 0, and hardly moves with mismatch. The clock-4
+trip misses its 0.25 mV at ss_cold and ff_hot: at ff_hot the fine-code
+transition at 110.5 mV sits 0.34 mV low as well, and at ss_cold the first
+compare trips 0.25 mV below the fine bits (datasheet section 5.6,
+`doc/failures.rst` 2.11 to 2.13).
 
-The power splits into 323.3 uW from VDD and 96.1 uW from VREF, which
-carries the ladder's 128 uA in the ten compare clocks and the bias cell's
-10 uA. The control in the
+The power at 254 mV (range 3, code 63), the input that drew the most in
+a sweep of eight inputs (datasheet section 5.5), splits into 324.0 uW
+from VDD and 104.6 uW from VREF, which carries the ladder's 128 uA from
+clock 3 to the end of clock 13 and the bias cell's 10 uA. The control in the
 power bench is the routed netlist of the OpenROAD flow, with its clock tree
 and buffers. The noise estimate
 at ss_cold and 85 C is 81.8 uV of decision noise, 32.2 uV frozen on the
@@ -223,11 +236,11 @@ after each full-scale one converted exactly to their code centres there.
 ![Stored nodes after a full-scale code](doc/recovery.png)
 
 The stretch rows are printed on every run and gate nothing. On the model,
-the 0.95 full-scale sine of 8192 samples gives a pull width of 1.093, 1.082
-and 1.134 at tt, ss_cold and ff_hot (sine_pull, at most 1.3). At 2 MS/s
+the 0.95 full-scale sine of 8192 samples gives a pull width of 1.094, 1.082
+and 1.116 at tt, ss_cold and ff_hot (sine_pull, at most 1.3). At 2 MS/s
 (32 MHz clock, ss_cold) the same run gave 1.075 LSB for the eight DC
-inputs, 0.75, 2 and 0.125 LSB at the three thresholds, steps of 1.625, 0
-and 2.5 mV, a spread of 1 LSB and 419.6 uW. The offset there is -9.87 mV
+inputs, 0.75, 2 and 0.375 LSB at the three thresholds, steps of 1.625, 0
+and 3.5 mV, a spread of 1 LSB and 426.0 uW. The offset there is -10.08 mV
 (mean minus 3 sigma of 30 samples), the agreement between the model and
 the transistors misses by 23 LSB, and the noise estimate reads 18.1 mV,
 because the preamplifier has not settled at STROBE in a 15.6 ns half
@@ -385,8 +398,9 @@ the Python tests, the control's and the model's testbenches and
 `signoff run signoff/comparator.toml`; it then prints `signoff/pending` and
 runs `signoff run signoff/embranger.toml`. `make signoff` runs both
 configurations side by side.
-A whole run took 21.7 minutes on 8 cores and 141 minutes of CPU, and
-23.7 minutes and 156 minutes of CPU for commit 2c92c7f (datasheet,
+A whole run took 25.8 minutes on 8 cores and 170 minutes of CPU for
+commit 85151b9, and 23.7 minutes and 156 minutes of CPU for commit 2c92c7f,
+before the range and memory testbenches (datasheet,
 section 12).
 
 ## 8. Contents
