@@ -135,7 +135,8 @@ name, unless it says otherwise.
        while TRACK or AZ is high (its AZ port). The top-plate reset is
        24 um wide, so the top plate follows the input within 0.2 mV by the
        sampling instant.
-     - az_step at every corner (row input_step_before_sampling);
+     - track_step (named az_step until L1) at every corner (row
+       input_step_before_sampling);
        tests/logic/sar_ctrl_tb.sv checks that AZ and TRACK never overlap
        and that the plates sit on VSS during AZ.
    * - C3
