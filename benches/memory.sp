@@ -28,7 +28,7 @@ Conversion memory: trip after a full-scale code minus trip after code 0
 * found within one unit anywhere within 6.4 mV of VREF, so the difference
 * is resolved to 25 uV against its 125 uV limit.
 .param unit        = 12.5u
-.param reach       = {511 * unit}
+.param reach       = {search_units * unit}
 
 .model offset_search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/offset_search.vvp"]
 +                          delay=300p

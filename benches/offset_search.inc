@@ -7,9 +7,11 @@
 * compiles it to build/rtl/offset_search.vvp (make rtl), and the including
 * deck names that image in its d_cosim model offset_search_logic. The
 * search ends search_clocks after SEARCH rises, with REF at the trip to
-* 0.05 mV anywhere within search_reach of vcenter.
+* one unit anywhere within search_units units of vcenter (search_reach in
+* the default units of 0.05 mV).
 .param search_clocks = 9
-.param search_reach  = 25.55m
+.param search_units  = 511
+.param search_reach  = {search_units * 50u}
 
 .subckt offset_search CLK SEARCH DOUT REF DONE UNKNOWN vcenter=1.024 unit=50u
 

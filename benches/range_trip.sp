@@ -25,8 +25,8 @@ vdd    vdd  0  {vdd}
 * the threshold, so the units count negative. Four conversions leave VIN at
 * the middle of the last interval, within one unit of the trip, anywhere
 * within 15 units of the threshold.
-.param conversions = 4
-.param reach       = {15 * unit}
+.param conversions = {word_decisions}
+.param reach       = {word_units * unit}
 .param tend        = {t0 + (conversions - 1) * tconv + 15.5 / fclk}
 
 bvalidn validn  0  v = {vdd} - v(valid)

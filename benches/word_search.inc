@@ -2,9 +2,10 @@
 * word_search.inc  Input stepped by a search over converter words
 * ============================================================================
 
-* Four decisions of the converter, one a word, halve the input's step from
-* 8 units down to 1, so REF ends at the middle of the last interval, within
-* one unit of the trip anywhere within 15 units of vcenter. A decision
+* Four decisions of the converter (word_decisions), one a word, halve the
+* input's step from 8 units down to 1, so REF ends at the middle of the
+* last interval, within one unit of the trip anywhere within 15 units
+* (word_units) of vcenter. A decision
 * high steps REF by +units, so a search of the input uses negative units.
 *
 * The search is XSPICE logic, not a co-simulation: ngspice runs one Icarus
@@ -15,6 +16,9 @@
 * B0 to B3 hold them; bit k takes DEC on the edge that sets Qk. DONE is Q3.
 * A decision between 30 % and 70 % of VDD is held as unknown, which leaves
 * its bit's level at 0.5 V.
+
+.param word_decisions = 4
+.param word_units     = 15
 
 .subckt word_search CLK SEARCH DEC REF DONE B0 B1 B2 B3 vcenter=0.112 unit=-31.25u
 

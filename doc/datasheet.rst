@@ -767,9 +767,40 @@ that of the first compare.
      - 110.16 mV
 
 The fine decisions at tt and ss_cold trip 0.03 mV low, and at ff_hot
-0.34 mV low. At ff_hot the clock-4 trip lies as low as the fine decisions
-there, which is the offset of the sampled state (failure note 2.13), not
-a fault of the first compare.
+0.34 mV low. At ff_hot the clock-4 trip lies nearly as low as the fine
+decisions there, which is mostly the offset of the sampled state (failure
+note 2.13); at ss_cold the first compare trips 0.25 mV below the fine
+decisions.
+
+The clock-4 trip depends on the conversion before, so it was also found
+once with each searched conversion right after a conversion of 1010 mV,
+and right after one of 10 mV, outside CI (the range testbench with a
+second input source, on the clean-clone run's netlists of commit
+85151b9). The results are listed below with the testbench's own order, in
+which each searched input follows one within 0.5 mV of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Conversion before each searched one
+     - tt
+     - ss_cold
+     - ff_hot
+   * - the previous searched input (the testbench)
+     - 111.84 mV
+     - 111.72 mV
+     - 111.59 mV
+   * - 1010 mV, code 252 of range 3
+     - 111.84 mV
+     - 111.78 mV
+     - 111.59 mV
+   * - 10 mV, range 0
+     - 111.84 mV
+     - 111.72 mV
+     - 111.59 mV
+
+No order puts the trip lower than the testbench's own, so the testbench
+keeps it.
 
 5.7 Reference input
 -------------------

@@ -2,15 +2,13 @@
 # test_offset_search.py  Trip search of the offset testbench
 # ============================================================================
 
-import re
 import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).parents[1]
-DECK = ROOT / "benches" / "offset.sp"
+import decks
+
+DECK = decks.ROOT / "benches" / "offset.sp"
 
 pytestmark = pytest.mark.skipif(
     shutil.which("ngspice") is None or shutil.which("iverilog") is None,
@@ -56,25 +54,10 @@ aout   [d_dout] [dout] ideal_drive
 .model ideal_drive  dac_bridge out_low=0 out_high={{vdd}} t_rise=200p t_fall=200p"""
 
 
-def control_block():
-    text = DECK.read_text()
-    match = re.search(r"^\.control\n.*?^\.endc\n", text, re.MULTILINE | re.DOTALL)
-    assert match, f"{DECK} has no control block"
-    return match[0].replace("$ROOT", str(ROOT))
-
-
 def run(tmp_path, comparator, search="vdd"):
-    image = ROOT / "build" / "rtl" / "offset_search.vvp"
-    assert image.is_file(), f"{image} is missing: the build compiles it (make rtl)"
-    (tmp_path / "search.vvp").symlink_to(image)
-    deck = CIRCUIT.format(root=ROOT, comparator=comparator, search=search)
-    (tmp_path / "search.sp").write_text(deck + control_block() + "\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    figures = re.findall(r"^vos_mv = (\S+)$", log, re.MULTILINE)
-    errors = re.findall(r"^error: .*$", log, re.MULTILINE)
-    return [float(figure) for figure in figures], errors, log
+    decks.link_search_image(tmp_path)
+    circuit = CIRCUIT.format(root=decks.ROOT, comparator=comparator, search=search)
+    return decks.run(tmp_path, circuit, DECK, ["vos_mv"])
 
 
 # ---------------------------------------------------------------- known answers
@@ -85,31 +68,23 @@ def run(tmp_path, comparator, search="vdd"):
 def test_trip_found_within_half_a_step(tmp_path, offset_mv):
     figures, errors, log = run(tmp_path, IDEAL.format(offset=f"{offset_mv}m"))
     assert not errors, log
-    assert len(figures) == 1, log
-    assert abs(figures[0] - offset_mv) <= 0.05 + 1e-6
+    assert len(figures["vos_mv"]) == 1, log
+    assert abs(figures["vos_mv"][0] - offset_mv) <= 0.05 + 1e-6
 
 
 # ---------------------------------------------------------------- failures
 @pytest.mark.parametrize("offset", ["26m", "-30m"])
 def test_beyond_reach_gives_no_figure(tmp_path, offset):
-    figures, errors, log = run(tmp_path, IDEAL.format(offset=offset))
-    assert not figures, log
-    assert any("reach" in error for error in errors), log
+    decks.assert_refused(run(tmp_path, IDEAL.format(offset=offset)), "reach")
 
 
 def test_mid_level_dout_gives_no_figure(tmp_path):
-    figures, errors, log = run(tmp_path, "vdout dout 0 {vdd / 2}")
-    assert not figures, log
-    assert any("unknown" in error for error in errors), log
+    decks.assert_refused(run(tmp_path, "vdout dout 0 {vdd / 2}"), "unknown")
 
 
 def test_undriven_dout_gives_no_figure(tmp_path):
-    figures, errors, log = run(tmp_path, "rdout dout 0 1G")
-    assert not figures, log
-    assert errors, log
+    decks.assert_refused(run(tmp_path, "rdout dout 0 1G"))
 
 
 def test_search_never_started_gives_no_figure(tmp_path):
-    figures, errors, log = run(tmp_path, IDEAL.format(offset="1m"), search="0")
-    assert not figures, log
-    assert any("finish" in error for error in errors), log
+    decks.assert_refused(run(tmp_path, IDEAL.format(offset="1m"), search="0"), "finish")

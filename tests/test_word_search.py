@@ -2,15 +2,13 @@
 # test_word_search.py  Trip search over words of the range testbench
 # ============================================================================
 
-import re
 import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).parents[1]
-DECK = ROOT / "benches" / "range_trip.sp"
+import decks
+
+DECK = decks.ROOT / "benches" / "range_trip.sp"
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 
@@ -18,10 +16,11 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs n
 # one word every 1 us, whose decision is high while VIN lies above the trip.
 CIRCUIT = """word search around an ideal converter
 .param vdd=1.8 fclk=16e6 tconv={{16 / fclk}} t0=20n
-.param threshold={threshold} decision=9 unit=31.25u conversions=4
-.param reach={{15 * unit}}
-.param tend={{t0 + (conversions - 1) * tconv + 15.5 / fclk}}
+.param threshold={threshold} decision=9 unit=31.25u
 .include "{root}/benches/word_search.inc"
+.param conversions={{word_decisions}}
+.param reach={{word_units * unit}}
+.param tend={{t0 + (conversions - 1) * tconv + 15.5 / fclk}}
 
 vvalidn validn 0  pulse(0 {{vdd}} {{t0 + 15 / fclk}} 1n 1n {{1 / fclk}} {{tconv}})
 vsearch search 0  pwl(0 0 {{t0}} 0 {{t0 + 1n}} {search})
@@ -41,22 +40,11 @@ vpunit  par_unit      0  {{unit}}
 IDEAL = "bdec dec 0 v = v(vin_src) > {trip} ? {{vdd}} : 0"
 
 
-def control_block():
-    text = DECK.read_text()
-    match = re.search(r"^\.control\n.*?^\.endc\n", text, re.MULTILINE | re.DOTALL)
-    assert match, f"{DECK} has no control block"
-    return match[0]
-
-
 def run(tmp_path, converter, threshold="112m", search="vdd"):
-    deck = CIRCUIT.format(root=ROOT, converter=converter, threshold=threshold, search="{" + search + "}")
-    (tmp_path / "search.sp").write_text(deck + control_block() + "\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    figures = {name: float(value) for name, value in re.findall(r"^(trip_mv|err_mv) = (\S+)$", log, re.MULTILINE)}
-    errors = re.findall(r"^error: .*$", log, re.MULTILINE)
-    return figures, errors, log
+    circuit = CIRCUIT.format(root=decks.ROOT, converter=converter, threshold=threshold,
+                             search="{" + search + "}")
+    figures, errors, log = decks.run(tmp_path, circuit, DECK, ["trip_mv", "err_mv"])
+    return {name: values[-1] for name, values in figures.items()}, errors, log
 
 
 # ---------------------------------------------------------------- known answers
@@ -82,18 +70,12 @@ def test_other_threshold_is_searched_about_itself(tmp_path):
 # level, 15 units out, where it can't tell the trip from one beyond.
 @pytest.mark.parametrize("trip", ["112.6m", "111.4m", "112.44m", "111.56m"])
 def test_beyond_reach_gives_no_figure(tmp_path, trip):
-    figures, errors, log = run(tmp_path, IDEAL.format(trip=trip))
-    assert not figures, log
-    assert any("reach" in error for error in errors), log
+    decks.assert_refused(run(tmp_path, IDEAL.format(trip=trip)), "reach")
 
 
 def test_mid_level_decision_gives_no_figure(tmp_path):
-    figures, errors, log = run(tmp_path, "vdec dec 0 {vdd / 2}")
-    assert not figures, log
-    assert any("unknown" in error for error in errors), log
+    decks.assert_refused(run(tmp_path, "vdec dec 0 {vdd / 2}"), "unknown")
 
 
 def test_search_never_started_gives_no_figure(tmp_path):
-    figures, errors, log = run(tmp_path, IDEAL.format(trip="112.1m"), search="0")
-    assert not figures, log
-    assert any("finish" in error for error in errors), log
+    decks.assert_refused(run(tmp_path, IDEAL.format(trip="112.1m"), search="0"), "finish")
