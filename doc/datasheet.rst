@@ -1418,8 +1418,11 @@ The spec check took 1226 s of wall time for these 161.5 minutes, and the
 planted faults took 145 s more. ``signoff/comparator.toml`` ran before
 it, beside the flow, the Python tests and the logic benches (its spec
 check in 41 s). The whole ``.ci/run`` took 25.8 minutes and 170 minutes of
-CPU, within the aim of 30 minutes and 200 minutes. The clean-clone run of
-commit 2c92c7f took 23.7 minutes and 156 minutes of CPU, and its
+CPU, within the aim of 30 minutes and 200 minutes. A later clean-clone run
+of commit 625e49d, whose decks derive each search's reach from its own
+units and whose search tests share one helper, gave every figure the
+same in 25.8 minutes and 169 minutes of CPU (spec check 1224 s, faults
+176 s). The clean-clone run of commit 2c92c7f took 23.7 minutes and 156 minutes of CPU, and its
 testbenches 148.6 minutes by the same count.
 
 The two testbenches added since, memory (six runs) and range_trip (three),

@@ -399,7 +399,9 @@ the Python tests, the control's and the model's testbenches and
 runs `signoff run signoff/embranger.toml`. `make signoff` runs both
 configurations side by side.
 A whole run took 25.8 minutes on 8 cores and 170 minutes of CPU for
-commit 85151b9, and 23.7 minutes and 156 minutes of CPU for commit 2c92c7f,
+commit 85151b9, 25.8 minutes and 169 minutes for commit 625e49d, whose
+decks derive each search's reach and whose figures are all the same, and
+23.7 minutes and 156 minutes of CPU for commit 2c92c7f,
 before the range and memory testbenches (datasheet,
 section 12).
 
